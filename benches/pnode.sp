@@ -1,0 +1,47 @@
+LECTO P-node bench: the capacitive copy at P and the comparator's least charge packet
+* Project bench (design review R1, R2).
+* Part 1: channel 0 steps from 100 pA to 150 pA at 10 ms. A replica of MPP (same device and size as
+* in lecto_comp), its gate and drain driven from V(P) by a unity VCVS so that it loads nothing, gives
+* MPP's current: x_50p = peak I(MPP) / I_p - 1 (plan: at least 0.3).
+* Part 2: charge packets drawn from P of channel 1 (what C does in a brighter step): 20 us pulses
+* of 5, 10, 15, 20, 30, 40, 60 fC at 20 ms + 10 ms x n. q_min_fc is the least packet after which FLAG rises
+* within 5 ms, with every larger packet flagging too (benches/post/pnode.py).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include inc/column_dut.sp
+VDD vdd 0 {vdd}
+.include inc/lines_idle.sp
+IPH0 a0 0 PWL(0 100p 10m 100p 10.001m 150p)
+IPH1 a1 0 100p
+IPH2 a2 0 100p
+IPH3 a3 0 100p
+IPH4 a4 0 100p
+IPH5 a5 0 100p
+IPH6 a6 0 100p
+IPH7 a7 0 100p
+* Replica of MPP (pfet_01v8 W=6 L=10), diode-connected on a copy of V(P) of channel 0.
+EREP prep 0 xcol.xk0.xch0.p 0 1
+XMPPR prep prep vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Charge packets drawn from P of channel 1: 20 us pulses, amplitude q / 20 us.
+IPK xcol.xk0.xch1.p 0 PWL(0 0
++ 20m 0 20.0001m 250p 20.0199m 250p 20.02m 0
++ 30m 0 30.0001m 500p 30.0199m 500p 30.02m 0
++ 40m 0 40.0001m 750p 40.0199m 750p 40.02m 0
++ 50m 0 50.0001m 1n 50.0199m 1n 50.02m 0
++ 60m 0 60.0001m 1.5n 60.0199m 1.5n 60.02m 0
++ 70m 0 70.0001m 2n 70.0199m 2n 70.02m 0
++ 80m 0 80.0001m 3n 80.0199m 3n 80.02m 0)
+.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+.csparam vdd_set={vdd}
+.control
+set num_threads=1
+echo "$&vdd_set" > stim.txt
+set wr_singlescale
+set wr_vecnames
+save i(erep) flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
+tran 10u 90m 0 20u
+let impp = i(erep)
+wrdata pnode.dat impp flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
+echo "pnode.dat written"
+.endc
+.end

@@ -1,0 +1,72 @@
+"""Figures of the inject bench (benches/inject.sp): the test-mode code waveform in the dark.
+
+  misses        windows whose latched flag disagrees with the code, over 8 channels x codes 0, 1, 2, 4
+                (row injector: none, at each of 10 seeds)
+  rest_theta    per channel: the comparator's rest offset theta_rest = I_MNT,sat / I_MPM - 1, read from
+                node N where MNT sits in triode at rest: I_MPM = I_MNT,sat (1 - exp(-V_N/U_T)), so
+                theta_rest = 1 / (exp(V_N/U_T) - 1). Nominally 1/8; it changes from seed to seed
+                (design review R7: the seed's fingerprint)
+  vbi_kick_uv   per channel: the largest excursion of the core's VBI in 100 us after each code edge,
+                against its level just before (design review R9: under 1% of an LSB, about 360 uV)
+  a_kick_mv     per channel: the jump of V_A within 0.2 us of each code edge (R9: under 2 mV); in
+                0.2 us the code's own current (at most 200 pA on about 120 fF) moves V_A by 0.33 mV
+  a_dev_mv      per channel: the largest excursion of V_A in 10 us after a code edge, for the record:
+                it holds the code current's own ramp and the loop's answer as well as any charge kick
+Usage: python3 benches/post/inject.py   (reads inject.dat and stim.txt in $SIGNOFF_DIR)
+"""
+
+import math
+
+import numpy as np
+
+from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir, temp_c
+from meas.figures import thermal_voltage
+
+T0 = 21e-3  # s, first window
+PITCH = 100e-3  # s, four windows a channel
+WINDOW = 25e-3  # s
+REST = 10e-3  # s at code 0 opening each window
+CODES = (0, 1, 2, 4)
+
+
+def value_at(t, y, when):
+    return float(np.interp(when, t, y))
+
+
+def main():
+    folder = run_dir()
+    (vdd,) = read_numbers(folder / "stim.txt", 1)
+    u_t = thermal_voltage(temp_c())
+    w = read_wrdata(folder / "inject.dat")
+    t, flag = w["time"], w["flag"]
+    if t[-1] < T0 + CHANNELS * PITCH - 1e-4:
+        raise SystemExit(f"inject.dat ends at {t[-1]:.6g} s, before the last window")
+    misses = 0
+    for k in range(CHANNELS):
+        vbi = w[f"xcol.xk{k // 4}.vbi"]
+        va = w[f"a{k}"]
+        kicks_vbi, kicks_a, devs_a = [], [], []
+        for n, code in enumerate(CODES):
+            start = T0 + k * PITCH + n * WINDOW
+            latch = (t >= start + REST) & (t <= start + WINDOW)
+            flagged = bool((flag[latch] > vdd / 2).any())
+            misses += flagged != (code != 0)
+            if code:
+                for edge in (start + REST, start + WINDOW):
+                    before_vbi = value_at(t, vbi, edge - 1e-6)
+                    near = (t >= edge) & (t <= edge + 100e-6)
+                    kicks_vbi.append(float(np.abs(vbi[near] - before_vbi).max()))
+                    before_a = value_at(t, va, edge - 1e-6)
+                    kicks_a.append(abs(value_at(t, va, edge + 0.2e-6) - before_a))
+                    soon = (t >= edge) & (t <= edge + 10e-6)
+                    devs_a.append(float(np.abs(va[soon] - before_a).max()))
+        v_n = value_at(t, w[f"{channel_path(k)}.xc.n"], T0 + k * PITCH + REST - 0.5e-3)
+        emit("rest_theta", 1.0 / math.expm1(v_n / u_t))
+        emit("vbi_kick_uv", max(kicks_vbi) * 1e6)
+        emit("a_kick_mv", max(kicks_a) * 1e3)
+        emit("a_dev_mv", max(devs_a) * 1e3)
+    emit("misses", misses)
+
+
+if __name__ == "__main__":
+    main()

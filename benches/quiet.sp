@@ -1,0 +1,50 @@
+LECTO quiet bench: static pedestals and slow ramps raise no flag
+* Row quiet (quiet.false_flags): five runs of 70 ms, every channel at the same photocurrent:
+* 100 pA, 1 nA and 10 nA static, and ramps from 100 pA and from 5 nA rising by I0 a second
+* (doubling over 1 s). A run counts as a false flag if FLAG is above VDD/2 at any sample from
+* 20 ms (settling) to 70 ms. benches/post/quiet.py counts the runs.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+* ilev: the photocurrent at t = 0; ramp: 1 for a ramp of ilev a second, 0 for a static level.
+.param ilev=100p ramp=0
+.include inc/column_dut.sp
+VDD vdd 0 {vdd}
+.include inc/lines_idle.sp
+IPH0 a0 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH1 a1 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH2 a2 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH3 a3 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH4 a4 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH5 a5 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH6 a6 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+IPH7 a7 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
+.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+.csparam vdd_set={vdd}
+.control
+set num_threads=1
+echo "$&vdd_set" > stim.txt
+set wr_singlescale
+set wr_vecnames
+save line flag a0 xcol.xk0.xch0.xc.d
+tran 20u 70m 0 50u
+wrdata quiet1.dat line flag a0 xcol.xk0.xch0.xc.d
+alterparam ilev=1n
+reset
+tran 20u 70m 0 50u
+wrdata quiet2.dat line flag a0 xcol.xk0.xch0.xc.d
+alterparam ilev=10n
+reset
+tran 20u 70m 0 50u
+wrdata quiet3.dat line flag a0 xcol.xk0.xch0.xc.d
+alterparam ilev=100p
+alterparam ramp=1
+reset
+tran 20u 70m 0 50u
+wrdata quiet4.dat line flag a0 xcol.xk0.xch0.xc.d
+alterparam ilev=5n
+reset
+tran 20u 70m 0 50u
+wrdata quiet5.dat line flag a0 xcol.xk0.xch0.xc.d
+echo "quiet1.dat to quiet5.dat written"
+.endc
+.end

@@ -1,0 +1,28 @@
+LECTO settle bench: a 1.2 nA step on 100 pA settles with at most one undershoot
+* Row undershoot (settle.undershoots): every channel steps from 100 pA to 1.3 nA at 5 ms (1 us edge);
+* benches/post/settle.py counts, per channel, the excursions of V_A past its final value by more
+* than 1% of the change.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include inc/column_dut.sp
+VDD vdd 0 {vdd}
+.include inc/lines_idle.sp
+IPH0 a0 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH1 a1 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH2 a2 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH3 a3 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH4 a4 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH5 a5 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH6 a6 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+IPH7 a7 0 PWL(0 100p 5m 100p 5.001m 1.3n)
+.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save a0 a1 a2 a3 a4 a5 a6 a7
+tran 1u 12m 0 2u
+wrdata settle.dat a0 a1 a2 a3 a4 a5 a6 a7
+echo "settle.dat written"
+.endc
+.end

@@ -1,0 +1,31 @@
+* lecto_cmdiff: four-transistor current-mirror differentiator of one LECTO channel.
+*
+* Ports
+*   A    photodiode node (the photocurrent leaves A; brighter means V_A falls)
+*   P    return plate of the integrating capacitor, held by the comparator's diode MPP
+*   VBP  tail bias line from lecto_bias (I_bias = IREF in one tail unit)
+*   VDD VSS
+*
+* Loop (architecture, section "The current-mirror differentiator"): MP2 mirrors the
+* photocurrent into A with its gate on G; the lvt follower MP1 sets V_G = V_A + V_SG1(I_bias);
+* the tail MPB sources I_bias into G; C (cap_mim_m3_1, about 2 pF) integrates the follower's
+* excess current and returns it on P, where the comparator copies it.
+* Node A dominates the loop: its crossover g_m2/C_A (highest at 10 nA and the least C_A) stays
+* under the G pole g_m1/C_Gx, which I_bias = 100 nA and C in series with C_P set.
+*
+.subckt lecto_cmdiff A P VBP VDD VSS
+* MP2, mirror output VDD -> A: W/L = 2 keeps V_SG2 low (0.63 V at 100 pA, tt) for V_A headroom.
+* Its gate loads G: at W=8 L=4 (32 um2) the G pole fell to 45 degrees of margin at 10 nA; W=4 L=2
+* (8 um2) gives 61 degrees at 10 nA with no wire load, and L = 2 still gives a loop gain of V_E/(n U_T).
+XMP2 A G VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MP1, pMOS transconductor as a follower A -> G: lvt, W/L = 4, so V_SG1 at 100 nA is 0.37 V at tt;
+* its body is its own n-well tied to G (no body effect, follower gain near 1).
+XMP1 VSS A G G sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPB, tail: one unit of the bias diode (pfet_01v8 W=2 L=2), I_bias = IREF = 100 nA; its V_SD is V_SG2.
+XMPB G VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* C, integrating capacitor: top plate on G, bottom plate (met3) on P; 32 um square is 2.07 pF.
+* The charge packet the comparator gets scales with C + C_P, and D needs about 4 fC (its node and the
+* MNT units in triode); 1 pF left the 50 pA step short at tt. alpha = C/(C + C_P) is then near 0.87,
+* and the G pole hardly moves (C in series with C_P is near C_P).
+XC G P sky130_fd_pr__cap_mim_m3_1 W=32 L=32
+.ends lecto_cmdiff

@@ -1,0 +1,130 @@
+"""`make sim`: the LECTO column's step bench in plain ngspice at any process, temperature and supply.
+
+It prints each channel's T_R, O_R and flag time for a 50 pA step on 100 pA. The kit's process
+sections load nominal resistors and capacitors, so this assembles the models as the sign-off
+corners do: ss and sf with high R and C, ff and fs with low R and C, tt nominal. It prints the MIM
+capacitance density it used.
+
+Usage: python3 tools/sim.py [--corner tt|ss|ff|sf|fs] [--temp 0..70] [--vdd 1.62..1.98]
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+RC = {"tt": "nom", "ss": "high", "sf": "high", "ff": "low", "fs": "low"}
+TEMP_RANGE = (0.0, 70.0)
+VDD_RANGE = (1.62, 1.98)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def header(process, temp, vdd):
+    """The model lines of a corner, as signoff writes them."""
+    rc = RC[process]
+    rescap = "res_typical__cap_typical" if rc == "nom" else f"res_{rc}__cap_{rc}"
+    lines = [
+        f"* make sim: process {process}, resistors and capacitors {rc}, {temp:g} C, {vdd:g} V",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{process}.spice",
+        f".include {KIT}/continuous/parameters_res_{rc}.spice",
+        f".include {KIT}/continuous/parameters_cap_{rc}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/{rescap}.spice",
+        f".include {KIT}/rescap/{rescap}__lin.spice",
+        f".temp {temp:g}",
+    ]
+    return lines
+
+
+def mim_density(process):
+    """MIM capacitance per um2 (F) that the corner's parameter file gives (corner_factor = 1)."""
+    text = (KIT / "continuous" / f"parameters_cap_{RC[process]}.spice").read_text()
+    match = re.search(r"sw_cap_mim_ca\s*=\s*\{([^}]*)\}", text)
+    if not match:
+        raise SystemExit(f"no sw_cap_mim_ca in parameters_cap_{RC[process]}.spice")
+    expression = match.group(1).replace("corner_factor", "1")
+    if not re.fullmatch(r"[0-9eE.+\-* ]+", expression):
+        raise SystemExit(f"unexpected MIM expression: {expression}")
+    return float(eval(expression))  # a product and sum of literals, checked above
+
+
+def in_range(name, value, low, high):
+    if not low <= value <= high:
+        raise SystemExit(f"{name} = {value:g} is outside the specification's range {low:g} to {high:g}")
+    return value
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--vdd", type=float, default=1.8)
+    args = parser.parse_args()
+    if args.corner not in PROCESSES:
+        raise SystemExit(f"unknown corner '{args.corner}': use one of {', '.join(PROCESSES)}")
+    temp = in_range("TEMP", args.temp, *TEMP_RANGE)
+    vdd = in_range("VDD", args.vdd, *VDD_RANGE)
+    if shutil.which("ngspice") is None:
+        raise SystemExit("ngspice is not on PATH")
+
+    folder = ROOT / "build" / "sim" / f"{args.corner}_{temp:g}C_{vdd:g}V"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    deck = (ROOT / "benches" / "step.sp").read_text().splitlines()
+    out = []
+    for line in deck:
+        if line.startswith(".lib "):
+            out += header(args.corner, temp, vdd)
+        elif line.startswith(".param vdd="):
+            out.append(f".param vdd={vdd:g}")
+        elif line.startswith(".include "):
+            out.append(f".include {ROOT / 'benches' / line.split()[1]}")
+        else:
+            out.append(line)
+    (folder / "run.sp").write_text("\n".join(out) + "\n")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    print(f"MIM capacitance: {RC[args.corner]} corner, {mim_density(args.corner) * 1e15:.4g} fF/um2")
+    print(f"running the step bench in {folder.relative_to(ROOT)} ...", flush=True)
+    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / "steps.dat").exists():
+        raise SystemExit(f"ngspice failed: see {folder / 'run.log'}")
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_TEMP=f"{temp:g}")
+    post = subprocess.run(
+        [sys.executable, str(ROOT / "benches" / "post" / "steps.py")], env=env, capture_output=True, text=True
+    )
+    if post.returncode != 0:
+        raise SystemExit(f"the step bench's post script failed:\n{post.stderr}")
+    figures = {}
+    for line in post.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures.setdefault(name, []).append(float(value))
+    print(f"\nLECTO column, process {args.corner}, {temp:g} C, {vdd:g} V: 50 pA step on 100 pA")
+    print("O_R here is for this step (I_F/I_S = 1.5), with n of MP2 from the same run.")
+    print(f"{'channel':>7} {'T_R (us)':>9} {'O_R':>6} {'n MP2':>6} {'flag (ms)':>10}")
+    for k, (tr, orr, n, flag) in enumerate(
+        zip(figures["tr_ms"], figures["o_r"], figures["n_mp2"], figures["flag_ms"])
+    ):
+        shown = f"{flag:10.3f}" if flag < 1000 else "   missing"
+        print(f"{k:>7} {tr * 1e3:9.1f} {orr:6.3f} {n:6.3f} {shown}")
+
+
+if __name__ == "__main__":
+    main()
