@@ -1,7 +1,10 @@
 LECTO headroom bench: DC operating range of the differentiator, 80 pA to 10 nA
-* Project bench (design review R4): channel 0's photocurrent swept from 80 pA to 10 nA (DC). Prints
-* the least V_A (at least 0.25 V), the least V_SD of the tail MPB (VDD - V_G), the least V_SG1
-* (V_G - V_A, at least 0.2 V) and the least follower gain dV_G/dV_A along the sweep (at least 0.97).
+* Project bench (design review R4): channel 0's photocurrent at 80 pA, 160 pA, 400 pA, 1 nA, 2 nA,
+* 4 nA and 10 nA (operating points; a fine DC sweep needed gmin stepping at every point at fs_hot
+* and ran past its time-out). Prints the least V_A (at least 0.25 V), the least V_SD of the tail
+* MPB (VDD - V_G), the least V_SG1 (V_G - V_A, at least 0.2 V) and the least follower gain
+* dV_G/dV_A (at least 0.97), the gain from a second point 2% higher at each level
+* (benches/post/headroom.py).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include inc/column_dut.sp
@@ -16,23 +19,18 @@ IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
 .option gmin=1e-14 abstol=1e-14 reltol=1e-4
-.csparam vdd={vdd}
+.csparam vdd_set={vdd}
 .control
 set num_threads=1
-save a0 xcol.xk0.xch0.xd.g
-dc IPH0 80p 10n 10p
-let va = v(a0)
-let vg = v(xcol.xk0.xch0.xd.g)
-let vsd_tail = vdd - vg
-let vsg1 = vg - va
-let gain = deriv(vg) / deriv(va)
-let va_min = vecmin(va)
-let vsd_min = vecmin(vsd_tail)
-let vsg1_min = vecmin(vsg1)
-let gain_min = vecmin(gain)
-echo "va_min_v = $&va_min"
-echo "vsd_tail_min_v = $&vsd_min"
-echo "vsg1_min_v = $&vsg1_min"
-echo "follower_gain_min = $&gain_min"
+echo "$&vdd_set" > stim.txt
+* Each level and the point 2% above it: I, V_A, V_G appended to headroom.txt for the post script.
+foreach lev 80e-12 81.6e-12 160e-12 163.2e-12 400e-12 408e-12 1e-9 1.02e-9 2e-9 2.04e-9 4e-9 4.08e-9 10e-9 10.2e-9
+  alter iph0 dc = $lev
+  op
+  let va = v(a0)
+  let vg = v(xcol.xk0.xch0.xd.g)
+  echo "$lev $&va $&vg" >> headroom.txt
+end
+echo "headroom.txt written"
 .endc
 .end

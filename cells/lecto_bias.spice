@@ -3,7 +3,7 @@
 * Ports
 *   IREF  reference input: the bench sinks 50 to 150 nA (100 nA nominal) from this pin to VSS.
 *   VBP   gate line of the four differentiator tails (pfet_01v8 W=2 L=2, source VDD): each carries IREF.
-*   VBN   gate line of the comparator units (nfet_01v8 W=0.5 L=20, source VSS): 10 pA each at IREF = 100 nA.
+*   VBN   gate line of the comparator units (nfet_01v8 W=1 L=20, source VSS): 20 pA each at IREF = 100 nA.
 *   VBC   cascode gate line of the comparators' nMOS and pMOS cascodes: about 0.6 V at tt.
 *   VBI   gate line of the injector units (nfet_01v8 W=0.5 L=20, source VSS): 50 pA each (the LSB).
 *   VDD, VSS supply.
@@ -16,15 +16,16 @@
 *       -> 20 units out: 100 nA into MP0, a diode-connected tail device (W=2 L=2): VBP
 *       -> 1 unit out: 5 nA into the pMOS diode p2 of 25 units (W=2 L=8), 200 pA each
 *            -> 4 units out: 800 pA into the VBI diode, 16 injector units, 50 pA each
-*            -> 1 unit out: 200 pA into the VBN diode, 20 comparator units, 10 pA each
-*   So a tail carries IREF, the LSB is IREF/2000 and the comparator unit IREF/10000.
+*            -> 1 unit out: 200 pA into the VBN diode, 10 comparator units, 20 pA each
+*   So a tail carries IREF, the LSB is IREF/2000 and the comparator unit IREF/5000.
 *   Why not copy IREF straight from a tail-sized diode: one W=2 L=2 pair at 100 nA mismatches by
 *   about 9% (sigma, 10 seeds), which alone would take the LSB error to 25%; the four-unit W=2 L=8
 *   reference and its copy (16 um2 each) bring that part to about 3%, and cost 25 nA instead of 100.
 *   The injector unit is W=0.5 L=20, not W=0.42: in the kit's ss section an nfet_01v8 of W=0.42 and
 *   L above about 19.4 has no solution for |V_DS| under about 0.05 V, and the injector's operating
-*   point at ss does not converge with it. The comparator's units are W=0.5 L=20 for the same reason
-*   (MNT sits near 57 mV at rest), and the VBN diode is made of that unit.
+*   point at ss does not converge with it. The comparator's units are W=1 L=20 (W at least 0.44 for the
+*   same reason, and W=1 for their matching; MNT sits near 42 mV at rest), and the VBN diode is made of
+*   that unit.
 *   VBC: about 4 nA from a three-device pMOS string on VBP into a nine-device nMOS diode string
 *   (W=0.42 L=10): the V_GS of a long nMOS in moderate inversion, 0.53 to 0.67 V over the corners.
 *   Supply: IREF + 25 + 100 + 5 + 1 + about 4 nA, about 235 nA at IREF = 100 nA.
@@ -200,50 +201,30 @@ XMN4_16 VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.14
 * of uV, far under 1% of an LSB (0.36 mV); filters the diode noise above 6 kHz
 XC1 VSS VBI sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 *
-* --- VBN: one p2 unit (200 pA) into a 20-unit diode of the comparator unit ---
+* --- VBN: one p2 unit (200 pA) into a 10-unit diode of the comparator unit ---
 * p2 copy feeding VBN: 200 pA
 XMP4 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VBN reference unit 1 of 20: the comparator unit at 10 pA
-XMN5_1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 2 of 20: the comparator unit at 10 pA
-XMN5_2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 3 of 20: the comparator unit at 10 pA
-XMN5_3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 4 of 20: the comparator unit at 10 pA
-XMN5_4 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 5 of 20: the comparator unit at 10 pA
-XMN5_5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 6 of 20: the comparator unit at 10 pA
-XMN5_6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 7 of 20: the comparator unit at 10 pA
-XMN5_7 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 8 of 20: the comparator unit at 10 pA
-XMN5_8 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 9 of 20: the comparator unit at 10 pA
-XMN5_9 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 10 of 20: the comparator unit at 10 pA
-XMN5_10 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 11 of 20: the comparator unit at 10 pA
-XMN5_11 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 12 of 20: the comparator unit at 10 pA
-XMN5_12 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 13 of 20: the comparator unit at 10 pA
-XMN5_13 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 14 of 20: the comparator unit at 10 pA
-XMN5_14 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 15 of 20: the comparator unit at 10 pA
-XMN5_15 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 16 of 20: the comparator unit at 10 pA
-XMN5_16 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 17 of 20: the comparator unit at 10 pA
-XMN5_17 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 18 of 20: the comparator unit at 10 pA
-XMN5_18 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 19 of 20: the comparator unit at 10 pA
-XMN5_19 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* VBN reference unit 20 of 20: the comparator unit at 10 pA
-XMN5_20 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 0.5 pF to VSS: VBN sees 208 Mohm; holds 68 comparator gates against the swings of their
+* VBN reference unit 1 of 10: the comparator unit at 20 pA
+XMN5_1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 2 of 10: the comparator unit at 20 pA
+XMN5_2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 3 of 10: the comparator unit at 20 pA
+XMN5_3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 4 of 10: the comparator unit at 20 pA
+XMN5_4 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 5 of 10: the comparator unit at 20 pA
+XMN5_5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 6 of 10: the comparator unit at 20 pA
+XMN5_6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 7 of 10: the comparator unit at 20 pA
+XMN5_7 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 8 of 10: the comparator unit at 20 pA
+XMN5_8 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 9 of 10: the comparator unit at 20 pA
+XMN5_9 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VBN reference unit 10 of 10: the comparator unit at 20 pA
+XMN5_10 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.5 pF to VSS: VBN sees about 200 Mohm (n U_T / 200 pA); holds 36 comparator gates against the swings of their
 * drains (tens of mV through aF-level C_gd) and sets a 1.5 kHz noise corner
 XC2 VSS VBN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 *

@@ -2,13 +2,13 @@
 *
 * Ports
 *   P     return plate of the channel's integrating capacitor
-*   VBN   gate line of the nMOS units (nfet_01v8 W=0.5 L=20, 10 pA each at tt)
+*   VBN   gate line of the nMOS units (nfet_01v8 W=1 L=20, 20 pA each at tt)
 *   VBC   cascode gate line (about 0.65 V)
 *   LINE  wired-OR event line (pulled low on an event)
 *   VDD VSS
 *
-* MPP holds P with a standing current I_p from MNP (8 units). MPM copies MPP 1:1 into D against
-* MNT (9 units, I_p + I_th, theta = 1/8). Static light puts no current through C, so D rests low;
+* MPP holds P with a standing current I_p from MNP (4 units). MPM copies MPP 1:1 into D against
+* MNT (5 units, I_p + I_th, theta = 1/4). Static light puts no current through C, so D rests low;
 * a brighter step pulls P down and MPM's copy exceeds MNT's sink: D rises. Cascodes keep D's swing
 * off MPM's drain and MNT's drain (C_D under 3 fF). D drives a current-starved inverter (trip near
 * 0.35 V, no static current while D is low), an inverter, and the pull-down MND on LINE.
@@ -22,27 +22,21 @@ XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 
 XMPC D VBC M VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNC, nMOS cascode of MNT (gate on VBC): its source N stays near VBC - V_GS (0.3 V) whatever D does.
 XMNC D VBC N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MNP: 8 separate units (0.5/20, about 5% sigma each) set I_p = 8 x 10 pA on P. W = 0.5, not 0.42:
-* the kit's ss section has no solution for a 0.42/20 nfet at V_DS under about 0.05 V, and MNT sits
-* near 57 mV at rest.
-XMNP1 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP2 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP3 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP4 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP5 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP6 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP7 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNP8 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MNT: 9 separate units of the same kind sink I_p + I_th from N: theta = I_th/I_p = 1/8.
-XMNT1 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT2 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT3 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT4 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT6 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT7 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT8 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMNT9 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* MNP: 4 separate units (W=1 L=20, 20 pA each, about 2.6% sigma each) set I_p = 80 pA on P.
+* MNT: 5 units of the same kind sink I_p + I_th from N: theta = I_th/I_p = 1/4. The plan's 8 and 9
+* units (theta = 1/8) missed at one seed in ten: the rest balance's sigma is near 5% (MPP/MPM pair
+* included), so 3 sigma needs theta near 1/4; the weakest tested step (x near 0.7) clears theta +
+* 3 sigma. W=1 (not 0.42): the kit's ss section has no solution for a 0.42/20 nfet at V_DS under
+* about 0.05 V, and MNT sits near U_T ln 5 = 42 mV at rest.
+XMNP1 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP2 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP3 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP4 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT1 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT2 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT3 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT4 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MNI, input of the current-starved inverter: small gate (C_D under 3 fF); W/L = 0.42 sinks MPS's
 * 1 nA at V_GS near 0.34 V, which is the trip point of D.
 XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
