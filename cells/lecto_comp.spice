@@ -10,8 +10,11 @@
 * MPP holds P with a standing current I_p from MNP (4 units). MPM copies MPP 1:1 into D against
 * MNT (5 units, I_p + I_th, theta = 1/4). Static light puts no current through C, so D rests low;
 * a brighter step pulls P down and MPM's copy exceeds MNT's sink: D rises. Cascodes keep D's swing
-* off MPM's drain and MNT's drain (C_D under 3 fF). D drives a current-starved inverter (trip near
-* 0.35 V, no static current while D is low), an inverter, and the pull-down MND on LINE.
+* off MPM's drain and MNT's drain. The clamp MCL holds D's rest level near 0.25 V by supplying the
+* difference I_th, so MNT rests saturated: left to fall to 40 mV, D dragged N and the MNT units in
+* triode with it (about 40 fF), and a weak step's charge packet did not lift it to the trip. D drives
+* a current-starved inverter (trip near 0.38 V, no static current while D rests), an inverter, and
+* the pull-down MND on LINE.
 *
 .subckt lecto_comp P VBN VBC LINE VDD VSS
 * MPP, diode on P: 60 um2 (W=6 L=10) for about 2% sigma against MPM; its gate area is most of C_P.
@@ -37,8 +40,13 @@ XMNT2 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 XMNT3 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT4 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MCL, rest clamp of D: an nMOS follower from VDD, gate on VBC. At rest it supplies I_th (20 pA) with
+* D near VBC - V_GS (0.23 to 0.29 V over the corners), which keeps MNC and MNT saturated and D's node
+* small. In an event it turns itself off once MPM's copy exceeds MNT's sink (D up by a few n U_T).
+* W=0.5 L=20: a weak device, so D rests well under the trip; W at least 0.44 for the kit's ss section.
+XMCL VDD VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MNI, input of the current-starved inverter: small gate (C_D under 3 fF); W/L = 0.42 sinks MPS's
-* 1 nA at V_GS near 0.34 V, which is the trip point of D.
+* 1 nA at V_GS near 0.38 V, which is the trip point of D, about 0.12 V above D's rest level.
 XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MPS, the starving source: a copy of MPP (gate on P), W/L = 8 against MPP's 0.6, so about 13 x I_p.
 * It tracks I_p, so the trip point moves only n U_T ln(x) (about 11 mV) as P falls in an event;

@@ -2,10 +2,11 @@
 
   misses        windows whose latched flag disagrees with the code, over 8 channels x codes 0, 1, 2, 4
                 (row injector: none, at each of 10 seeds)
-  rest_theta    per channel: the comparator's rest offset theta_rest = I_MNT,sat / I_MPM - 1, read from
-                node N where MNT sits in triode at rest: I_MPM = I_MNT,sat (1 - exp(-V_N/U_T)), so
-                theta_rest = 1 / (exp(V_N/U_T) - 1). Nominally 1/8; it changes from seed to seed
-                (design review R7: the seed's fingerprint)
+  rest_vd_mv    per channel: D's rest level (mV) at the end of the first window's code-0 part, the
+                seed's fingerprint (design review R7). At rest the clamp MCL supplies the comparator's
+                rest balance theta_eff I_p = I_MNT,sat - I_MPM, so D = VBC - V_GS,MCL(theta_eff I_p):
+                D about n U_T (36 mV) lower means e times more theta_eff; a channel whose offset
+                reached zero would rest with D high and FLAG stuck (a miss at every code 0)
   vbi_kick_uv   per channel: the largest excursion of the core's VBI in 100 us after each code edge,
                 against its level just before (design review R9: under 1% of an LSB, about 360 uV)
   a_kick_mv     per channel: the jump of V_A within 0.2 us of each code edge (R9: under 2 mV); in
@@ -15,12 +16,9 @@
 Usage: python3 benches/post/inject.py   (reads inject.dat and stim.txt in $SIGNOFF_DIR)
 """
 
-import math
-
 import numpy as np
 
-from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir, temp_c
-from meas.figures import thermal_voltage
+from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir
 
 T0 = 21e-3  # s, first window
 PITCH = 100e-3  # s, four windows a channel
@@ -36,7 +34,6 @@ def value_at(t, y, when):
 def main():
     folder = run_dir()
     (vdd,) = read_numbers(folder / "stim.txt", 1)
-    u_t = thermal_voltage(temp_c())
     w = read_wrdata(folder / "inject.dat")
     t, flag = w["time"], w["flag"]
     if t[-1] < T0 + CHANNELS * PITCH - 1e-4:
@@ -60,8 +57,8 @@ def main():
                     kicks_a.append(abs(value_at(t, va, edge + 0.2e-6) - before_a))
                     soon = (t >= edge) & (t <= edge + 10e-6)
                     devs_a.append(float(np.abs(va[soon] - before_a).max()))
-        v_n = value_at(t, w[f"{channel_path(k)}.xc.n"], T0 + k * PITCH + REST - 0.5e-3)
-        emit("rest_theta", 1.0 / math.expm1(v_n / u_t))
+        v_d = value_at(t, w[f"{channel_path(k)}.xc.d"], T0 + k * PITCH + REST - 0.5e-3)
+        emit("rest_vd_mv", v_d * 1e3)
         emit("vbi_kick_uv", max(kicks_vbi) * 1e6)
         emit("a_kick_mv", max(kicks_a) * 1e3)
         emit("a_dev_mv", max(devs_a) * 1e3)

@@ -27,22 +27,57 @@ README's results table, from the signoff run named there.
    A's crossover at 10 nA. Fix: MP2 at W=4 L=2 (same W/L, a quarter of the gate): 61.4 and 68.4
    degrees (scratch run).
 
+4. **The source-switched injector kicked node A by 54 to 151 mV (tt).** The plan switched each
+   unit's source. Cause: the kit's charge model puts about 3 fC of channel charge in a 0.42/20 unit
+   at 50 pA, so turning a unit on or off moves about 1 fC into A (about 15 mV a unit on 70 fF), and
+   the floating source node drew its junction leakage through the units from A (3 to 8 pA off at
+   ff_hot). Fix: the units stay on with their sources at VSS and a pair of small cascode switches
+   steers each group's drain current to A or to VDD; the switch gates swing only to about 0.5 to
+   0.8 V, from a replica in each injector. Kicks now: VBI 17 uV, A 1.0 mV at tt (signoff run 1).
+5. **The kit's ss section has no solution for a 0.42/20 nfet at small V_DS.** The injector's
+   operating point at ss did not converge (NaN), and a VBC string of 0.42/20 devices had none at
+   ss. Cause: in the kit's ss section an nfet_01v8 of W = 0.42 and L above about 19.4 um has no
+   solution for |V_DS| under about 0.05 V. Fix: injector units and their reference at W=0.5 L=20,
+   comparator units at W=1 L=20 (MNT sits near 42 mV at rest), the VBC string at L = 10.
+6. **The injector's LSB missed by 25% at one seed in ten.** The first bias copied IREF into the
+   divider chain from one W=2 L=2 pair (about 9% sigma). Fix: IREF enters a diode of four W=2 L=8
+   units and one more unit copies a quarter of it (about 3% sigma); the chain runs on unit counts
+   only. Worst of 10 seeds: 14.5% (signoff run 1, row inj_current_mm).
+7. **Untrimmed, one channel in 80 flagged at rest (inject row, seed 10 of 10).** With the plan's
+   theta = 1/8 (MNP 8, MNT 9 units of 0.5/20) the inject bench's rest offsets over 10 seeds and 8
+   channels spread with a sigma of 4.9% (signoff run 1), so 3 sigma (14.6%) exceeds theta; at seed
+   10 channel 2 rested with D high, FLAG stuck, and all eight code-0 windows counted as misses.
+   Cause: the MPP/MPM pair (60 um2 each, about 3% from the kit's pMOS mismatch alone) and the nMOS
+   units together; a larger pMOS pair would lower the copy gain and the G pole (its gate area is
+   most of C_P). Fix: theta = 1/4 with MNP 4 and MNT 5 units of W=1 L=20 (20 pA each): theta is
+   about 5 sigma, and the weakest tested step (x_50p at least 0.69) still clears theta + 3 sigma;
+   removing one MNT unit still gives theta = 0, as the planted fault needs.
+
 ## Bench failures
 
-4. **The tolerance bench did not tighten gmin.** `option gmin=1e-15 abstol=1e-15` before `reset`
+8. **The tolerance bench did not tighten gmin.** `option gmin=1e-15 abstol=1e-15` before `reset`
    left T_R identical to the last digit; a check with gmin = 1e-9 in the second run also changed
    nothing. Cause: `reset` reloads the deck's own `.option` line. Fix: the option line follows
    `reset` (the 1e-9 check then moved T_R by 96%, as it must).
-5. **A post script read the supply as a waveform.** `echo "$&vdd"` after an analysis printed the
+9. **A post script read the supply as a waveform.** `echo "$&vdd"` after an analysis printed the
    node vector vdd (1,409 numbers), not the parameter. Fix: `.csparam vdd_set={vdd}` and the echo
    runs before any analysis.
-6. **The inject bench ended on its last code edge.** The transient stopped at 821 ms, the last
+10. **The inject bench ended on its last code edge.** The transient stopped at 821 ms, the last
    edge, so the kick window after it was empty and the post script stopped. Fix: 822 ms.
-7. **The line bench read the recovery 37% short** (trtol 7 let the step grow through LINE's 70 ns
+11. **The line bench read the recovery 37% short** (trtol 7 let the step grow through LINE's 70 ns
    recovery) and rounded the leakage drop to whole microvolts (difference of two `meas` results).
    Fix: `.option trtol=1`, checked against a 2 ns fixed-step run (0.2%), and the drop taken from the
    vectors themselves.
-8. **The loop cannot be opened from the cell's ports.** Node A joins MP2's drain and MP1's gate
+12. **The loop cannot be opened from the cell's ports.** Node A joins MP2's drain and MP1's gate
    inside lecto_cmdiff, so no deck can insert a probe from outside. Fix: the loop bench is a
    command bench that copies lecto_cmdiff from the netlist under test with MP2's gate on a probe
    node, and measures the return ratio by Middlebrook's double injection.
+13. **The headroom sweep timed out at fs_hot.** A 992-point DC sweep needed dynamic gmin stepping at
+    every point at fs_hot and had not finished after 30 minutes (signoff run 1). Fix: seven operating
+    points from 80 pA to 10 nA, each with a point 2% above it for the follower gain (5.7 s at fs_hot).
+14. **The headroom loop lost its vectors.** A `let` vector made after one `op` is not visible after
+    the next `op`, which makes a new current plot. Fix: each point is appended to a file with
+    `echo ... >>`, and a post script computes the figures.
+15. **A small figure was taken for a missing unit prefix.** signoff read the flag time (0.19 ms
+    against 20 ms) and the leakage drop (0.01 mV against 50 mV) as possibly mis-scaled. They are
+    right as printed, so their benches list them in as_printed.
