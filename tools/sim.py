@@ -52,16 +52,29 @@ def header(process, temp, vdd):
     return lines
 
 
-def mim_density(process):
-    """MIM capacitance per um2 (F) that the corner's parameter file gives (corner_factor = 1)."""
+def corner_parameter(process, name):
+    """A MIM parameter of the corner's capacitor file, evaluated with corner_factor = 1."""
     text = (KIT / "continuous" / f"parameters_cap_{RC[process]}.spice").read_text()
-    match = re.search(r"sw_cap_mim_ca\s*=\s*\{([^}]*)\}", text)
+    match = re.search(rf"{name}\s*=\s*\{{([^}}]*)\}}", text)
     if not match:
-        raise SystemExit(f"no sw_cap_mim_ca in parameters_cap_{RC[process]}.spice")
+        raise SystemExit(f"no {name} in parameters_cap_{RC[process]}.spice")
     expression = match.group(1).replace("corner_factor", "1")
     if not re.fullmatch(r"[0-9eE.+\-* ]+", expression):
-        raise SystemExit(f"unexpected MIM expression: {expression}")
+        raise SystemExit(f"unexpected {name} expression: {expression}")
     return float(eval(expression))  # a product and sum of literals, checked above
+
+
+def mim_report(process):
+    """The corner's MIM density and the integrating capacitor's value, as the kit's model computes it."""
+    density = corner_parameter(process, "sw_cap_mim_ca")
+    grow = corner_parameter(process, "sw_cap_mim_dw") * 1e6
+    cell = (ROOT / "cells" / "lecto_cmdiff.spice").read_text()
+    match = re.search(r"^XC G P sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", cell, flags=re.M)
+    if not match:
+        raise SystemExit("no integrating capacitor XC in cells/lecto_cmdiff.spice")
+    w, l = (float(x) for x in match.groups())
+    farads = density * (w + grow) * (l + grow)
+    return f"MIM capacitance: {RC[process]} corner, {density * 1e15:.4g} fF/um2; C of lecto_cmdiff {farads * 1e12:.3f} pF"
 
 
 def in_range(name, value, low, high):
@@ -100,7 +113,7 @@ def main():
             out.append(line)
     (folder / "run.sp").write_text("\n".join(out) + "\n")
     (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"MIM capacitance: {RC[args.corner]} corner, {mim_density(args.corner) * 1e15:.4g} fF/um2")
+    print(mim_report(args.corner))
     print(f"running the step bench in {folder.relative_to(ROOT)} ...", flush=True)
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(run.stdout + run.stderr)

@@ -14,8 +14,9 @@ README's results table, from the signoff run named there.
    packet of a 50 pA step, about (C + C_P) n U_T (x - theta - theta ln(x/theta)), was 4 to 5 fC
    against the 4 fC needed. Fix: C = 2 pF (32 um square; the packet scales with C + C_P and alpha
    rises to about 0.87, while the G pole hardly moves because C in series with C_P stays near
-   C_P) and VBC lowered to about 0.5 V so that N stops rising, and D leaves N, at about 0.15 V.
-   With both, the scratch channel flagged in 0.18 ms.
+   C_P); in the scratch run VBC was also lowered from 0.65 to 0.5 V so that N stopped rising, and D
+   left N, earlier; with both the scratch channel flagged in 0.18 ms. The bias cell now gives
+   VBC = 0.60 V at tt, and item 8 below removed the cause itself.
 2. **The starved inverter had no bias in the comparator's ports.** The plan's lecto_comp ports
    (P VBN VBC LINE VDD VSS) carry no pMOS bias for the starving source. Fix: the starving source
    MPS is a copy of MPP with its gate on P (W/L 8 against 0.6, about 13 I_p). It tracks I_p, and as
@@ -49,35 +50,47 @@ README's results table, from the signoff run named there.
    10 channel 2 rested with D high, FLAG stuck, and all eight code-0 windows counted as misses.
    Cause: the MPP/MPM pair (60 um2 each, about 3% from the kit's pMOS mismatch alone) and the nMOS
    units together; a larger pMOS pair would lower the copy gain and the G pole (its gate area is
-   most of C_P). Fix: theta = 1/4 with MNP 4 and MNT 5 units of W=1 L=20 (20 pA each): theta is
-   about 5 sigma, and the weakest tested step (x_50p at least 0.69) still clears theta + 3 sigma;
-   removing one MNT unit still gives theta = 0, as the planted fault needs.
+   most of C_P). Fix: theta = 1/4 with MNP 4 and MNT 5 units of W=1 L=20 (20 pA each): the sigma
+   fell to 4.1% (signoff run 2), so theta is about 6 sigma; removing one MNT unit still gives
+   theta = 0, as the planted fault needs.
+8. **With theta = 1/4, code 1 missed in channels with a high rest offset, and one ss_cold channel
+   never flagged (signoff run 2).** At six seeds of ten the code-1 window missed in the channels
+   whose rest offset read 0.26 to 0.31, and the step bench gave no flag at ss_cold. Cause: charge,
+   not the DC threshold (x for code 1 is near 0.69): the packet above threshold, about
+   (C + C_P) n U_T (x - theta - theta ln(x/theta)), fell by a factor near 2.7, while D still had to
+   rise from about 40 mV through the region where MNC and the MNT units are in triode (about 40 fF).
+   Fix: the clamp MCL, an nMOS follower from VDD with its gate on VBC, supplies I_th at rest and holds
+   D near 0.25 V (0.23 to 0.29 V over the corners), so MNT rests saturated and D's node is a few fF;
+   in an event it turns itself off as MPM's copy passes MNT's sink. In a scratch channel bench the
+   50 pA step then flagged at all five processes (0.08 to 0.20 ms), where ss at 0 C had not flagged,
+   and a 30 pA step flagged at tt; the starved inverter's trip (MNI W=0.42 L=1) stays near 0.38 V,
+   about 0.1 V above D's rest level, and FLAG stayed low at rest at every process.
 
 ## Bench failures
 
-8. **The tolerance bench did not tighten gmin.** `option gmin=1e-15 abstol=1e-15` before `reset`
+9. **The tolerance bench did not tighten gmin.** `option gmin=1e-15 abstol=1e-15` before `reset`
    left T_R identical to the last digit; a check with gmin = 1e-9 in the second run also changed
    nothing. Cause: `reset` reloads the deck's own `.option` line. Fix: the option line follows
    `reset` (the 1e-9 check then moved T_R by 96%, as it must).
-9. **A post script read the supply as a waveform.** `echo "$&vdd"` after an analysis printed the
+10. **A post script read the supply as a waveform.** `echo "$&vdd"` after an analysis printed the
    node vector vdd (1,409 numbers), not the parameter. Fix: `.csparam vdd_set={vdd}` and the echo
    runs before any analysis.
-10. **The inject bench ended on its last code edge.** The transient stopped at 821 ms, the last
+11. **The inject bench ended on its last code edge.** The transient stopped at 821 ms, the last
    edge, so the kick window after it was empty and the post script stopped. Fix: 822 ms.
-11. **The line bench read the recovery 37% short** (trtol 7 let the step grow through LINE's 70 ns
+12. **The line bench read the recovery 37% short** (trtol 7 let the step grow through LINE's 70 ns
    recovery) and rounded the leakage drop to whole microvolts (difference of two `meas` results).
    Fix: `.option trtol=1`, checked against a 2 ns fixed-step run (0.2%), and the drop taken from the
    vectors themselves.
-12. **The loop cannot be opened from the cell's ports.** Node A joins MP2's drain and MP1's gate
+13. **The loop cannot be opened from the cell's ports.** Node A joins MP2's drain and MP1's gate
    inside lecto_cmdiff, so no deck can insert a probe from outside. Fix: the loop bench is a
    command bench that copies lecto_cmdiff from the netlist under test with MP2's gate on a probe
    node, and measures the return ratio by Middlebrook's double injection.
-13. **The headroom sweep timed out at fs_hot.** A 992-point DC sweep needed dynamic gmin stepping at
+14. **The headroom sweep timed out at fs_hot.** A 992-point DC sweep needed dynamic gmin stepping at
     every point at fs_hot and had not finished after 30 minutes (signoff run 1). Fix: seven operating
     points from 80 pA to 10 nA, each with a point 2% above it for the follower gain (5.7 s at fs_hot).
-14. **The headroom loop lost its vectors.** A `let` vector made after one `op` is not visible after
+15. **The headroom loop lost its vectors.** A `let` vector made after one `op` is not visible after
     the next `op`, which makes a new current plot. Fix: each point is appended to a file with
     `echo ... >>`, and a post script computes the figures.
-15. **A small figure was taken for a missing unit prefix.** signoff read the flag time (0.19 ms
+16. **A small figure was taken for a missing unit prefix.** signoff read the flag time (0.19 ms
     against 20 ms) and the leakage drop (0.01 mV against 50 mV) as possibly mis-scaled. They are
     right as printed, so their benches list them in as_printed.
