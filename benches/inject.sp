@@ -5,8 +5,9 @@ LECTO inject bench: the test-mode code waveform, one channel at a time, in the d
 * the code for 15 ms, so every code is a step from the 100 pA pedestal. A flag seen in the last 15 ms
 * of a window is latched; a miss is a window whose latch disagrees with the code (flag at code 0, or
 * none at 1, 2, 4). benches/post/inject.py prints misses, each channel's rest level of D, which
-* carries its rest offset against theta (the seed's fingerprint, design review R7), and the kicks of
-* VBI and node A at each code edge (R9).
+* carries its rest offset against theta (the seed's fingerprint, design review R7), the kicks of
+* VBI and node A at each code edge (R9), and in each channel's code-1 window the peak of V(D), the
+* peak of the second inverter's output, the least LINE and the FLAG width (R2).
 * Code line k, bit b rises at 21 ms + k x 100 ms + window x 25 ms + 10 ms (1 ns edges) for 15 ms.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -55,9 +56,11 @@ set wr_singlescale
 set wr_vecnames
 save flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
 + xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
++ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
 tran 20u 822m 0 100u
 wrdata inject.dat flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
 + xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
++ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
 echo "inject.dat written"
 .endc
 .end

@@ -7,18 +7,22 @@
                 rest balance theta_eff I_p = I_MNT,sat - I_MPM, so D = VBC - V_GS,MCL(theta_eff I_p):
                 D about n U_T (36 mV) lower means e times more theta_eff; a channel whose offset
                 reached zero would rest with D high and FLAG stuck (a miss at every code 0)
-  vbi_kick_uv   per channel: the largest excursion of the core's VBI in 100 us after each code edge,
+  vbi_kick_uv   at each code edge (six a channel): the largest excursion of the core's VBI in 100 us,
                 against its level just before (design review R9: under 1% of an LSB, about 360 uV)
-  a_kick_mv     per channel: the jump of V_A within 0.2 us of each code edge (R9: under 2 mV); in
+  a_kick_mv     at each code edge: the jump of V_A within 0.2 us of the edge (R9: under 2 mV); in
                 0.2 us the code's own current (at most 200 pA on about 120 fF) moves V_A by 0.33 mV
   a_dev_mv      per channel: the largest excursion of V_A in 10 us after a code edge, for the record:
                 it holds the code current's own ramp and the loop's answer as well as any charge kick
+  d_peak_v, o2_peak_v, line_min_v, flag_width_ms
+                per channel, in its code-1 window (the weakest code): the peak of V(D), the peak of
+                the second inverter's output, the least LINE and the FLAG width (design review R2)
 Usage: python3 benches/post/inject.py   (reads inject.dat and stim.txt in $SIGNOFF_DIR)
 """
 
 import numpy as np
 
 from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir
+from meas.figures import flag_width
 
 T0 = 21e-3  # s, first window
 PITCH = 100e-3  # s, four windows a channel
@@ -42,7 +46,7 @@ def main():
     for k in range(CHANNELS):
         vbi = w[f"xcol.xk{k // 4}.vbi"]
         va = w[f"a{k}"]
-        kicks_vbi, kicks_a, devs_a = [], [], []
+        devs_a = []
         for n, code in enumerate(CODES):
             start = T0 + k * PITCH + n * WINDOW
             latch = (t >= start + REST) & (t <= start + WINDOW)
@@ -52,16 +56,21 @@ def main():
                 for edge in (start + REST, start + WINDOW):
                     before_vbi = value_at(t, vbi, edge - 1e-6)
                     near = (t >= edge) & (t <= edge + 100e-6)
-                    kicks_vbi.append(float(np.abs(vbi[near] - before_vbi).max()))
+                    emit("vbi_kick_uv", float(np.abs(vbi[near] - before_vbi).max()) * 1e6)
                     before_a = value_at(t, va, edge - 1e-6)
-                    kicks_a.append(abs(value_at(t, va, edge + 0.2e-6) - before_a))
+                    emit("a_kick_mv", abs(value_at(t, va, edge + 0.2e-6) - before_a) * 1e3)
                     soon = (t >= edge) & (t <= edge + 10e-6)
                     devs_a.append(float(np.abs(va[soon] - before_a).max()))
         v_d = value_at(t, w[f"{channel_path(k)}.xc.d"], T0 + k * PITCH + REST - 0.5e-3)
         emit("rest_vd_mv", v_d * 1e3)
-        emit("vbi_kick_uv", max(kicks_vbi) * 1e6)
-        emit("a_kick_mv", max(kicks_a) * 1e3)
         emit("a_dev_mv", max(devs_a) * 1e3)
+        code1 = T0 + k * PITCH + CODES.index(1) * WINDOW
+        sel = (t >= code1 + REST) & (t <= code1 + WINDOW)
+        emit("d_peak_v", float(w[f"{channel_path(k)}.xc.d"][sel].max()))
+        emit("o2_peak_v", float(w[f"{channel_path(k)}.xc.o2"][sel].max()))
+        emit("line_min_v", float(w["line"][sel].min()))
+        span = (t >= code1 + REST - 1e-4) & (t <= code1 + WINDOW)
+        emit("flag_width_ms", flag_width(t[span], flag[span], vdd, code1 + REST).value * 1e3)
     emit("misses", misses)
 
 

@@ -20,16 +20,17 @@ the drawn core come next; the model, the self-test sequencer and the datasheet a
 
   Iph_k (bench photodiode, 50 fF)
     |  A_k
-    +------ lecto_cmdiff -------------------+       +------ lecto_comp ------------------------+
-    |       MP2  VDD->A, gate G (mirror)    |   P   | MPP diode on P, MNP 8 units: I_p          |
-    |       MP1  lvt follower A->G, own well|-------| MPM copy of MPP -> D <- MNT 9 units       |  D
-    |       MPB  tail I_bias into G         |       | cascodes on MPM and MNT (gates on VBC)    |---> starved inverter
-    |       C    2 pF MIM, G -> P           |       +------------------------------------------+     -> inverter -> MND --+
-    |                                                                                                                 |
-    +------ lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)                    |
-                                                                                                                      |
-  lecto_bias (IREF from the bench) -> VBP (tails), VBN (comparator units), VBC (cascodes), VBI (injector units)        |
-  lecto_pullup: res_high_po VDD -> LINE <------------------------------- LINE (wired-OR, low on an event) <-----------+
+    +-- lecto_cmdiff ----------------------+      +-- lecto_comp -------------------------------+
+    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP diode on P; MNP 4 units sink I_p       |
+    |   MP1  lvt follower A -> G, own well |------|  MPM copy of MPP -> D <- MNT 5 units         |  D
+    |   MPB  tail, I_bias into G           |      |  cascodes on MPM and MNT, gates on VBC      |--> starved inverter
+    |   C    2 pF MIM, G -> P              |      |  MCL rest clamp of D, gate on VBC           |    -> inverter -> MND
+    |                                      |      +---------------------------------------------+
+    |
+    +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
+
+  lecto_bias (IREF from the bench): VBP (tails), VBN (comparator units), VBC (cascodes, clamp), VBI (injector)
+  lecto_pullup: res_high_po VDD -> LINE  <----  LINE (wired-OR, low on an event)  <----  MND of every channel
   lecto_schmitt: LINE -> FLAG (high on an event)
 ```
 
@@ -46,7 +47,8 @@ sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R a
 schematic (the core is not drawn yet, so rows marked "extracted" are met on the schematic only).
 Its verdict was SIGNOFF FAIL: model_tr (not built) and the plan's two headroom rows at the cold and
 hot corners failed, and only model_tr was on signoff/pending then. The headroom rows are now listed
-there too, with their best figures, for the corners issue. CI_VERDICT
+there too, with their best figures, for the corners issue. The CI run on a fresh clone of commit 48f16d0 (`.ci/run`, 17 minutes) ended SIGNOFF OPEN with the
+same figures.
 
 | row (locked unless marked project) | limit | at tt | worst over the corners | state |
 |---|---|---|---|---|
@@ -83,6 +85,24 @@ least charge packet at P for a full pulse 20 fC (P-node bench); 1.3 nA step T_R 
 Bench times at tt in that run (8 runs at once on 8 cores): step 149 s, weak 94 s, ratio 106 s,
 quiet 59 s, settle 49 s, idle 7 s, tol 198 s, inject 177 s a seed, loop 2 s, headroom 13 s,
 pnode 71 s, line and line_leak 1 s, injcur 20 s.
+
+## Where the design departs from the plan
+
+Each change has its failure note in docs/failures.md (what failed, its cause, its fix):
+
+- C is 2 pF (32 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small (item 1).
+- MP2 is W=4 L=2 (same W/L as planned, a quarter of the gate on G): 45 degrees of phase margin at
+  10 nA with W=8 L=4 (item 3).
+- The comparator's threshold is theta = 1/4 with MNP 4 and MNT 5 units of W=1 L=20 (20 pA each), not
+  1/8 with 8 and 9 units: the rest balance's sigma is near 4 to 5%, so 1/8 left one channel in 80
+  flagging at rest (item 7).
+- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V, so MNT rests
+  saturated and a weak step's packet reaches the trip (item 8). The starved inverter's source is a
+  copy of MPP on P, since the comparator has no pMOS bias port (item 2).
+- The injector steers its units' drain currents between A and VDD; the units stay on with their
+  gates on VBI and their sources at VSS (source switching kicked A by 54 to 151 mV, item 4). Its
+  units are W=0.5 L=20 (item 5).
+- lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
 
 ## Use
 
