@@ -8,6 +8,11 @@
 *   LINE                  wired-OR event line
 *   VDD VSS
 *
+.include lecto_bias.spice
+.include lecto_cmdiff.spice
+.include lecto_comp.spice
+.include lecto_inj.spice
+.include lecto_channel.spice
 .subckt lecto_core A0 A1 A2 A3 PED C0_0 C1_0 C2_0 C0_1 C1_1 C2_1 C0_2 C1_2 C2_2 C0_3 C1_3 C2_3
 + IREF LINE VDD VSS
 XB IREF VBP VBN VBC VBI VDD VSS lecto_bias
