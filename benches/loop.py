@@ -118,7 +118,8 @@ def deck(header, netlist, cmdiff_loop, channel_loop):
 VDD vdd 0 {{vdd}}
 IREF iref 0 100n
 XB iref vbp vbn vbc vbi vdd 0 lecto_bias
-XCH a 0 0 0 0 vbp vbn vbc vbi line vdd 0 x y lecto_channel_loop cwa={{cwa}}
+XCH a 0 0 0 0 vbp vbn vbc vbi line vdd 0 x y lecto_channel_loop
+CWA a 0 {{cwa}}
 XPU line vdd 0 lecto_pullup
 CPD a 0 50f
 IPH a 0 {{iph}}

@@ -6,16 +6,11 @@
 *   VBP VBN VBC VBI  bias lines from the core's lecto_bias
 *   LINE           wired-OR event line
 *   VDD VSS
-* Parameters
-*   cwa   wire load at node A until the core is drawn (the loop bench sets 0 and 20 fF)
-*   cwp   wire and bottom-plate load at P until the core is drawn
+* The wire loads at A and P are not drawn here: the extracted core carries them (the schematic runs
+* without them; the benches add the pixel's wire at A where a row asks for it).
 *
-.subckt lecto_channel A PED C0 C1 C2 VBP VBN VBC VBI LINE VDD VSS cwa=20f cwp=20f
+.subckt lecto_channel A PED C0 C1 C2 VBP VBN VBC VBI LINE VDD VSS
 XD A P VBP VDD VSS lecto_cmdiff
 XC P VBN VBC LINE VDD VSS lecto_comp
 XI A PED C0 C1 C2 VBI VDD VSS lecto_inj
-* Wire load at A (routing to the pixel, guard ring), one explicit capacitor: goes when the core is drawn.
-CWA A VSS {cwa}
-* Wire load at P (MIM bottom plate to substrate, routing): goes when the core is drawn.
-CWP P VSS {cwp}
 .ends lecto_channel

@@ -1,15 +1,10 @@
-* The LECTO column as every column bench uses it: eight bench photodiodes (a current source
+* The LECTO column as every column bench uses it (lecto_core.spice includes its own children): eight bench photodiodes (a current source
 * from A_k, defined by the deck as IPH_k, plus 50 fF of junction capacitance), two bias references
 * of 100 nA sunk from IREF0 and IREF1, 100 fF of wire on LINE, 20 fF of load on FLAG.
 * The deck defines VDD, the photocurrents IPH0..IPH7 and the test lines ped, c0_k, c1_k, c2_k.
-.include ../../cells/lecto_cmdiff.spice
-.include ../../cells/lecto_comp.spice
-.include ../../cells/lecto_inj.spice
-.include ../../cells/lecto_bias.spice
+.include ../../cells/lecto_core.spice
 .include ../../cells/lecto_pullup.spice
 .include ../../cells/lecto_schmitt.spice
-.include ../../cells/lecto_channel.spice
-.include ../../cells/lecto_core.spice
 .include ../../cells/lecto_column.spice
 XCOL a0 a1 a2 a3 a4 a5 a6 a7 ped
 + c0_0 c1_0 c2_0 c0_1 c1_1 c2_1 c0_2 c1_2 c2_2 c0_3 c1_3 c2_3
