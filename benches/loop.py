@@ -1,18 +1,22 @@
 """LECTO loop bench: phase margin of the differentiator's loop (row phase_margin, loop.pm_deg).
 
-The loop runs A -> MP1 (follower) -> G -> MP2's gate -> MP2's drain -> A. It is broken at MP2's gate:
-a copy of lecto_cmdiff from the netlist under test has MP2's gate on a new node LOOPX, and the probe
-sits between LOOPX (load side) and G (driver side): a series voltage source VI and a current source
+The loop runs A -> MP1 (follower) -> G -> MP2's gate -> MP2's drain -> A. It is broken at MP2's gate
+of channel 0 inside the core under test: the core's netlist (the extracted one where the core is
+drawn, else the schematic, flattened here) is copied as lecto_core_loop, with that one device's gate
+moved to a new port LOOPX and the net it left (G of channel 0) brought out as a port GX. The probe
+sits between LOOPX (load side) and GX (driver side): a series voltage source VI and a current source
 II into LOOPX (Middlebrook's double injection, as Tian's method does it). Two AC runs give
-  T_v = -v(G) / v(LOOPX)                  with VI = 1, II = 0
-  T_i = i(VI) / (1 - i(VI))               with VI = 0, II = 1 (i(VI): the current from LOOPX into G)
+  T_v = -v(GX) / v(LOOPX)                 with VI = 1, II = 0
+  T_i = i(VI) / (1 - i(VI))               with VI = 0, II = 1 (i(VI): the current from LOOPX into GX)
   T   = (T_v T_i - 1) / (T_v + T_i + 2)   the loop's return ratio, bilateral parts included.
-The fixture is one channel as lecto_channel composes it (with the broken copy of lecto_cmdiff),
-the bias cell with IREF = 100 nA, the line pull-up, and the bench photodiode (50 fF). Cases: the
-photocurrent at 100 pA and 10 nA, the channel's wire load at A at 0 and 20 fF (design review R5).
-It prints pm_deg (and fc_khz) for each case; a case with no unity crossing prints the failing -1.
+MP2 of channel 0 is found by what it is: the one pfet_01v8 (not lvt) with one diffusion on A0 and the
+other on VDD. The fixture: the whole core with IREF = 100 nA, the line pull-up, the bench photodiodes
+(50 fF at each A) with 100 pA in channels 1 to 3. Cases: channel 0's photocurrent at 100 pA and 10 nA,
+with 0 and 20 fF of extra wire at A0 on top of the 50 fF photodiode and what the extraction carries
+(design review R5). It prints pm_deg (and fc_khz) for each case; a case with no unity crossing prints
+the failing -1.
 
-Run by signoff as a command bench (cell = the leaf blocks): it reads $SIGNOFF_HEADER and
+Run by signoff as a command bench (cell = the core and the pull-up): it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and exits non-zero when a simulation fails.
 """
 
@@ -31,75 +35,93 @@ from meas.figures import format_figure, phase_margin  # noqa: E402
 from meas.wave import read_wrdata  # noqa: E402
 
 CASES = [(100e-12, 0.0), (100e-12, 20e-15), (10e-9, 0.0), (10e-9, 20e-15)]
+CORE_PORTS = ("A0 A1 A2 A3 PED C0_0 C1_0 C2_0 C0_1 C1_1 C2_1 C0_2 C1_2 C2_2 C0_3 C1_3 C2_3 "
+              "IREF LINE VDD VSS").split()
 
 
-def subckt(text, name):
-    """The lines of .subckt NAME ... .ends in a netlist, with continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    lines = joined.splitlines()
-    for i, line in enumerate(lines):
+def subcircuits(text):
+    """{name: (ports, body lines)} of every .subckt in a netlist, continuation lines joined."""
+    lines = re.sub(r"\n\+", " ", text).splitlines()
+    found = {}
+    name = None
+    for line in lines:
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            for j in range(i + 1, len(lines)):
-                if lines[j].split()[:1] and lines[j].split()[0].lower() == ".ends":
-                    return lines[i : j + 1]
-    raise SystemExit(f"no subcircuit {name} in the netlist under test")
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            name = words[1].lower()
+            found[name] = ([w for w in words[2:] if "=" not in w], [])
+        elif key == ".ends":
+            name = None
+        elif name is not None:
+            found[name][1].append(words)
+    return found
 
 
-def broken_cmdiff(lines):
-    """lecto_cmdiff renamed lecto_cmdiff_loop, MP2's gate moved to LOOPX, ports LOOPX and G added.
+def flatten(subs, name, prefix="", nets=None):
+    """Leaf device lines of subcircuit NAME, hierarchy expanded, inner nets renamed PREFIX_net.
 
-    MP2 is the one regular pMOS with one diffusion on port A and the other on port VDD.
+    A leaf is any instance whose model is not a subcircuit of this netlist (the kit's devices). Each
+    comes back as a word list; node words are the renamed nets.
     """
-    head = lines[0].split()
-    ports = head[2:]
-    if [p.upper() for p in ports] != ["A", "P", "VBP", "VDD", "VSS"]:
-        raise SystemExit(f"lecto_cmdiff ports are {ports}, expected A P VBP VDD VSS")
-    out = [".subckt lecto_cmdiff_loop A P VBP VDD VSS LOOPX G"]
-    found = []
-    gate = None
-    for line in lines[1:-1]:
-        words = line.split()
-        if words and words[0][0] in "xXmM" and any("pfet_01v8" == w.lower().split("sky130_fd_pr__")[-1] for w in words):
-            d, g, s = words[1], words[2], words[3]
-            if {d.upper(), s.upper()} == {"A", "VDD"}:
-                found.append(words[0])
-                gate = g
-                words[2] = "LOOPX"
-                line = " ".join(words)
-        out.append(line)
+    ports, body = subs[name]
+    nets = nets or {p.upper(): p for p in ports}
+
+    def net(n):
+        return nets.get(n.upper(), f"{prefix}{n}")
+
+    devices = []
+    for words in body:
+        head = words[0]
+        if head[0] in "xX":
+            nodes = [w for w in words[1:] if "=" not in w]
+            model = nodes[-1].lower()
+            if model in subs:
+                inner_ports = subs[model][0]
+                if len(nodes) - 1 != len(inner_ports):
+                    raise SystemExit(f"{head}: {len(nodes) - 1} nodes for {model}'s {len(inner_ports)} ports")
+                mapping = {p.upper(): net(n) for p, n in zip(inner_ports, nodes[:-1])}
+                devices += flatten(subs, model, f"{prefix}{head}_", mapping)
+                continue
+            devices.append([f"{head[0]}{prefix}{head[1:]}"] + [net(n) for n in nodes[:-1]] + [nodes[-1]]
+                           + [w for w in words[1:] if "=" in w])
+        elif head[0] in "cCrRmM":
+            count = {"c": 2, "r": 2, "m": 4}[head[0].lower()]
+            devices.append([f"{head[0]}{prefix}{head[1:]}"] + [net(n) for n in words[1 : 1 + count]]
+                           + words[1 + count :])
+        else:
+            raise SystemExit(f"unexpected line in {name}: {' '.join(words)}")
+    return devices
+
+
+def broken_core(netlist_text):
+    """lecto_core_loop: the core flattened, MP2 of channel 0 with its gate on LOOPX, its old gate as GX."""
+    subs = subcircuits(netlist_text)
+    if "lecto_core" not in subs:
+        raise SystemExit("no subcircuit lecto_core in the netlist under test")
+    ports = subs["lecto_core"][0]
+    if [p.upper() for p in ports] != CORE_PORTS:
+        raise SystemExit(f"lecto_core ports are {ports}, expected {' '.join(CORE_PORTS)}")
+    devices = flatten(subs, "lecto_core")
+    by_port = {p.upper(): p for p in ports}
+    a0, vdd = by_port["A0"], by_port["VDD"]
+    found = [
+        d for d in devices
+        if d[0][0] in "xX" and d[5].lower().endswith("__pfet_01v8") and {d[1], d[3]} == {a0, vdd}
+    ]
     if len(found) != 1:
-        raise SystemExit(f"expected one pfet_01v8 between A and VDD (MP2) in lecto_cmdiff, found {found}")
-    if gate.upper() != "G":
-        raise SystemExit(f"MP2's gate is on {gate}, expected G")
-    out.append(".ends lecto_cmdiff_loop")
-    return out
+        raise SystemExit(f"expected one pfet_01v8 between A0 and VDD (MP2 of channel 0), found {len(found)}")
+    mp2 = found[0]
+    gate = mp2[2]
+    mp2[2] = "LOOPX"
+    lines = [" ".join([".subckt", "lecto_core_loop"] + ports + ["LOOPX", gate])]
+    lines += [" ".join(d) for d in devices]
+    lines.append(".ends lecto_core_loop")
+    return lines, mp2[0], gate
 
 
-def channel_fixture():
-    """lecto_channel from cells/, renamed lecto_channel_loop, with the broken lecto_cmdiff_loop in it.
-
-    The probe's two nodes become two more ports, LOOPX and GX, after the channel's own.
-    """
-    lines = subckt((ROOT / "cells" / "lecto_channel.spice").read_text(), "lecto_channel")
-    words = lines[0].split()
-    ports = [w for w in words[2:] if "=" not in w]
-    params = [w for w in words[2:] if "=" in w]
-    out = [" ".join([".subckt", "lecto_channel_loop"] + ports + ["LOOPX", "GX"] + params)]
-    uses = 0
-    for line in lines[1:-1]:
-        words = line.split()
-        if words and words[-1].lower() == "lecto_cmdiff":
-            line = " ".join(words[:-1] + ["LOOPX", "GX", "lecto_cmdiff_loop"])
-            uses += 1
-        out.append(line)
-    if uses != 1:
-        raise SystemExit(f"lecto_channel should hold one lecto_cmdiff, found {uses}")
-    out.append(".ends lecto_channel_loop")
-    return out
-
-
-def deck(header, netlist, cmdiff_loop, channel_loop):
+def deck(header, netlist, core_loop):
     cases = []
     for n, (iph, cwa) in enumerate(CASES, start=1):
         for run, (va, ia) in enumerate(((1, 0), (0, 1)), start=1):
@@ -112,17 +134,21 @@ def deck(header, netlist, cmdiff_loop, channel_loop):
     return f"""LECTO loop bench (written by benches/loop.py)
 .include {header}
 .include {netlist}
-{chr(10).join(cmdiff_loop)}
-{chr(10).join(channel_loop)}
+{chr(10).join(core_loop)}
 .param iph=100p cwa=20f va=1 ia=0
 VDD vdd 0 {{vdd}}
 IREF iref 0 100n
-XB iref vbp vbn vbc vbi vdd 0 lecto_bias
-XCH a 0 0 0 0 vbp vbn vbc vbi line vdd 0 x y lecto_channel_loop
-CWA a 0 {{cwa}}
+XCORE a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 x y lecto_core_loop
 XPU line vdd 0 lecto_pullup
-CPD a 0 50f
-IPH a 0 {{iph}}
+CPD0 a0 0 50f
+CPD1 a1 0 50f
+CPD2 a2 0 50f
+CPD3 a3 0 50f
+CWA a0 0 {{cwa}}
+IPH0 a0 0 {{iph}}
+IPH1 a1 0 100p
+IPH2 a2 0 100p
+IPH3 a3 0 100p
 VI x y DC 0 AC {{va}}
 II 0 x DC 0 AC {{ia}}
 .option gmin=1e-14 abstol=1e-14 reltol=1e-4
@@ -147,13 +173,9 @@ def loop_gain(folder, n):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    netlist_text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    text = deck(
-        os.environ["SIGNOFF_HEADER"],
-        os.environ["SIGNOFF_NETLIST"],
-        broken_cmdiff(subckt(netlist_text, "lecto_cmdiff")),
-        channel_fixture(),
-    )
+    core_loop, mp2, gate = broken_core(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    print(f"loop broken at {mp2}'s gate (net {gate}) of the core under test")
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core_loop)
     (folder / "loop.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "loop.log").write_text(result.stdout + result.stderr)

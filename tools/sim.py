@@ -5,7 +5,10 @@ sections load nominal resistors and capacitors, so this assembles the models as 
 corners do: ss and sf with high R and C, ff and fs with low R and C, tt nominal. It prints the MIM
 capacitance density it used.
 
-Usage: python3 tools/sim.py [--corner tt|ss|ff|sf|fs] [--temp 0..70] [--vdd 1.62..1.98]
+With --core NETLIST (`make pex`), the extracted core netlist stands in for cells/lecto_core.spice in
+both cores of the column; the pull-up and the Schmitt trigger stay schematics.
+
+Usage: python3 tools/sim.py [--corner tt|ss|ff|sf|fs] [--temp 0..70] [--vdd 1.62..1.98] [--core NETLIST]
 """
 
 import argparse
@@ -77,38 +80,70 @@ def mim_report(process):
     return f"MIM capacitance: {RC[process]} corner, {density * 1e15:.4g} fF/um2; C of lecto_cmdiff {farads * 1e12:.3f} pF"
 
 
-def in_range(name, value, low, high):
+def in_range(name, text, low, high):
+    """TEXT as a number within [low, high], or a stop that names the allowed range."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise SystemExit(f"{name} = {text!r} is not a number: use {low:g} to {high:g}") from None
     if not low <= value <= high:
         raise SystemExit(f"{name} = {value:g} is outside the specification's range {low:g} to {high:g}")
     return value
 
 
+def deck_lines(path, core):
+    """The lines of a deck with its .include files inlined (paths resolved from each file's folder).
+
+    The kit's .lib line is left for the caller; with core set, the include of cells/lecto_core.spice
+    becomes an include of that netlist (by absolute path).
+    """
+    out = []
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".include "):
+            target = (path.parent / line.split()[1]).resolve()
+            if core is not None and target == (ROOT / "cells" / "lecto_core.spice").resolve():
+                out.append(f".include {core}")
+            elif target.parent == (ROOT / "cells").resolve():
+                out.append(f".include {target}")
+            else:
+                out += deck_lines(target, core)
+        else:
+            out.append(line)
+    return out
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, default=27.0)
-    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--core", help="an extracted lecto_core netlist to simulate in place of the schematic")
     args = parser.parse_args()
     if args.corner not in PROCESSES:
         raise SystemExit(f"unknown corner '{args.corner}': use one of {', '.join(PROCESSES)}")
     temp = in_range("TEMP", args.temp, *TEMP_RANGE)
     vdd = in_range("VDD", args.vdd, *VDD_RANGE)
     if shutil.which("ngspice") is None:
-        raise SystemExit("ngspice is not on PATH")
+        raise SystemExit("make sim needs ngspice (45 or later) on PATH")
+    if not KIT.is_dir():
+        raise SystemExit(f"make sim needs the sky130A kit: no {KIT} (set PDK_ROOT)")
+    core = None
+    if args.core:
+        core = Path(args.core).resolve()
+        if not core.is_file():
+            raise SystemExit(f"no extracted core netlist at {args.core}: run `make pex`")
 
-    folder = ROOT / "build" / "sim" / f"{args.corner}_{temp:g}C_{vdd:g}V"
+    kind = "extracted" if core else "schematic"
+    folder = ROOT / "build" / "sim" / f"{args.corner}_{temp:g}C_{vdd:g}V_{kind}"
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    deck = (ROOT / "benches" / "step.sp").read_text().splitlines()
     out = []
-    for line in deck:
+    for line in deck_lines(ROOT / "benches" / "step.sp", core):
         if line.startswith(".lib "):
             out += header(args.corner, temp, vdd)
         elif line.startswith(".param vdd="):
             out.append(f".param vdd={vdd:g}")
-        elif line.startswith(".include "):
-            out.append(f".include {ROOT / 'benches' / line.split()[1]}")
         else:
             out.append(line)
     (folder / "run.sp").write_text("\n".join(out) + "\n")
@@ -129,7 +164,7 @@ def main():
     for line in post.stdout.splitlines():
         name, _, value = line.partition(" = ")
         figures.setdefault(name, []).append(float(value))
-    print(f"\nLECTO column, process {args.corner}, {temp:g} C, {vdd:g} V: 50 pA step on 100 pA")
+    print(f"\nLECTO column ({kind} core), process {args.corner}, {temp:g} C, {vdd:g} V: 50 pA step on 100 pA")
     print("O_R here is for this step (I_F/I_S = 1.5), with n of MP2 from the same run.")
     print(f"{'channel':>7} {'T_R (us)':>9} {'O_R':>6} {'n MP2':>6} {'flag (ms)':>10}")
     for k, (tr, orr, n, flag) in enumerate(
