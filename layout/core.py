@@ -1,0 +1,733 @@
+#!/usr/bin/env python3
+"""Draw lecto_core (four LECTO channels and their shared bias) with klayout.db.
+
+    python3 layout/core.py        writes build/gds/lecto_core.gds and doc/lecto_core_layout.png
+
+The device list (instance path, model, W, L, nets) is read at run time from the flattened schematic
+cells/lecto_core.spice and the files it includes, so a size change needs no edit here. What this
+script fixes is the placement, by device name: which devices share a diffusion or a gate, in which
+row and order. A device the placement does not name, or a name the netlist lacks, stops the script.
+
+Construction (all of it specific to this core, no general router):
+- A block is a set of diffusion strips (rows of the block) under one or more poly sheets (columns):
+  a long-channel stack has many strips under one gate (common gate, units interdigitated strip by
+  strip, dummies on the rail at both ends); a chain has one strip and several gates sharing
+  diffusion. Contacts: licon -> li1; a contact column on one net gets one li1 bar; a column on
+  several nets gets a li1 finger per group out to a side lane.
+- Every terminal that must leave its block rises on its own metal-1 lane: gates up, sources and
+  drains down, into the routing channel between two rows. Each net of a channel gets one metal-2
+  trunk (tracks shared left to right where the trunks do not overlap; a lane from above lands on a
+  higher track than a lane from below at the same place). Nets in more than one channel get a
+  metal-1 spine at the left margin.
+- Substrate taps: a p+ strip in every channel beside an nMOS row, an n+ strip inside the n-well
+  beside a pMOS row, tied by li1 to the VSS or VDD spine. Guard rings (p+ on VSS around nMOS, n+ on
+  VDD around pMOS) around the devices on A and P.
+- MIMs (cap_mim_m3_1) sit over the devices: bottom plate met3 on its second net, top plate capm ->
+  via3 -> met4 on its first net, each reaching down to its net's trunk in a channel.
+"""
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ---------------------------------------------------------------------------------------------
+# Layers (sky130A GDS numbers, checked against libs.tech/klayout/tech/sky130A.lyp and Magic's
+# cifinput: diff 65/20, tap 65/44, ..., labels purpose 5, pins purpose 16)
+LAYERS = dict(
+    nwell=(64, 20), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44), li=(67, 20),
+    mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44), m3=(70, 20),
+    via3=(70, 44), m4=(71, 20), capm=(89, 44), nsdm=(93, 44), psdm=(94, 20), lvtn=(125, 44),
+    npc=(95, 20), m1lbl=(68, 5), m1pin=(68, 16), m2lbl=(69, 5), m2pin=(69, 16),
+)
+
+# ---------------------------------------------------------------------------------------------
+# Dimensions in nm (the kit's periphery rules, with a little margin where it costs nothing)
+DS = 270          # diffusion to diffusion (difftap.3)
+ENDCAP = 130      # poly past diffusion (poly.8)
+CW_OUT = 440      # outer contact region: licon 180 from the gate (li clear of a narrow gate's pad)
+CW_IN = 550       # contact region between two gates
+LIC = 170         # licon, mcon
+VIA = 150         # via1
+LANE = 260        # metal-1 lane width (via1 0.15 + 2 x 0.055)
+LANE_P = 400      # lane pitch
+TRK_P = 460       # trunk pitch (lane ends 0.16 past a via1 in the lane's direction)
+TRK_W = 260       # trunk width
+SIDE0 = 330       # first side lane's centre from the diffusion edge
+HALO = 200        # clearance kept around a block's shapes
+GH = 240          # gate licon above the diffusion (licon.9 + psdm.5a: 0.235 to p+ diffusion)
+GRID = 5
+TAPH = 450        # channel tap strip height (licon.7: 0.12 around the contact)
+
+
+def um(x):
+    return int(round(float(x) * 1000 / GRID)) * GRID
+
+
+# ---------------------------------------------------------------------------------------------
+# Netlist: read cells/lecto_core.spice and its includes, flatten lecto_core
+
+
+class Dev:
+    def __init__(self, name, model, nets, w, l):
+        self.name, self.model, self.nets, self.w, self.l = name, model, nets, w, l
+        if model.endswith('cap_mim_m3_1'):
+            self.kind = 'cap'
+        elif 'nfet' in model:
+            self.kind = 'n'
+        elif 'pfet' in model:
+            self.kind = 'p'
+        else:
+            raise SystemExit(f'layout/core.py: {name}: model {model} is not drawn by this script')
+        self.lvt = model.endswith('_lvt')
+
+
+def read_spice(path, subckts):
+    lines = []
+    for raw in open(path):
+        s = raw.strip()
+        if not s or s.startswith('*'):
+            continue
+        if s.startswith('+'):
+            lines[-1] += ' ' + s[1:]
+            continue
+        lines.append(s)
+    cur = None
+    for s in lines:
+        tok = s.split()
+        key = tok[0].lower()
+        if key == '.include':
+            read_spice(os.path.join(os.path.dirname(path), tok[1].strip('"\'')), subckts)
+        elif key == '.subckt':
+            cur = tok[1]
+            subckts[cur] = ([t for t in tok[2:] if '=' not in t], [])
+        elif key == '.ends':
+            cur = None
+        elif cur is not None and key[0] == 'x':
+            pos = [t for t in tok[1:] if '=' not in t]
+            par = dict(t.split('=', 1) for t in tok[1:] if '=' in t)
+            subckts[cur][1].append((tok[0], pos[:-1], pos[-1], {k.upper(): v for k, v in par.items()}))
+    return subckts
+
+
+def flatten(path, top):
+    subckts = read_spice(path, {})
+    devs = {}
+
+    def walk(cell, prefix, netmap):
+        for inst, nets, model, par in subckts[cell][1]:
+            mapped = [netmap.get(n, prefix + n) for n in nets]
+            if model in subckts:
+                walk(model, prefix + inst + '/', dict(zip(subckts[model][0], mapped)))
+            else:
+                if 'M' in par and float(par['M']) != 1:
+                    raise SystemExit(f'layout/core.py: {prefix + inst}: m={par["M"]} is not drawn')
+                devs[prefix + inst] = Dev(prefix + inst, model, mapped, um(par['W']), um(par['L']))
+    walk(top, '', {p: p for p in subckts[top][0]})
+    return subckts[top][0], devs
+
+
+# ---------------------------------------------------------------------------------------------
+# Geometry store
+
+
+class Shapes:
+    def __init__(self):
+        self.reg = {k: db.Region() for k in LAYERS}
+        self.texts = []
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.reg[layer].insert(db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def cbox(self, layer, xc, yc, w, h):
+        self.box(layer, xc - w // 2, yc - h // 2, xc + w - w // 2, yc + h - h // 2)
+
+    def merge_from(self, other, dx=0, dy=0):
+        t = db.Trans(dx, dy)
+        for k in LAYERS:
+            self.reg[k].insert(other.reg[k].transformed(t))
+        for (layer, s, x, y) in other.texts:
+            self.texts.append((layer, s, x + dx, y + dy))
+
+
+# ---------------------------------------------------------------------------------------------
+# Fingers and blocks
+
+
+class Finger:
+    """One gate of one device (a device may be drawn as several fingers of W/k)."""
+
+    def __init__(self, dev, w, d, g, s, dummy=False):
+        self.dev, self.w, self.l = dev, w, dev.l if dev else None
+        self.d, self.g, self.s, self.dummy = d, g, s, dummy
+        self.kind = dev.kind if dev else None
+
+
+class Pin:
+    """A terminal that leaves its block on a metal-1 lane: up (gates) or down (sources, drains)."""
+
+    def __init__(self, net, x, y, up, li_pad=None):
+        self.net, self.x, self.y, self.up = net, x, y, up
+        self.li_pad = li_pad      # (x0, y0, x1, y1) li1 under the mcon, drawn only when the lane is
+
+
+def licon_rows(y0, w):
+    """y of the licons (bottom edges) in a diffusion of width w starting at y0."""
+    avail = w - 120
+    n = max(1, (avail - LIC) // 340 + 1)
+    span = n * LIC + (n - 1) * 170
+    start = y0 + (w - span) // 2
+    start = start // GRID * GRID
+    return [start + i * 340 for i in range(n)]
+
+
+class Block:
+    """Strips (bottom to top) x columns (left to right). strips[i][j] is a Finger."""
+
+    def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None):
+        self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
+        self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
+        self.ring = ring            # None or the ring's net (p+ ring on VSS for nMOS, n+ on VDD)
+        self.tap_left = tap_left    # own-well tap left of the strip, on this net
+        ncol = len(strips[0])
+        for st in strips:
+            if len(st) != ncol:
+                raise SystemExit(f'layout/core.py: block {name}: ragged strips')
+        for j in range(ncol):
+            gs = {st[j].g for st in strips}
+            ls = {st[j].l for st in strips}
+            if len(gs) != 1 or len(ls) != 1:
+                raise SystemExit(f'layout/core.py: block {name}: column {j} mixes gates {gs} or L {ls}')
+        for st in strips:
+            if len({f.w for f in st}) != 1:
+                raise SystemExit(f'layout/core.py: block {name}: a strip mixes widths')
+        self.orient()
+        self.draw()
+
+    # -- orientation: each strip's contact-column nets
+    def orient(self):
+        count = {}
+        for st in self.strips:
+            for f in st:
+                for n in (f.d, f.s):
+                    count[n] = count.get(n, 0) + 1
+        self.cnets = []    # per strip: nets of contact columns 0..ncol
+        prev = None
+        for i, st in enumerate(self.strips):
+            best = None
+            for first in (0, 1):
+                nets = []
+                a, b = (st[0].s, st[0].d) if first == 0 else (st[0].d, st[0].s)
+                nets = [a, b]
+                ok = True
+                for f in st[1:]:
+                    if f.s == nets[-1]:
+                        nets.append(f.d)
+                    elif f.d == nets[-1]:
+                        nets.append(f.s)
+                    else:
+                        ok = False
+                        break
+                if not ok:
+                    continue
+                score = 0
+                if prev is not None:
+                    score += 10 * sum(1 for k in (0, -1) if nets[k] == prev[k])
+                elif i + 1 < len(self.strips) and len(st) == 1:
+                    nxt = {self.strips[i + 1][0].d, self.strips[i + 1][0].s}
+                    score += 5 * (nets[-1] in nxt and nets[0] not in nxt)
+                score += count[nets[0]] - count[nets[-1]]
+                if best is None or score > best[0]:
+                    best = (score, nets)
+            if best is None:
+                raise SystemExit(f'layout/core.py: block {self.name}: strip {i} cannot share diffusion '
+                                 f'({[x.dev.name if x.dev else "dummy" for x in st]})')
+            self.cnets.append(best[1])
+            prev = best[1]
+
+    # -- geometry in block coordinates: diffusion of strip 0 starts at y = 0, left diffusion edge x = 0
+    def draw(self):
+        sh = Shapes()
+        self.sh = sh
+        self.pins = []
+        ncol = len(self.strips[0])
+        L = [self.strips[0][j].l for j in range(ncol)]
+        # x of gate sheets and contact columns
+        xs, x = [], CW_OUT
+        for j in range(ncol):
+            xs.append(x)
+            x += L[j] + (CW_IN if j + 1 < ncol else CW_OUT)
+        xr = x
+        cx = []          # contact column licon x (left edge)
+        for k in range(ncol + 1):
+            if k == 0:
+                cx.append(xs[0] - 180 - LIC)
+            elif k == ncol:
+                cx.append(xs[-1] + L[-1] + 180)
+            else:
+                cx.append(xs[k - 1] + L[k - 1] + (CW_IN - LIC) // 2)
+        # strips
+        ys, y = [], 0
+        for st in self.strips:
+            ys.append(y)
+            y += st[0].w + DS
+        yt = ys[-1] + self.strips[-1][0].w
+        self.yt, self.xr = yt, xr
+        imp = 'psdm' if self.kind == 'p' else 'nsdm'
+        for i, st in enumerate(self.strips):
+            sh.box('diff', 0, ys[i], xr, ys[i] + st[0].w)
+        sh.box(imp, -125, -125, xr + 125, yt + 125)
+        if self.lvt:
+            sh.box('lvtn', -180, -180, xr + 180, yt + 180)
+        # gates
+        for j in range(ncol):
+            x0, x1 = xs[j], xs[j] + L[j]
+            xc = (x0 + x1) // 2 // GRID * GRID
+            sh.box('poly', x0, -ENDCAP, x1, yt + GH + 250)
+            if L[j] < 270:
+                sh.box('poly', xc - 135, yt + 100, xc + 135, yt + GH + 250)
+            sh.box('licon', xc - 85, yt + GH, xc + 85, yt + GH + LIC)
+            sh.box('npc', xc - 185, yt + GH - 100, xc + 185, yt + GH + 270)
+            sh.box('li', xc - 85, yt + GH - 80, xc + 85, yt + GH + 250)
+            self.pins.append(Pin(self.strips[0][j].g, xc, yt + GH + 85, True))
+        # contacts
+        side_nets = {0: [], ncol: []}
+        groups_by_col = {}
+        for k in range(ncol + 1):
+            nets = [self.cnets[i][k] for i in range(len(self.strips))]
+            for i, st in enumerate(self.strips):
+                for yl in licon_rows(ys[i], st[0].w):
+                    sh.box('licon', cx[k], yl, cx[k] + LIC, yl + LIC)
+            xc = cx[k] + LIC // 2
+            if len(set(nets)) == 1:
+                top = licon_rows(ys[-1], self.strips[-1][0].w)[-1] + LIC + 80
+                sh.box('li', xc - 85, -470, xc + 85, top)
+                self.pins.append(Pin(nets[0], xc, -385, False))
+                continue
+            if 0 < k < ncol:
+                raise SystemExit(f'layout/core.py: block {self.name}: inner contact column {k} has nets {set(nets)}')
+            groups = []
+            for i, n in enumerate(nets):
+                if groups and groups[-1][0] == n and groups[-1][2] == i - 1:
+                    groups[-1][2] = i
+                else:
+                    groups.append([n, i, i])
+            groups_by_col[k] = groups
+            for g in groups:
+                if g[0] not in side_nets[k]:
+                    side_nets[k].append(g[0])
+        self.side_lanes = {}
+        for k, groups in groups_by_col.items():
+            xc = cx[k] + LIC // 2
+            sgn = -1 if k == 0 else 1
+            edge = 0 if k == 0 else xr
+            for n, i0, i1 in groups:
+                lo = licon_rows(ys[i0], self.strips[i0][0].w)[0] - 80
+                hi = licon_rows(ys[i1], self.strips[i1][0].w)[-1] + LIC + 80
+                sh.box('li', xc - 85, lo, xc + 85, hi)
+                lane = side_nets[k].index(n)
+                xl = edge + sgn * (SIDE0 + lane * LANE_P)
+                yl = licon_rows(ys[i0], self.strips[i0][0].w)[0] + LIC // 2
+                sh.box('li', min(xc, xl) - 85, yl - 85, max(xc, xl) + 85, yl + 85)
+                self.pins.append(Pin(n, xl, yl, False))
+        self.nleft = len(side_nets[0]) if 0 in groups_by_col else 0
+        self.nright = len(side_nets[ncol]) if ncol in groups_by_col else 0
+        # own-well tap (MP1: its n-well on G)
+        if self.tap_left is not None:
+            if self.cnets[0][0] != self.tap_left or len(self.strips) != 1:
+                raise SystemExit(f'layout/core.py: block {self.name}: well tap net must be the left contact net')
+            w = self.strips[0][0].w
+            tx1 = -DS
+            tx0 = tx1 - 410
+            sh.box('tap', tx0, 0, tx1, w)
+            sh.box('nsdm', tx0 - 125, -125, -135, w + 125)
+            for yl in licon_rows(0, w):
+                sh.box('licon', tx0 + 120, yl, tx0 + 120 + LIC, yl + LIC)
+            ylc = licon_rows(0, w)
+            sh.box('li', tx0 + 120, ylc[0] - 80, tx0 + 120 + LIC, ylc[-1] + LIC + 80)
+            sh.box('li', tx0 + 120, ylc[0], cx[0] + LIC, ylc[0] + LIC)
+            # the psdm of the strip must stop short of the tap's nsdm
+            sh.reg['psdm'] = db.Region(db.Box(-135, -125, xr + 125, yt + 125))
+        if self.well is not None:
+            x0 = -DS - 410 - 180 if self.tap_left is not None else -180
+            sh.box('nwell', x0, -180, xr + 180, yt + 180)
+        # footprint
+        bb = db.Region()
+        for k in ('diff', 'tap', 'poly', 'li', 'npc', 'nwell'):
+            bb.insert(sh.reg[k])
+        box = bb.bbox()
+        xl0 = box.left
+        if self.nleft:
+            xl0 = min(xl0, -(SIDE0 + (self.nleft - 1) * LANE_P) - LANE // 2)
+        xr0 = box.right
+        if self.nright:
+            xr0 = max(xr0, xr + SIDE0 + (self.nright - 1) * LANE_P + LANE // 2)
+        pad = HALO + (140 if self.well is not None else 0)
+        self.fp = db.Box(xl0 - pad, -470 - 60 - HALO, xr0 + pad, max(box.top, yt + GH + 270) + HALO)
+        if self.ring is not None:
+            self.add_ring()
+
+    def add_ring(self):
+        """Tap ring around the block (p+ on VSS for nMOS, n+ on VDD for pMOS), tied by one lane."""
+        sh, fp = self.sh, self.fp
+        rw, gap = 330, 100
+        x0, y0, x1, y1 = fp.left - gap, fp.bottom - gap, fp.right + gap, fp.top + gap
+        imp = 'nsdm' if self.kind == 'p' else 'psdm'
+        outer = db.Region(db.Box(x0 - rw, y0 - rw, x1 + rw, y1 + rw))
+        inner = db.Region(db.Box(x0, y0, x1, y1))
+        sh.reg['tap'].insert(outer - inner)
+        sh.reg[imp].insert(outer.sized(125) - inner.sized(-125))
+        sh.reg['li'].insert(outer - inner)
+        xc, yc = x0 - rw // 2, y0 - rw // 2
+        xt, yt = x1 + rw // 2, y1 + rw // 2
+        for xx in range(x0 + 100, x1 - 100 - LIC + 1, 510):
+            sh.box('licon', xx, yc - 85, xx + LIC, yc + 85)
+            sh.box('licon', xx, yt - 85, xx + LIC, yt + 85)
+        for yy in range(y0 + 100, y1 - 100 - LIC + 1, 510):
+            sh.box('licon', xc - 85, yy, xc + 85, yy + LIC)
+            sh.box('licon', xt - 85, yy, xt + 85, yy + LIC)
+        self.pins.append(Pin(self.ring, xc, yc, False))
+        self.fp = db.Box(x0 - rw - HALO, y0 - rw - HALO, x1 + rw + HALO, y1 + rw + HALO)
+
+
+# ---------------------------------------------------------------------------------------------
+# Placement tokens -> fingers
+
+
+class Netlist:
+    def __init__(self, path, top):
+        self.ports, self.devs = flatten(path, top)
+        self.used = set()
+
+    def fingers(self, name, k=1):
+        if name not in self.devs:
+            raise SystemExit(f'layout/core.py: the placement names {name}, which the netlist lacks')
+        if name in self.used:
+            raise SystemExit(f'layout/core.py: the placement names {name} twice')
+        self.used.add(name)
+        d = self.devs[name]
+        if d.kind == 'cap':
+            return []
+        if d.w % (k * GRID):
+            raise SystemExit(f'layout/core.py: {name}: W={d.w} nm does not split into {k} fingers')
+        dn, g, sn, b = d.nets
+        return [Finger(d, d.w // k, dn, g, sn) for _ in range(k)]
+
+    def proto(self, name):
+        d = self.devs[name]
+        return Finger(d, d.w, d.nets[0], d.nets[1], d.nets[2])
+
+    def check_all_used(self):
+        left = sorted(set(self.devs) - self.used)
+        if left:
+            raise SystemExit('layout/core.py: the netlist holds devices the placement does not name: '
+                             + ', '.join(left))
+
+
+def dummy(like, rail, gate=None):
+    """A dummy finger shaped like `like`, drain and source on the rail, gate on the rail (chains)
+    or on the sheet's gate (stacks)."""
+    f = Finger(like.dev, like.w, rail, gate if gate is not None else rail, rail, dummy=True)
+    return f
+
+
+# ---------------------------------------------------------------------------------------------
+# Rows, channels, spines
+
+
+class Row:
+    def __init__(self, kind, blocks):
+        self.kind, self.blocks = kind, blocks
+
+
+def route_channel(below, above, extra, spine_nets, xmargin):
+    """Tracks for one channel. below/above: [(net, x)] lanes entering from the row below/above;
+    extra: [(net, x)] via points with no lane. Returns {net: track index}, {net: (x0, x1)}."""
+    span = {}
+    for net, x in below + above + extra:
+        lo, hi = span.get(net, (x, x))
+        span[net] = (min(lo, x), max(hi, x))
+    for net in span:
+        if net in spine_nets:
+            span[net] = (xmargin, span[net][1])
+    must = {n: set() for n in span}          # nets that must lie below n
+    for na, xa in above:
+        for nb, xb in below:
+            if na != nb and abs(xa - xb) < LANE + 140:
+                must[na].add(nb)
+    track, left = {}, set(span)
+    t = 0
+    while left:
+        ready = sorted((n for n in left if must[n] <= set(track)), key=lambda n: (span[n][0], n))
+        if not ready:
+            raise SystemExit(f'layout/core.py: channel routing cycle among {sorted(left)}')
+        last = None
+        for n in ready:
+            lo, hi = span[n]
+            if last is None or lo - 160 >= last + 140:
+                track[n] = t
+                last = hi + 160
+        left -= {n for n in track if track[n] == t}
+        t += 1
+    return track, span, t
+
+
+class Core:
+    def __init__(self, nl, rows, ports, rails=('VDD', 'VSS')):
+        self.nl, self.rows, self.ports = nl, rows, ports
+        self.vdd, self.vss = rails
+        self.sh = Shapes()
+        self.mims = []
+
+    def add_mim(self, dev, x, y, p_ch, g_at):
+        """MIM with capm lower-left at (x, y). Its bottom plate (met3, second net) reaches that net's
+        trunk in channel p_ch through a via2 column left of the capm; its top plate (met4, first net)
+        reaches its net's trunk at g_at = (channel, x), an island at least 1.2 um from every plate."""
+        self.nl.fingers(dev)
+        d = self.nl.devs[dev]
+        self.mims.append((d, um(x), um(y), (p_ch, um(x) - 400), (g_at[0], um(g_at[1]))))
+
+    def build(self):
+        sh = self.sh
+        # -- place blocks in rows (x), row heights
+        for r in self.rows:
+            x = 0
+            r.bot, r.top = 0, 0
+            r.placed = []
+            for b in r.blocks:
+                dx = x - b.fp.left
+                r.placed.append((b, dx))
+                x = b.fp.right + dx
+                r.bot = min(r.bot, b.fp.bottom)
+                r.top = max(r.top, b.fp.top)
+            r.x1 = x
+        self.xmax = max(r.x1 for r in self.rows)
+        # -- pins per channel; a net's lanes are drawn only when it has two pins or more
+        count = {}
+        for ri, r in enumerate(self.rows):
+            for b, dx in r.placed:
+                for p in b.pins:
+                    count[p.net] = count.get(p.net, 0) + 1
+        nch = len(self.rows) + 1
+        self.below = [[] for _ in range(nch)]
+        self.above = [[] for _ in range(nch)]
+        self.extra = [[] for _ in range(nch)]
+        for ri, r in enumerate(self.rows):
+            for b, dx in r.placed:
+                for p in b.pins:
+                    if count[p.net] < 2 and p.net not in self.ports:
+                        continue
+                    if p.up:
+                        self.below[ri + 1].append((p.net, p.x + dx, p, ri))
+                    else:
+                        self.above[ri].append((p.net, p.x + dx, p, ri))
+        for dev, x, y, p_at, g_at in self.mims:
+            self.extra[p_at[0]].append((dev.nets[1], p_at[1]))
+            self.extra[g_at[0]].append((dev.nets[0], g_at[1]))
+        chans = {}
+        for c in range(nch):
+            for lst in (self.below[c], self.above[c]):
+                for it in lst:
+                    chans.setdefault(it[0], set()).add(c)
+            for net, x in self.extra[c]:
+                chans.setdefault(net, set()).add(c)
+        self.spine_nets = {n for n, cs in chans.items() if len(cs) > 1} | {self.vdd, self.vss}
+        for n in self.ports:
+            if n not in chans:
+                raise SystemExit(f'layout/core.py: port {n} has no metal')
+        # -- route channels
+        XM = -10 ** 6
+        self.routes = []
+        for c in range(nch):
+            tr, span, nt = route_channel([(n, x) for n, x, *_ in self.below[c]],
+                                         [(n, x) for n, x, *_ in self.above[c]],
+                                         self.extra[c], self.spine_nets, XM)
+            self.routes.append((tr, span, nt))
+        # -- y of channels and rows
+        TAPZ = 700
+        y = 0
+        self.chan_y = []
+        for c in range(nch):
+            nt = self.routes[c][2]
+            h = max(nt * TRK_P + 2 * TAPZ, 2 * TAPZ + 600)
+            self.chan_y.append((y, y + h))
+            y += h
+            if c < len(self.rows):
+                r = self.rows[c]
+                r.dy = y - r.bot
+                y = r.dy + r.top
+        self.ymax = y
+        # -- spines: y-interval packing in the left margin
+        ext = {}
+        for c in range(nch):
+            tr, span, nt = self.routes[c]
+            y0 = self.chan_y[c][0] + TAPZ
+            for n, t in tr.items():
+                if n in self.spine_nets:
+                    yy = y0 + t * TRK_P + TRK_P // 2
+                    lo, hi = ext.get(n, (yy, yy))
+                    ext[n] = (min(lo, yy), max(hi, yy))
+        for n in (self.vdd, self.vss):
+            ext[n] = (0, self.ymax)
+        cols = []
+        self.spine_x = {}
+        order = [self.vss, self.vdd] + sorted((n for n in ext if n not in (self.vdd, self.vss)),
+                                              key=lambda n: ext[n][0])
+        for n in order:
+            lo, hi = ext[n]
+            for ci, col in enumerate(cols):
+                if all(hi + 600 < a or lo - 600 > b for a, b in col):
+                    col.append((lo, hi))
+                    break
+            else:
+                cols.append([(lo, hi)])
+                ci = len(cols) - 1
+            self.spine_x[n] = -600 - ci * LANE_P
+        self.xmin = -600 - (len(cols) - 1) * LANE_P - LANE // 2 - 300
+        for n, (lo, hi) in ext.items():
+            x = self.spine_x[n]
+            sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
+        self.spine_ext = ext
+        # -- blocks
+        for r in self.rows:
+            for b, dx in r.placed:
+                sh.merge_from(b.sh, dx, r.dy)
+        # -- lanes, trunks, vias
+        self.trunk_y = {}
+        for c in range(nch):
+            tr, span, nt = self.routes[c]
+            y0 = self.chan_y[c][0] + TAPZ
+            for n, t in tr.items():
+                yy = y0 + t * TRK_P + TRK_P // 2
+                self.trunk_y[(c, n)] = yy
+                lo, hi = span[n]
+                if n in self.spine_nets:
+                    lo = self.spine_x[n]
+                    self.via1(self.spine_x[n], yy)
+                sh.box('m2', lo - 160, yy - TRK_W // 2, hi + 160, yy + TRK_W // 2)
+            for lst, up in ((self.below[c], True), (self.above[c], False)):
+                for n, x, p, ri in lst:
+                    yy = self.trunk_y[(c, n)]
+                    py = p.y + self.rows[ri].dy
+                    sh.cbox('mcon', x, py, LIC, LIC)
+                    if up:
+                        sh.box('m1', x - LANE // 2, py - 85 - 60, x + LANE // 2, yy + 160)
+                    else:
+                        sh.box('m1', x - LANE // 2, yy - 160, x + LANE // 2, py + 85 + 60)
+                    self.via1(x, yy)
+        # -- taps and wells
+        self.taps()
+        self.draw_mims()
+        self.labels()
+
+    def via1(self, x, y):
+        self.sh.cbox('via1', x, y, VIA, VIA)
+
+    def taps(self):
+        sh = self.sh
+        x0, x1 = 0, self.xmax
+        nch = len(self.rows) + 1
+        for c in range(nch):
+            cy0, cy1 = self.chan_y[c]
+            for side, ri in (('bot', c - 1), ('top', c)):
+                if ri < 0 or ri >= len(self.rows):
+                    continue
+                kind = self.rows[ri].kind
+                ty0 = cy0 + 150 if side == 'bot' else cy1 - 150 - TAPH
+                ty1 = ty0 + TAPH
+                sh.box('tap', x0, ty0, x1, ty1)
+                sh.box('psdm' if kind == 'n' else 'nsdm', x0 - 125, ty0 - 125, x1 + 125, ty1 + 125)
+                yc = (ty0 + ty1) // 2 // GRID * GRID
+                for xx in range(x0 + 150, x1 - 150 - LIC + 1, 510):
+                    sh.box('licon', xx, yc - 85, xx + LIC, yc + 85)
+                rail = self.vss if kind == 'n' else self.vdd
+                xs = self.spine_x[rail]
+                sh.box('li', xs - 85, yc - 165, x1 - 70, yc + 165)
+                sh.cbox('mcon', xs, yc, LIC, LIC)
+        # n-wells of the pMOS rows, from tap strip to tap strip
+        for ri, r in enumerate(self.rows):
+            if r.kind != 'p':
+                continue
+            lo = self.chan_y[ri][1] - 150 - TAPH - 180
+            hi = self.chan_y[ri + 1][0] + 150 + TAPH + 180
+            sh.box('nwell', x0 - 125 - 180, lo, x1 + 125 + 180, hi)
+        sh.reg['nwell'] = sh.reg['nwell'].merged().sized(700).sized(-700)
+        for k in ('nsdm', 'psdm'):
+            sh.reg[k] = sh.reg[k].merged().sized(200).sized(-200)
+
+    def draw_mims(self):
+        sh = self.sh
+        for d, x, y, p_at, g_at in self.mims:
+            W, L = d.w, d.l
+            sh.box('capm', x, y, x + W, y + L)
+            plate = (x - 800, y - 140, x + W + 140, y + L + 140)
+            sh.box('m3', *plate)
+            # bottom plate -> its net's trunk
+            xp = p_at[1]
+            yp = self.trunk_y[(p_at[0], d.nets[1])]
+            sh.box('m3', xp - 250, min(yp - 250, plate[1]), xp + 250, max(yp + 250, plate[3]))
+            sh.cbox('via2', xp, yp, 200, 200)
+            sh.cbox('m2', xp, yp, 370, 280)
+            # top plate: met4 over the capm, via3 on a 1.6 um grid
+            tp = (x + 195, y + 195, x + W - 195, y + L - 195)
+            sh.box('m4', *tp)
+            for vx in range(tp[0] + 200, tp[2] - 400 + 1, 1600):
+                for vy in range(tp[1] + 200, tp[3] - 400 + 1, 1600):
+                    sh.box('via3', vx, vy, vx + 200, vy + 200)
+            xg = g_at[1]
+            yg = self.trunk_y[(g_at[0], d.nets[0])]
+            ym = (tp[1] + tp[3]) // 2
+            if xg < tp[0] or xg > tp[2]:
+                sh.box('m4', min(xg - 300, tp[2] - 600), ym - 300, max(xg + 300, tp[0] + 600), ym + 300)
+                sh.box('m4', xg - 300, min(ym, yg) - 300, xg + 300, max(ym, yg) + 300)
+            else:
+                sh.box('m4', xg - 300, min(yg - 300, tp[1]), xg + 300, max(yg + 300, tp[3]))
+            sh.cbox('via3', xg, yg, 200, 200)
+            sh.cbox('m3', xg, yg, 600, 600)
+            sh.cbox('via2', xg, yg, 200, 200)
+            sh.cbox('m2', xg, yg, 370, 280)
+
+    def labels(self):
+        sh = self.sh
+        for n in self.ports:
+            if n in self.spine_x:
+                lo, hi = self.spine_ext[n]
+                x, y = self.spine_x[n], (lo + hi) // 2
+                sh.texts.append(('m1lbl', n, x, y))
+                sh.cbox('m1pin', x, y, LANE, LANE)
+            else:
+                c, yy = next((c, y) for (c, nn), y in self.trunk_y.items() if nn == n)
+                lo, hi = self.routes[c][1][n]
+                x = (lo + hi) // 2
+                sh.texts.append(('m2lbl', n, x, yy))
+                sh.cbox('m2pin', x, yy, TRK_W, TRK_W)
+
+    def write(self, path, top):
+        ly = db.Layout()
+        ly.dbu = 0.001
+        cell = ly.create_cell(top)
+        for k, (l, d) in LAYERS.items():
+            li = ly.layer(l, d)
+            reg = self.sh.reg[k].merged()
+            cell.shapes(li).insert(reg)
+        for layer, s, x, y in self.sh.texts:
+            l, d = LAYERS[layer]
+            cell.shapes(ly.layer(l, d)).insert(db.Text(s, db.Trans(x, y)))
+        os.makedirs(os.path.dirname(path), exist_ok=True)
+        ly.write(path)
+        return ly, cell
+
+
+def png(gds, out, top, size=800, legend=()):
+    """A small picture of the layout for the README (metal and MIMs over the devices)."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    lyp = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.tech/klayout/tech/sky130A.lyp')
+    if os.path.exists(lyp):
+        view.load_layer_props(lyp)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(out, size, size)
