@@ -184,13 +184,21 @@ def licon_rows(y0, w):
 
 
 class Block:
-    """Strips (bottom to top) x columns (left to right). strips[i][j] is a Finger."""
+    """Strips (bottom to top) x columns (left to right). strips[i][j] is a Finger.
 
-    def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None):
+    left: a net put on the left contact column wherever a strip has it (the rail).
+    side: {net: 'L' or 'R'}: in a block of two gates or more, a strip whose two outer contacts are on
+          one net gets a metal-1 bar between them, and leaves on that side only.
+    jumpers: nets joined inside a one-strip block by li1 above the gates (no lanes of their own).
+    """
+
+    def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None,
+                 left=None, side=None, jumpers=(), flip=False, inner=None):
         self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
         self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
         self.ring = ring            # None or the ring's net (p+ ring on VSS for nMOS, n+ on VDD)
         self.tap_left = tap_left    # own-well tap left of the strip, on this net
+        self.left, self.side, self.jumpers, self.inner = left, side or {}, list(jumpers), inner
         ncol = len(strips[0])
         for st in strips:
             if len(st) != ncol:
@@ -203,8 +211,15 @@ class Block:
         for st in strips:
             if len({f.w for f in st}) != 1:
                 raise SystemExit(f'layout/core.py: block {name}: a strip mixes widths')
+            if {f.kind for f in st} != {kind}:
+                raise SystemExit(f'layout/core.py: block {name}: not all {kind}MOS')
         self.orient()
         self.draw()
+        if flip:
+            self.flip()
+
+    def devices(self):
+        return [f.dev.name for st in self.strips for f in st if not f.dummy]
 
     # -- orientation: each strip's contact-column nets
     def orient(self):
@@ -218,9 +233,7 @@ class Block:
         for i, st in enumerate(self.strips):
             best = None
             for first in (0, 1):
-                nets = []
-                a, b = (st[0].s, st[0].d) if first == 0 else (st[0].d, st[0].s)
-                nets = [a, b]
+                nets = [st[0].s, st[0].d] if first == 0 else [st[0].d, st[0].s]
                 ok = True
                 for f in st[1:]:
                     if f.s == nets[-1]:
@@ -233,6 +246,10 @@ class Block:
                 if not ok:
                     continue
                 score = 0
+                if self.inner is not None:
+                    score += 1000 * all(n == self.inner for n in nets[1:-1])
+                if self.left is not None:
+                    score += 100 * (nets[0] == self.left) - 100 * (nets[-1] == self.left)
                 if prev is not None:
                     score += 10 * sum(1 for k in (0, -1) if nets[k] == prev[k])
                 elif i + 1 < len(self.strips) and len(st) == 1:
@@ -243,7 +260,7 @@ class Block:
                     best = (score, nets)
             if best is None:
                 raise SystemExit(f'layout/core.py: block {self.name}: strip {i} cannot share diffusion '
-                                 f'({[x.dev.name if x.dev else "dummy" for x in st]})')
+                                 f'({[x.dev.name for x in st]})')
             self.cnets.append(best[1])
             prev = best[1]
 
@@ -253,8 +270,8 @@ class Block:
         self.sh = sh
         self.pins = []
         ncol = len(self.strips[0])
+        nst = len(self.strips)
         L = [self.strips[0][j].l for j in range(ncol)]
-        # x of gate sheets and contact columns
         xs, x = [], CW_OUT
         for j in range(ncol):
             xs.append(x)
@@ -268,19 +285,22 @@ class Block:
                 cx.append(xs[-1] + L[-1] + 180)
             else:
                 cx.append(xs[k - 1] + L[k - 1] + (CW_IN - LIC) // 2)
-        # strips
         ys, y = [], 0
         for st in self.strips:
             ys.append(y)
             y += st[0].w + DS
         yt = ys[-1] + self.strips[-1][0].w
         self.yt, self.xr = yt, xr
+        lic = [licon_rows(ys[i], st[0].w) for i, st in enumerate(self.strips)]
         imp = 'psdm' if self.kind == 'p' else 'nsdm'
         for i, st in enumerate(self.strips):
             sh.box('diff', 0, ys[i], xr, ys[i] + st[0].w)
         sh.box(imp, -125, -125, xr + 125, yt + 125)
         if self.lvt:
             sh.box('lvtn', -180, -180, xr + 180, yt + 180)
+        jtop = yt + GH + 250       # top of the gate pads; li1 jumpers run above
+        jy = {n: jtop + 270 + 360 * i for i, n in enumerate(self.jumpers)}
+        jx = {n: [] for n in self.jumpers}
         # gates
         for j in range(ncol):
             x0, x1 = xs[j], xs[j] + L[j]
@@ -291,18 +311,29 @@ class Block:
             sh.box('licon', xc - 85, yt + GH, xc + 85, yt + GH + LIC)
             sh.box('npc', xc - 185, yt + GH - 100, xc + 185, yt + GH + 270)
             sh.box('li', xc - 85, yt + GH - 80, xc + 85, yt + GH + 250)
-            self.pins.append(Pin(self.strips[0][j].g, xc, yt + GH + 85, True))
+            g = self.strips[0][j].g
+            if g in jy:
+                sh.box('li', xc - 85, yt + GH, xc + 85, jy[g] + 85)
+                jx[g].append(xc)
+            else:
+                self.pins.append(Pin(g, xc, yt + GH + 85, True))
         # contacts
-        side_nets = {0: [], ncol: []}
+        bars = [ncol > 1 and self.cnets[i][0] == self.cnets[i][-1] for i in range(nst)]
         groups_by_col = {}
+        side_nets = {0: [], ncol: []}
         for k in range(ncol + 1):
-            nets = [self.cnets[i][k] for i in range(len(self.strips))]
-            for i, st in enumerate(self.strips):
-                for yl in licon_rows(ys[i], st[0].w):
+            nets = [self.cnets[i][k] for i in range(nst)]
+            for i in range(nst):
+                for yl in lic[i]:
                     sh.box('licon', cx[k], yl, cx[k] + LIC, yl + LIC)
             xc = cx[k] + LIC // 2
             if len(set(nets)) == 1:
-                top = licon_rows(ys[-1], self.strips[-1][0].w)[-1] + LIC + 80
+                top = lic[-1][-1] + LIC + 80
+                if nets[0] in jy:
+                    if nst != 1:
+                        raise SystemExit(f'layout/core.py: block {self.name}: jumpers need one strip')
+                    top = jy[nets[0]] + 85
+                    jx[nets[0]].append(xc)
                 sh.box('li', xc - 85, -470, xc + 85, top)
                 self.pins.append(Pin(nets[0], xc, -385, False))
                 continue
@@ -315,47 +346,61 @@ class Block:
                 else:
                     groups.append([n, i, i])
             groups_by_col[k] = groups
-            for g in groups:
-                if g[0] not in side_nets[k]:
-                    side_nets[k].append(g[0])
-        self.side_lanes = {}
+        # which groups leave on a side lane
+        for k, groups in groups_by_col.items():
+            sname = 'L' if k == 0 else 'R'
+            for gr in groups:
+                n, i0, i1 = gr
+                barred = all(bars[i] for i in range(i0, i1 + 1))
+                gr.append(not (barred and self.side.get(n, 'L') != sname))
+                if gr[3] and n not in side_nets[k]:
+                    side_nets[k].append(n)
         for k, groups in groups_by_col.items():
             xc = cx[k] + LIC // 2
             sgn = -1 if k == 0 else 1
             edge = 0 if k == 0 else xr
-            for n, i0, i1 in groups:
-                lo = licon_rows(ys[i0], self.strips[i0][0].w)[0] - 80
-                hi = licon_rows(ys[i1], self.strips[i1][0].w)[-1] + LIC + 80
+            for n, i0, i1, leaves in groups:
+                lo = lic[i0][0] - 80
+                hi = lic[i1][-1] + LIC + 80
                 sh.box('li', xc - 85, lo, xc + 85, hi)
-                lane = side_nets[k].index(n)
-                xl = edge + sgn * (SIDE0 + lane * LANE_P)
-                yl = licon_rows(ys[i0], self.strips[i0][0].w)[0] + LIC // 2
+                if not leaves:
+                    continue
+                xl = edge + sgn * (SIDE0 + side_nets[k].index(n) * LANE_P)
+                yl = lic[i0][0] + LIC // 2
                 sh.box('li', min(xc, xl) - 85, yl - 85, max(xc, xl) + 85, yl + 85)
                 self.pins.append(Pin(n, xl, yl, False))
-        self.nleft = len(side_nets[0]) if 0 in groups_by_col else 0
-        self.nright = len(side_nets[ncol]) if ncol in groups_by_col else 0
-        # own-well tap (MP1: its n-well on G)
+        for i in range(nst):
+            if bars[i]:
+                yb = lic[i][0] + LIC // 2
+                for k in (0, ncol):
+                    sh.cbox('mcon', cx[k] + LIC // 2, yb, LIC, LIC)
+                sh.box('m1', cx[0] + LIC // 2 - 145, yb - 145, cx[ncol] + LIC // 2 + 145, yb + 145)
+        for n, xl in jx.items():
+            if len(xl) < 2:
+                raise SystemExit(f'layout/core.py: block {self.name}: jumper {n} joins nothing')
+            sh.box('li', min(xl) - 85, jy[n] - 85, max(xl) + 85, jy[n] + 85)
+        self.nleft = len(side_nets[0])
+        self.nright = len(side_nets[ncol])
+        # own-well tap (MP1: its n-well on G), left of the strip, joined by li1 to the left contact
         if self.tap_left is not None:
-            if self.cnets[0][0] != self.tap_left or len(self.strips) != 1:
+            if self.cnets[0][0] != self.tap_left or nst != 1:
                 raise SystemExit(f'layout/core.py: block {self.name}: well tap net must be the left contact net')
             w = self.strips[0][0].w
             tx1 = -DS
             tx0 = tx1 - 410
             sh.box('tap', tx0, 0, tx1, w)
             sh.box('nsdm', tx0 - 125, -125, -135, w + 125)
-            for yl in licon_rows(0, w):
+            for yl in lic[0]:
                 sh.box('licon', tx0 + 120, yl, tx0 + 120 + LIC, yl + LIC)
-            ylc = licon_rows(0, w)
-            sh.box('li', tx0 + 120, ylc[0] - 80, tx0 + 120 + LIC, ylc[-1] + LIC + 80)
-            sh.box('li', tx0 + 120, ylc[0], cx[0] + LIC, ylc[0] + LIC)
-            # the psdm of the strip must stop short of the tap's nsdm
+            sh.box('li', tx0 + 120, lic[0][0] - 80, tx0 + 120 + LIC, lic[0][-1] + LIC + 80)
+            sh.box('li', tx0 + 120, lic[0][0], cx[0] + LIC, lic[0][0] + LIC)
             sh.reg['psdm'] = db.Region(db.Box(-135, -125, xr + 125, yt + 125))
         if self.well is not None:
             x0 = -DS - 410 - 180 if self.tap_left is not None else -180
             sh.box('nwell', x0, -180, xr + 180, yt + 180)
         # footprint
         bb = db.Region()
-        for k in ('diff', 'tap', 'poly', 'li', 'npc', 'nwell'):
+        for k in ('diff', 'tap', 'poly', 'li', 'npc', 'nwell', 'm1'):
             bb.insert(sh.reg[k])
         box = bb.bbox()
         xl0 = box.left
@@ -364,17 +409,29 @@ class Block:
         xr0 = box.right
         if self.nright:
             xr0 = max(xr0, xr + SIDE0 + (self.nright - 1) * LANE_P + LANE // 2)
-        pad = HALO + (140 if self.well is not None else 0)
+        pad = HALO + (1100 if self.well is not None else 0)
         self.fp = db.Box(xl0 - pad, -470 - 60 - HALO, xr0 + pad, max(box.top, yt + GH + 270) + HALO)
+        if self.tap_left is None:
+            # the implant covers the whole block, so neighbours' implants merge without necks
+            sh.reg[imp] = db.Region(self.fp.enlarged(-75, -75))
         if self.ring is not None:
             self.add_ring()
+
+    def flip(self):
+        """Mirror the block top to bottom: gates leave downwards, sources and drains upwards."""
+        t = db.Trans(db.Trans.M0)
+        for k in LAYERS:
+            self.sh.reg[k] = self.sh.reg[k].transformed(t)
+        for p in self.pins:
+            p.y, p.up = -p.y, not p.up
+        self.fp = self.fp.transformed(t)
 
     def add_ring(self):
         """Tap ring around the block (p+ on VSS for nMOS, n+ on VDD for pMOS), tied by one lane."""
         sh, fp = self.sh, self.fp
         rw, gap = 330, 100
         x0, y0, x1, y1 = fp.left - gap, fp.bottom - gap, fp.right + gap, fp.top + gap
-        imp = 'nsdm' if self.kind == 'p' else 'psdm'
+        imp = 'nsdm' if self.ring == 'VDD' else 'psdm'
         outer = db.Region(db.Box(x0 - rw, y0 - rw, x1 + rw, y1 + rw))
         inner = db.Region(db.Box(x0, y0, x1, y1))
         sh.reg['tap'].insert(outer - inner)
@@ -438,20 +495,24 @@ def dummy(like, rail, gate=None):
 
 
 class Row:
+    """A row of blocks, each with its group (column): [(group, block), ...] or plain blocks."""
+
     def __init__(self, kind, blocks):
-        self.kind, self.blocks = kind, blocks
+        self.kind = kind
+        self.blocks = [b if isinstance(b, tuple) else ('main', b) for b in blocks]
 
 
-def route_channel(below, above, extra, spine_nets, xmargin):
+def route_channel(below, above, extra, ext):
     """Tracks for one channel. below/above: [(net, x)] lanes entering from the row below/above;
-    extra: [(net, x)] via points with no lane. Returns {net: track index}, {net: (x0, x1)}."""
+    extra: [(net, x)] via points with no lane; ext: {net: (x0, x1)} the spine corridor a trunk must
+    reach. Returns {net: track index}, {net: (x0, x1)}, number of tracks."""
     span = {}
     for net, x in below + above + extra:
         lo, hi = span.get(net, (x, x))
         span[net] = (min(lo, x), max(hi, x))
     for net in span:
-        if net in spine_nets:
-            span[net] = (xmargin, span[net][1])
+        if net in ext:
+            span[net] = (min(span[net][0], ext[net][0]), max(span[net][1], ext[net][1]))
     must = {n: set() for n in span}          # nets that must lie below n
     for na, xa in above:
         for nb, xb in below:
@@ -475,78 +536,166 @@ def route_channel(below, above, extra, spine_nets, xmargin):
 
 
 class Core:
-    def __init__(self, nl, rows, ports, rails=('VDD', 'VSS')):
+    TAPZ = 700
+
+    def __init__(self, nl, rows, ports, rails=('VDD', 'VSS'), order=(), fixed=None):
         self.nl, self.rows, self.ports = nl, rows, ports
+        self.order, self.fixed = list(order), fixed or {}
         self.vdd, self.vss = rails
         self.sh = Shapes()
         self.mims = []
 
-    def add_mim(self, dev, x, y, p_ch, g_at):
-        """MIM with capm lower-left at (x, y). Its bottom plate (met3, second net) reaches that net's
-        trunk in channel p_ch through a via2 column left of the capm; its top plate (met4, first net)
-        reaches its net's trunk at g_at = (channel, x), an island at least 1.2 um from every plate."""
+    def add_mim(self, dev, group, row, dx, dy):
+        """MIM with its capm's lower left corner at (dx, dy) um from the column's left edge and the
+        row's floor. The bottom plate (met3, the second net) reaches that net's trunk in the nearest
+        channel through a via2 column left of the capm; the top plate (met4, first net) reaches its
+        net's trunk through an island right of the plate, 1.2 um clear of every plate."""
         self.nl.fingers(dev)
-        d = self.nl.devs[dev]
-        self.mims.append((d, um(x), um(y), (p_ch, um(x) - 400), (g_at[0], um(g_at[1]))))
+        self.mims.append([self.nl.devs[dev], group, row, um(dx), um(dy)])
+
+    def mim_pins(self, chans):
+        """x of each MIM and the channels of its two vias (before routing)."""
+        self.mim_at = []
+        for d, group, row, dx, dy in self.mims:
+            x = self.gx[group] + dx
+            near = lambda net: min(chans.get(net, {row}), key=lambda c: (abs(c - row - 0.5), c))
+            xp = x - 400
+            xg = x + d.w + 140 + 1200 + 400
+            self.mim_at.append((d, x, row, dy, (near(d.nets[1]), xp), (near(d.nets[0]), xg)))
 
     def build(self):
         sh = self.sh
-        # -- place blocks in rows (x), row heights
+        self.groups = []
         for r in self.rows:
-            x = 0
-            r.bot, r.top = 0, 0
+            for g, b in r.blocks:
+                if g not in self.groups:
+                    self.groups.append(g)
+        if self.order:
+            self.groups = [g for g in self.order if g in self.groups] + \
+                [g for g in self.groups if g not in self.order]
+        cw = {j: 0 for j in range(len(self.groups) - 1)}
+        self.choice = None
+        for it in range(8):
+            need = self.layout(cw)
+            if all(need[j] <= cw[j] for j in cw):
+                break
+            cw = {j: max(cw[j], need[j]) for j in cw}
+        else:
+            raise SystemExit('layout/core.py: spine corridors did not settle')
+        self.draw_all()
+
+    def layout(self, cw):
+        # -- group columns and corridors in x
+        G = self.groups
+        width = {g: 0 for g in G}
+        for r in self.rows:
+            for g in G:
+                w = sum(b.fp.width() for gg, b in r.blocks if gg == g)
+                width[g] = max(width[g], w)
+        x = 0
+        self.gx = {}
+        self.corr = {}
+        for j, g in enumerate(G):
+            self.gx[g] = x
+            x += width[g]
+            if j + 1 < len(G):
+                self.corr[j] = (x, x + cw[j])
+                x += cw[j]
+        self.xmax = x
+        for r in self.rows:
+            r.top = 0
             r.placed = []
-            for b in r.blocks:
-                dx = x - b.fp.left
-                r.placed.append((b, dx))
-                x = b.fp.right + dx
-                r.bot = min(r.bot, b.fp.bottom)
-                r.top = max(r.top, b.fp.top)
-            r.x1 = x
-        self.xmax = max(r.x1 for r in self.rows)
+            for g in G:
+                x = self.gx[g]
+                for gg, b in r.blocks:
+                    if gg != g:
+                        continue
+                    dx = x - b.fp.left
+                    r.placed.append((b, dx, -b.fp.bottom, g))
+                    x = b.fp.right + dx
+                    r.top = max(r.top, b.fp.height())
         # -- pins per channel; a net's lanes are drawn only when it has two pins or more
         count = {}
-        for ri, r in enumerate(self.rows):
-            for b, dx in r.placed:
+        for r in self.rows:
+            for b, dx, by, g in r.placed:
                 for p in b.pins:
                     count[p.net] = count.get(p.net, 0) + 1
         nch = len(self.rows) + 1
         self.below = [[] for _ in range(nch)]
         self.above = [[] for _ in range(nch)]
         self.extra = [[] for _ in range(nch)]
+        pgroups = {}
         for ri, r in enumerate(self.rows):
-            for b, dx in r.placed:
+            for b, dx, by, g in r.placed:
                 for p in b.pins:
                     if count[p.net] < 2 and p.net not in self.ports:
                         continue
+                    pgroups.setdefault(p.net, set()).add(g)
                     if p.up:
-                        self.below[ri + 1].append((p.net, p.x + dx, p, ri))
+                        self.below[ri + 1].append((p.net, p.x + dx, p.y + by, ri))
                     else:
-                        self.above[ri].append((p.net, p.x + dx, p, ri))
-        for dev, x, y, p_at, g_at in self.mims:
-            self.extra[p_at[0]].append((dev.nets[1], p_at[1]))
-            self.extra[g_at[0]].append((dev.nets[0], g_at[1]))
+                        self.above[ri].append((p.net, p.x + dx, p.y + by, ri))
         chans = {}
         for c in range(nch):
             for lst in (self.below[c], self.above[c]):
                 for it in lst:
                     chans.setdefault(it[0], set()).add(c)
-            for net, x in self.extra[c]:
-                chans.setdefault(net, set()).add(c)
-        self.spine_nets = {n for n, cs in chans.items() if len(cs) > 1} | {self.vdd, self.vss}
+        self.mim_pins(chans)
+        for dev, x, row, dy, p_at, g_at in self.mim_at:
+            self.extra[p_at[0]].append((dev.nets[1], p_at[1]))
+            self.extra[g_at[0]].append((dev.nets[0], g_at[1]))
+            chans.setdefault(dev.nets[1], set()).add(p_at[0])
+            chans.setdefault(dev.nets[0], set()).add(g_at[0])
         for n in self.ports:
             if n not in chans:
                 raise SystemExit(f'layout/core.py: port {n} has no metal')
-        # -- route channels
-        XM = -10 ** 6
+        self.spine_nets = {n for n, cs in chans.items() if len(cs) > 1} | {self.vdd, self.vss}
+        # -- spine corridor of each net, chosen once: beside its group, else nearest its pins' mean
+        if self.choice is None:
+            sx = {}
+            for c in range(nch):
+                for n, x, *_ in self.below[c] + self.above[c] + self.extra[c]:
+                    sx.setdefault(n, []).append(x)
+            centres = {'L': -10 ** 6 // 2, 'R': 10 ** 6 // 2}
+            centres.update({j: x0 for j, (x0, x1) in self.corr.items()})
+            choice = {}
+            for n in self.spine_nets:
+                if n in (self.vdd, self.vss):
+                    choice[n] = 'L'
+                    continue
+                if n in self.fixed:
+                    choice[n] = self.fixed[n]
+                    continue
+                m = sum(sx[n]) / len(sx[n])
+                gs = pgroups.get(n, set())
+                if len(gs) == 1:
+                    gi = G.index(next(iter(gs)))
+                    cands = [c for c in (gi - 1, gi) if c in self.corr] or ['L']
+                else:
+                    cands = list(self.corr) + ['L', 'R']
+                if not self.corr:
+                    cands = ['L', 'R']
+                    centres['L'], centres['R'] = 0, self.xmax
+                choice[n] = min(cands, key=lambda c: abs(centres[c] - m))
+            self.choice = choice
+        choice = self.choice
+        for n in self.spine_nets:
+            if n not in choice:
+                raise SystemExit(f'layout/core.py: net {n} newly needs a spine')
+        # -- route channels: a spine net's trunk reaches its corridor
+        XM = 10 ** 6
         self.routes = []
         for c in range(nch):
+            ext = {}
+            for n in self.spine_nets:
+                ch = choice[n]
+                ext[n] = (-XM, -XM) if ch == 'L' else (XM, XM) if ch == 'R' else self.corr[ch]
             tr, span, nt = route_channel([(n, x) for n, x, *_ in self.below[c]],
                                          [(n, x) for n, x, *_ in self.above[c]],
-                                         self.extra[c], self.spine_nets, XM)
+                                         self.extra[c], ext)
             self.routes.append((tr, span, nt))
         # -- y of channels and rows
-        TAPZ = 700
+        TAPZ = self.TAPZ
         y = 0
         self.chan_y = []
         for c in range(nch):
@@ -556,10 +705,10 @@ class Core:
             y += h
             if c < len(self.rows):
                 r = self.rows[c]
-                r.dy = y - r.bot
+                r.dy = y
                 y = r.dy + r.top
         self.ymax = y
-        # -- spines: y-interval packing in the left margin
+        # -- spines: y-interval packing in each corridor
         ext = {}
         for c in range(nch):
             tr, span, nt = self.routes[c]
@@ -571,46 +720,73 @@ class Core:
                     ext[n] = (min(lo, yy), max(hi, yy))
         for n in (self.vdd, self.vss):
             ext[n] = (0, self.ymax)
-        cols = []
         self.spine_x = {}
         order = [self.vss, self.vdd] + sorted((n for n in ext if n not in (self.vdd, self.vss)),
-                                              key=lambda n: ext[n][0])
-        for n in order:
-            lo, hi = ext[n]
-            for ci, col in enumerate(cols):
-                if all(hi + 600 < a or lo - 600 > b for a, b in col):
-                    col.append((lo, hi))
-                    break
-            else:
-                cols.append([(lo, hi)])
-                ci = len(cols) - 1
-            self.spine_x[n] = -600 - ci * LANE_P
-        self.xmin = -600 - (len(cols) - 1) * LANE_P - LANE // 2 - 300
+                                              key=lambda n: (ext[n][0], n))
+        need = {}
+        ncols = {}
+        for corr in ['L', 'R'] + list(self.corr):
+            cols = []
+            for n in order:
+                if choice[n] != corr:
+                    continue
+                lo, hi = ext[n]
+                for ci, col in enumerate(cols):
+                    if all(hi + 600 < a or lo - 600 > b for a, b in col):
+                        col.append((lo, hi))
+                        break
+                else:
+                    cols.append([(lo, hi)])
+                    ci = len(cols) - 1
+                if corr == 'L':
+                    self.spine_x[n] = -600 - ci * LANE_P
+                elif corr == 'R':
+                    self.spine_x[n] = self.xmax + 600 + ci * LANE_P
+                else:
+                    self.spine_x[n] = self.corr[corr][0] + 400 + ci * LANE_P
+            ncols[corr] = len(cols)
+            if corr not in ('L', 'R'):
+                need[corr] = len(cols) * LANE_P + 400 if cols else 0
+        self.xmin = -600 - (ncols['L'] - 1) * LANE_P - LANE // 2 - 300
+        self.xhi = self.xmax + 600 + max(ncols['R'] - 1, 0) * LANE_P + LANE // 2 + 300 if ncols['R'] else self.xmax
+        self.spine_ext = ext
+        return need
+
+    def draw_all(self):
+        sh = self.sh
+        ext = self.spine_ext
+        nch = len(self.rows) + 1
+        TAPZ = self.TAPZ
         for n, (lo, hi) in ext.items():
             x = self.spine_x[n]
             sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
         self.spine_ext = ext
         # -- blocks
         for r in self.rows:
-            for b, dx in r.placed:
-                sh.merge_from(b.sh, dx, r.dy)
+            for b, dx, by, g in r.placed:
+                sh.merge_from(b.sh, dx, r.dy + by)
         # -- lanes, trunks, vias
         self.trunk_y = {}
+        self.trunk_span = {}
         for c in range(nch):
             tr, span, nt = self.routes[c]
             y0 = self.chan_y[c][0] + TAPZ
+            xs = {}
+            for n, x, *_ in self.below[c] + self.above[c] + self.extra[c]:
+                xs.setdefault(n, []).append(x)
             for n, t in tr.items():
                 yy = y0 + t * TRK_P + TRK_P // 2
                 self.trunk_y[(c, n)] = yy
-                lo, hi = span[n]
+                pts = xs[n]
                 if n in self.spine_nets:
-                    lo = self.spine_x[n]
+                    pts = pts + [self.spine_x[n]]
                     self.via1(self.spine_x[n], yy)
-                sh.box('m2', lo - 160, yy - TRK_W // 2, hi + 160, yy + TRK_W // 2)
+                self.trunk_span[(c, n)] = (min(pts), max(pts))
+                sh.box('m2', min(pts) - 160, yy - TRK_W // 2, max(pts) + 160, yy + TRK_W // 2)
             for lst, up in ((self.below[c], True), (self.above[c], False)):
-                for n, x, p, ri in lst:
+                for n, x, py, ri in lst:
                     yy = self.trunk_y[(c, n)]
-                    py = p.y + self.rows[ri].dy
+                    py += self.rows[ri].dy
                     sh.cbox('mcon', x, py, LIC, LIC)
                     if up:
                         sh.box('m1', x - LANE // 2, py - 85 - 60, x + LANE // 2, yy + 160)
@@ -659,7 +835,8 @@ class Core:
 
     def draw_mims(self):
         sh = self.sh
-        for d, x, y, p_at, g_at in self.mims:
+        for d, x, row, dy, p_at, g_at in self.mim_at:
+            y = self.rows[row].dy + dy
             W, L = d.w, d.l
             sh.box('capm', x, y, x + W, y + L)
             plate = (x - 800, y - 140, x + W + 140, y + L + 140)
@@ -699,7 +876,7 @@ class Core:
                 sh.cbox('m1pin', x, y, LANE, LANE)
             else:
                 c, yy = next((c, y) for (c, nn), y in self.trunk_y.items() if nn == n)
-                lo, hi = self.routes[c][1][n]
+                lo, hi = self.trunk_span[(c, n)]
                 x = (lo + hi) // 2
                 sh.texts.append(('m2lbl', n, x, yy))
                 sh.cbox('m2pin', x, yy, TRK_W, TRK_W)
@@ -731,3 +908,235 @@ def png(gds, out, top, size=800, legend=()):
     view.max_hier()
     view.zoom_fit()
     view.save_image(out, size, size)
+
+
+# ---------------------------------------------------------------------------------------------
+# The placement of lecto_core: by device name
+
+
+def build_core(nl):
+    F = nl.fingers
+    P = nl.proto
+    CH = [f'XCH{k}/' for k in range(4)]
+    BITS = ['ped', 'c0', 'c1', 'c2']
+
+    def chains(names, kind, **kw):
+        """One block of one strip: the named devices in order, sharing diffusion."""
+        fs = []
+        for n in names:
+            k = 1
+            if '*' in n:
+                n, k = n.split('*')
+                k = int(k)
+            fs += F(n, k)
+        return Block(names[0], [fs], kind, **kw)
+
+    def stack(name, units, kind, gate_dummy, **kw):
+        """One gate over strips: units bottom to top, a dummy strip (all on the gate) at each end."""
+        strips = []
+        for u in units:
+            n, k = (u.split('*') + ['1'])[:2]
+            strips += [[f] for f in F(n, int(k))]
+        g = strips[0][0].g
+        if gate_dummy:
+            strips = [[dummy(strips[0][0], g, g)]] + strips + [[dummy(strips[-1][0], g, g)]]
+        return Block(name, strips, kind, **kw)
+
+    # -- injector switches: MA (to A) and MD (to VDD) share the group's drain node d_x
+    def mamd(k, b, flip):
+        return chains([f'{CH[k]}XI/XMA_{b}', f'{CH[k]}XI/XMD_{b}'], 'n', flip=flip)
+
+    # -- switch logic of one group: cb_x joined by li1 from MIN's drain to the gates of MQA, MPB
+    def logic(k, b, flip=False):
+        c = f'{CH[k]}XI/'
+        return chains([c + f'XMQA_{b}', c + f'XMPA_{b}', c + f'XMPB_{b}', c + f'XMQB_{b}', c + f'XMIN_{b}'],
+                      'n', jumpers=[f'{CH[k]}XI/cb_{b}'], flip=flip)
+
+    # -- the VBI array: 16 reference units and the 36 injector units and 4 replica units of the
+    # four channels, two per strip (mirror symmetric), groups placed symmetric about the centre
+    def vbi_array():
+        g = {}
+        for k in range(4):
+            c = CH[k] + 'XI/'
+            g[f'ped{k}'] = [c + 'XMU_ped1', c + 'XMU_ped2']
+            g[f'c1{k}'] = [c + 'XMU_c11', c + 'XMU_c12']
+            g[f'c2{k}a'] = [c + 'XMU_c21', c + 'XMU_c22']
+            g[f'c2{k}b'] = [c + 'XMU_c23', c + 'XMU_c24']
+            # c0 unit on the side of its channel's lanes, the replica unit beside it
+            g[f'c0{k}'] = [c + 'XMU_c01', c + 'XMR0'] if k < 2 else [c + 'XMR0', c + 'XMU_c01']
+        for i in range(8):
+            g[f'ref{i}'] = [f'XB/XMN4_{2 * i + 1}', f'XB/XMN4_{2 * i + 2}']
+        outer = ['ref0', 'c20a', 'c21a', 'ref1', 'c22a', 'c23a', 'ref2', 'ref3']
+        outer_hi = ['ref4', 'c20b', 'c21b', 'ref5', 'c22b', 'c23b', 'ref6', 'ref7']
+        middle = ['c00', 'ped0', 'c10', 'c01', 'ped1', 'c11', 'c12', 'ped2', 'c02', 'c13', 'ped3', 'c03']
+        order = outer + middle + outer_hi[::-1]
+        strips = []
+        for key in order:
+            a, b = g[key]
+            fa, fb = F(a)[0], F(b)[0]
+            strips.append([fa, fb])
+        side = {}
+        for k in range(4):
+            for n in [f'{CH[k]}XI/d_{b}' for b in BITS] + [f'{CH[k]}XI/q']:
+                side[n] = 'L' if k < 2 else 'R'
+        side['VBI'] = 'L'
+        return Block('vbi_array', strips, 'n', side=side, inner='VSS')
+
+    def n1_stack():
+        units = [f'XB/XMN2_{i}' for i in range(1, 21)]
+        mn1 = [f'XB/XMN1_{i}' for i in range(1, 6)]
+        order = units[:2] + [mn1[0]] + units[2:6] + [mn1[1]] + units[6:9] + ['XB/XMN3', mn1[2]] + \
+            units[9:13] + [mn1[3]] + units[13:17] + [mn1[4]] + units[17:]
+        return stack('n1_stack', order, 'n', True, left='VSS')
+
+    def vbn_ref():
+        return stack('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', True, left='VSS')
+
+    def vbc_string():
+        return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
+
+    def mnpt(k):
+        c = CH[k] + 'XC/'
+        order = [c + 'XMNT1', c + 'XMNP1', c + 'XMNT2', c + 'XMNP2', c + 'XMNT3', c + 'XMNP3', c + 'XMNT4',
+                 c + 'XMNP4', c + 'XMNT5']
+        return stack(f'mnpt{k}', order, 'n', True, left='VSS')
+
+    def mcl_stack():
+        return stack('mcl', [CH[k] + 'XC/XMCL' for k in range(4)], 'n', False, left='VDD')
+
+    def mru(k0, k1):
+        return Block('mru', [[F(CH[k0] + 'XI/XMRU')[0], F(CH[k1] + 'XI/XMRU')[0]]], 'n', inner='VSS')
+
+    def comp_n(k):
+        c = CH[k] + 'XC/'
+        i = CH[k] + 'XI/'
+        return [chains([c + 'XMNI', c + 'XMNO'], 'n'), chains([c + 'XMND'], 'n'), chains([c + 'XMNC'], 'n'),
+                chains([i + 'XMRS'], 'n'), chains([i + 'XMCH'], 'n')]
+
+    def mp1(k):
+        return chains([CH[k] + 'XD/XMP1'], 'p', lvt=True, well=CH[k] + 'XD/G', tap_left=CH[k] + 'XD/G',
+                      ring='VSS')
+
+    def p_small(k):
+        c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
+        return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p')]
+
+    def mppm(k):
+        c = CH[k] + 'XC/'
+        order = [c + 'XMPP*2', c + 'XMPM*2']
+        fp_, fm = F(c + 'XMPP', 2), F(c + 'XMPM', 2)
+        strips = [[fp_[0]], [fm[0]], [fm[1]], [fp_[1]]]
+        g = fp_[0].g
+        strips = [[dummy(fp_[0], g, g)]] + strips + [[dummy(fp_[0], g, g)]]
+        return [Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD'),
+                chains([c + 'XMPS*2', CH[k] + 'XD/XMP2*2'], 'p', ring='VDD')]
+
+    def tails():
+        a = {k: F(CH[k] + 'XD/XMPB', 2) for k in range(4)}
+        m0 = F('XB/XMP0', 2)
+        strips = [[a[0][0]], [a[1][0]], [a[2][0]], [a[3][0]], [m0[0]], [m0[1]], [a[3][1]], [a[2][1]],
+                  [a[1][1]], [a[0][1]]]
+        g = m0[0].g
+        strips = [[dummy(m0[0], g, g)]] + strips + [[dummy(m0[0], g, g)]]
+        return Block('tails', strips, 'p', left='VDD')
+
+    def iref_stack():
+        return stack('iref', ['XB/XMR1', 'XB/XMR2', 'XB/XMRC', 'XB/XMR3', 'XB/XMR4'], 'p', True, left='VDD')
+
+    def p2_stacks():
+        mp2 = [f'XB/XMP2_{i}' for i in range(1, 26)]
+        mp3 = [f'XB/XMP3_{i}' for i in range(1, 5)]
+        a = [(mp2[0], mp2[1]), (mp2[2], mp2[3]), (mp2[4], mp2[5]), (mp3[0], mp3[1]), ('XB/XMP4', mp2[6]),
+             (mp2[7], mp2[8]), (mp2[9], mp2[10]), (mp2[11], mp2[12])]
+        b = [(mp2[13], mp2[14]), (mp2[15], mp2[16]), (mp2[17], mp2[18]), (mp3[2], mp3[3]),
+             (mp2[19], mp2[20]), (mp2[21], mp2[22]), (mp2[23], mp2[24])]
+        out = []
+        for name, rows in (('p2a', a), ('p2b', b)):
+            strips = [[F(x)[0], F(y)[0]] for x, y in rows]
+            out.append(Block(name, strips, 'p', side={'XB/p2': 'L', 'VBI': 'R', 'VBN': 'R'}, inner='VDD'))
+        return out
+
+    def mp5():
+        return stack('mp5', ['XB/XMP5_1', 'XB/XMP5_2', 'XB/XMP5_3'], 'p', False)
+
+    def mirrored(name, units, kind, rail, side=None):
+        """Two units a strip, sharing the rail in the middle."""
+        strips = [[F(units[i])[0], F(units[i + 1])[0]] for i in range(0, len(units), 2)]
+        return Block(name, strips, kind, inner=rail, side=side)
+
+    def mcl1(k):
+        return chains([CH[k] + 'XC/XMCL'], 'n')
+
+    def mru1(k):
+        return chains([CH[k] + 'XI/XMRU'], 'n')
+
+    def iref_m():
+        return [mirrored('iref', ['XB/XMR1', 'XB/XMR2', 'XB/XMR3', 'XB/XMR4'], 'p', 'VDD'),
+                chains(['XB/XMRC'], 'p')]
+
+    mn = [f'XB/XMN2_{i}' for i in range(1, 21)] + [f'XB/XMN1_{i}' for i in range(1, 6)] + ['XB/XMN3']
+    n1_order = mn[0:2] + mn[20:21] + mn[2:6] + mn[21:22] + mn[6:10] + mn[25:26] + mn[22:23] + \
+        mn[10:14] + mn[23:24] + mn[14:18] + mn[24:25] + mn[18:20]
+    # the units pair by drain net where they can (a metal-1 bar joins both ends of a strip)
+    pairs = []
+    rest = list(n1_order)
+    while rest:
+        a = rest.pop(0)
+        j = next((i for i, b in enumerate(rest) if nl.devs[b].nets[0] == nl.devs[a].nets[0]), 0)
+        pairs += [a, rest.pop(j)]
+
+    def ch(k, blocks):
+        return [(f'ch{k}', b) for b in blocks]
+
+    R = []
+    # row 0: comparator units of each channel; the VBI array in the middle
+    R.append(Row('n', ch(0, [mnpt(0)]) + ch(1, [mnpt(1)]) + [('bias', vbi_array())] +
+                 ch(2, [mnpt(2)]) + ch(3, [mnpt(3)])))
+    # row 1: comparator's small nMOS and the replica's; VBN reference and VBC string
+    R.append(Row('n', sum((ch(k, comp_n(k)) for k in range(4)), []) +
+                 [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
+                  ('bias', vbc_string())]))
+    # row 2: MP1 in its well, switches of the pedestal and code 0; the n1 mirror
+    R.append(Row('n', sum((ch(k, [mp1(k), mamd(k, 'ped', False), mamd(k, 'c0', False)]) for k in range(4)), []) +
+                 [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
+    # row 3: switch logic; codes 1 and 2 flipped (their gate nodes meet the switches of row 4)
+    R.append(Row('n', sum((ch(k, [logic(k, 'ped'), logic(k, 'c0'), logic(k, 'c1', True), logic(k, 'c2', True)])
+                           for k in range(4)), []) + [('bias', mcl_stack())]))
+    # row 4: switches of codes 1 and 2 (flipped), the replica diode
+    R.append(Row('n', sum((ch(k, [mamd(k, 'c1', True), mamd(k, 'c2', True), mru1(k)]) for k in range(4)), [])))
+    # row 5: small pMOS; the IREF mirror and the VBC string's pMOS
+    R.append(Row('p', sum((ch(k, p_small(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
+    # row 6: MPP/MPM and MPS/MP2 in their rings; the p2 mirror and the tails with the bias diode
+    R.append(Row('p', sum((ch(k, mppm(k)) for k in range(4)), []) + [('bias', b) for b in p2_stacks() + [tails()]]))
+    return R
+
+
+def main():
+    nl = Netlist(os.path.join(ROOT, 'cells/lecto_core.spice'), 'lecto_core')
+    rows = build_core(nl)
+    core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
+    for k in range(4):
+        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 1, 1.2, 0.5)
+    core.add_mim('XB/XC0', 'bias', 1, 1.2, 0.5)
+    core.add_mim('XB/XC1', 'bias', 1, 1.2 + 22 + 4.6, 0.5)
+    core.add_mim('XB/XC2', 'bias', 4, 1.2, 0.5)
+    core.add_mim('XB/XC3', 'bias', 4, 1.2 + 16 + 4.6, 0.5)
+    nl.check_all_used()
+    core.build()
+    gds = os.path.join(ROOT, 'build/gds/lecto_core.gds')
+    core.write(gds, 'lecto_core')
+    print(f'lecto_core: {(core.xhi - core.xmin) / 1000:.1f} x {core.ymax / 1000:.1f} um')
+    for g in core.groups:
+        print(f'  column {g}: x {core.gx[g] / 1000:.1f}')
+    for j, (a, b) in core.corr.items():
+        print(f'  corridor {j}: {(b - a) / 1000:.1f} um')
+    for ri, r in enumerate(rows):
+        ws = {g: sum(b.fp.width() for gg, b in r.blocks if gg == g) / 1000 for g in core.groups}
+        print(f'  row {ri}: height {r.top / 1000:.1f} widths ' + ' '.join(f'{g}={w:.1f}' for g, w in ws.items()))
+    for c, (tr, span, nt) in enumerate(core.routes):
+        print(f'  channel {c}: {nt} tracks, {(core.chan_y[c][1] - core.chan_y[c][0]) / 1000:.1f} um')
+
+
+if __name__ == '__main__':
+    main()
