@@ -897,14 +897,29 @@ class Core:
         return ly, cell
 
 
-def png(gds, out, top, size=800, legend=()):
-    """A small picture of the layout for the README (metal and MIMs over the devices)."""
+def png(gds, out, size=800, legend=()):
+    """A small picture of the layout for the README: the kit's layer colours, and the main blocks
+    named on a picture-only layer (legend: [(text, x_nm, y_nm)]); the GDS is not touched."""
     import klayout.lay as lay
     view = lay.LayoutView()
     view.load_layout(gds, True)
     lyp = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'sky130A/libs.tech/klayout/tech/sky130A.lyp')
     if os.path.exists(lyp):
         view.load_layer_props(lyp)
+    ly = view.cellview(0).layout()
+    top = view.cellview(0).cell
+    li = ly.layer(255, 0)
+    for text, x, y in legend:
+        top.shapes(li).insert(db.Text(text, db.Trans(x, y)))
+    node = lay.LayerPropertiesNode()
+    node.source = '255/0@1'
+    node.fill_color = node.frame_color = 0xffffff
+    node.name = 'legend'
+    view.insert_layer(view.end_layers(), node)
+    view.set_config('default-text-size', '3')
+    view.set_config('text-font', '1')
+    view.set_config('text-color', '#ffffff')
+    view.set_config('background-color', '#000000')
     view.max_hier()
     view.zoom_fit()
     view.save_image(out, size, size)
@@ -1126,6 +1141,8 @@ def main():
     core.build()
     gds = os.path.join(ROOT, 'build/gds/lecto_core.gds')
     core.write(gds, 'lecto_core')
+    legend = [(g, core.gx[g] + 2000, core.ymax + 1500) for g in core.groups]
+    png(gds, os.path.join(ROOT, 'doc/lecto_core_layout.png'), legend=legend)
     print(f'lecto_core: {(core.xhi - core.xmin) / 1000:.1f} x {core.ymax / 1000:.1f} um')
     for g in core.groups:
         print(f'  column {g}: x {core.gx[g] / 1000:.1f}')
