@@ -541,6 +541,7 @@ class Core:
     def __init__(self, nl, rows, ports, rails=('VDD', 'VSS'), order=(), fixed=None):
         self.nl, self.rows, self.ports = nl, rows, ports
         self.order, self.fixed = list(order), fixed or {}
+        self.probes = []
         self.vdd, self.vss = rails
         self.sh = Shapes()
         self.mims = []
@@ -868,6 +869,14 @@ class Core:
 
     def labels(self):
         sh = self.sh
+        for n in self.probes:
+            if n in self.spine_x:
+                lo, hi = self.spine_ext[n]
+                sh.texts.append(('m1lbl', n, self.spine_x[n], (lo + hi) // 2))
+            else:
+                c, yy = next((c, y) for (c, nn), y in self.trunk_y.items() if nn == n)
+                lo, hi = self.trunk_span[(c, n)]
+                sh.texts.append(('m2lbl', n, (lo + hi) // 2, yy))
         for n in self.ports:
             if n in self.spine_x:
                 lo, hi = self.spine_ext[n]
@@ -1133,6 +1142,8 @@ def main():
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
     for k in range(4):
         core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 1, 1.2, 0.5)
+    # inner nets the benches probe, labelled in the top cell
+    core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 1, 1.2, 0.5)
     core.add_mim('XB/XC1', 'bias', 1, 1.2 + 22 + 4.6, 0.5)
     core.add_mim('XB/XC2', 'bias', 4, 1.2, 0.5)
