@@ -193,12 +193,13 @@ class Block:
     """
 
     def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None,
-                 left=None, side=None, jumpers=(), flip=False, inner=None):
+                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact'):
         self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
         self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
         self.ring = ring            # None or the ring's net (p+ ring on VSS for nMOS, n+ on VDD)
         self.tap_left = tap_left    # own-well tap left of the strip, on this net
         self.left, self.side, self.jumpers, self.inner = left, side or {}, list(jumpers), inner
+        self.jumper_pin = jumper_pin
         ncol = len(strips[0])
         for st in strips:
             if len(st) != ncol:
@@ -314,6 +315,8 @@ class Block:
             g = self.strips[0][j].g
             if g in jy:
                 sh.box('li', xc - 85, yt + GH, xc + 85, jy[g] + 85)
+                if self.jumper_pin == 'gate' and not jx[g]:
+                    self.pins.append(Pin(g, xc, yt + GH + 85, True))
                 jx[g].append(xc)
             else:
                 self.pins.append(Pin(g, xc, yt + GH + 85, True))
@@ -334,6 +337,9 @@ class Block:
                         raise SystemExit(f'layout/core.py: block {self.name}: jumpers need one strip')
                     top = jy[nets[0]] + 85
                     jx[nets[0]].append(xc)
+                    if self.jumper_pin == 'gate':
+                        sh.box('li', xc - 85, lic[0][0] - 80, xc + 85, top)
+                        continue
                 sh.box('li', xc - 85, -470, xc + 85, top)
                 self.pins.append(Pin(nets[0], xc, -385, False))
                 continue
@@ -411,6 +417,9 @@ class Block:
             xr0 = max(xr0, xr + SIDE0 + (self.nright - 1) * LANE_P + LANE // 2)
         pad = HALO + (1100 if self.well is not None else 0)
         self.fp = db.Box(xl0 - pad, -470 - 60 - HALO, xr0 + pad, max(box.top, yt + GH + 270) + HALO)
+        if self.well is not None:
+            # an own n-well keeps 1.3 um to any other well (nwell.2a)
+            self.fp += sh.reg['nwell'].bbox().enlarged(1300, 1300)
         if self.tap_left is None:
             # the implant covers the whole block, so neighbours' implants merge without necks
             sh.reg[imp] = db.Region(self.fp.enlarged(-75, -75))
@@ -806,6 +815,28 @@ class Core:
         sh = self.sh
         x0, x1 = 0, self.xmax
         nch = len(self.rows) + 1
+        # n-wells of the pMOS rows, from tap strip to tap strip (through a channel between two pMOS
+        # rows), with a hole the height of the band around a block in its own well
+        own = sh.reg['nwell'].dup()
+        wells = db.Region()
+        for ri, r in enumerate(self.rows):
+            if r.kind != 'p':
+                continue
+            lo = self.chan_y[ri][1] - 150 - TAPH - 180
+            hi = self.chan_y[ri + 1][0] + 150 + TAPH + 180
+            if ri > 0 and self.rows[ri - 1].kind == 'p':
+                lo = self.chan_y[ri][0]
+            if ri + 1 < len(self.rows) and self.rows[ri + 1].kind == 'p':
+                hi = self.chan_y[ri + 1][1]
+            band = db.Region(db.Box(x0 - 125 - 180, lo, x1 + 125 + 180, hi))
+            for b, dx, by, g in r.placed:
+                if b.well is not None:
+                    f = b.fp.moved(dx, r.dy + by)
+                    band -= db.Region(db.Box(f.left, lo, f.right, hi))
+            wells += band
+        wells.merge()
+        sh.reg['nwell'] = own + wells
+        inside = wells.sized(-180)
         for c in range(nch):
             cy0, cy1 = self.chan_y[c]
             for side, ri in (('bot', c - 1), ('top', c)):
@@ -814,23 +845,21 @@ class Core:
                 kind = self.rows[ri].kind
                 ty0 = cy0 + 150 if side == 'bot' else cy1 - 150 - TAPH
                 ty1 = ty0 + TAPH
-                sh.box('tap', x0, ty0, x1, ty1)
-                sh.box('psdm' if kind == 'n' else 'nsdm', x0 - 125, ty0 - 125, x1 + 125, ty1 + 125)
+                tap = db.Region(db.Box(x0, ty0, x1, ty1))
+                if kind == 'p':
+                    tap &= inside
+                tap = tap.sized(-200).sized(200)
+                sh.reg['tap'].insert(tap)
+                sh.reg['psdm' if kind == 'n' else 'nsdm'].insert(tap.sized(125))
                 yc = (ty0 + ty1) // 2 // GRID * GRID
                 for xx in range(x0 + 150, x1 - 150 - LIC + 1, 510):
-                    sh.box('licon', xx, yc - 85, xx + LIC, yc + 85)
+                    lb = db.Box(xx, yc - 85, xx + LIC, yc + 85)
+                    if (db.Region(lb.enlarged(120, 95)) - tap).is_empty():
+                        sh.reg['licon'].insert(lb)
                 rail = self.vss if kind == 'n' else self.vdd
                 xs = self.spine_x[rail]
                 sh.box('li', xs - 85, yc - 165, x1 - 70, yc + 165)
                 sh.cbox('mcon', xs, yc, LIC, LIC)
-        # n-wells of the pMOS rows, from tap strip to tap strip
-        for ri, r in enumerate(self.rows):
-            if r.kind != 'p':
-                continue
-            lo = self.chan_y[ri][1] - 150 - TAPH - 180
-            hi = self.chan_y[ri + 1][0] + 150 + TAPH + 180
-            sh.box('nwell', x0 - 125 - 180, lo, x1 + 125 + 180, hi)
-        sh.reg['nwell'] = sh.reg['nwell'].merged().sized(700).sized(-700)
         for k in ('nsdm', 'psdm'):
             sh.reg[k] = sh.reg[k].merged().sized(200).sized(-200)
 
@@ -1019,14 +1048,14 @@ def build_core(nl):
     def vbc_string():
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
-    def mnpt(k):
+    def mnpt(k, flip=False):
         c = CH[k] + 'XC/'
         order = [c + 'XMNT1', c + 'XMNP1', c + 'XMNT2', c + 'XMNP2', c + 'XMNT3', c + 'XMNP3', c + 'XMNT4',
                  c + 'XMNP4', c + 'XMNT5']
-        return stack(f'mnpt{k}', order, 'n', True, left='VSS')
+        return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip)
 
-    def mcl_stack():
-        return stack('mcl', [CH[k] + 'XC/XMCL' for k in range(4)], 'n', False, left='VDD')
+    def mcl_stack(flip=False):
+        return stack('mcl', [CH[k] + 'XC/XMCL' for k in range(4)], 'n', False, left='VDD', flip=flip)
 
     def mru(k0, k1):
         return Block('mru', [[F(CH[k0] + 'XI/XMRU')[0], F(CH[k1] + 'XI/XMRU')[0]]], 'n', inner='VSS')
@@ -1053,8 +1082,7 @@ def build_core(nl):
         strips = [[fp_[0]], [fm[0]], [fm[1]], [fp_[1]]]
         g = fp_[0].g
         strips = [[dummy(fp_[0], g, g)]] + strips + [[dummy(fp_[0], g, g)]]
-        return [Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD'),
-                chains([c + 'XMPS*2', CH[k] + 'XD/XMP2*2'], 'p', ring='VDD')]
+        return Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD')
 
     def tails():
         a = {k: F(CH[k] + 'XD/XMPB', 2) for k in range(4)}
@@ -1113,26 +1141,42 @@ def build_core(nl):
     def ch(k, blocks):
         return [(f'ch{k}', b) for b in blocks]
 
+    def comp_core(k):
+        c = CH[k] + 'XC/'
+        return [mnpt(k, True), chains([c + 'XMNC'], 'n', flip=True),
+                chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
+                chains([c + 'XMND'], 'n')]
+
+    def replica_n(k):
+        i = CH[k] + 'XI/'
+        return [mru1(k), chains([i + 'XMRS'], 'n'), chains([i + 'XMCH'], 'n')]
+
+    def p_row(k):
+        c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
+        return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p'),
+                chains([c + 'XMPS*2', d + 'XMP2*2'], 'p', ring='VDD'),
+                chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
+
     R = []
-    # row 0: comparator units of each channel; the VBI array in the middle
-    R.append(Row('n', ch(0, [mnpt(0)]) + ch(1, [mnpt(1)]) + [('bias', vbi_array())] +
-                 ch(2, [mnpt(2)]) + ch(3, [mnpt(3)])))
-    # row 1: comparator's small nMOS and the replica's; VBN reference and VBC string
-    R.append(Row('n', sum((ch(k, comp_n(k)) for k in range(4)), []) +
+    # row 0: the vh replica's nMOS; the VBI array (its drains reach the switches on spines)
+    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) + [('bias', vbi_array())] +
+                 ch(2, replica_n(2)) + ch(3, replica_n(3))))
+    # row 1: switch logic, flipped (gon/goff meet the switches' gates in the channel above)
+    R.append(Row('n', sum((ch(k, [logic(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
                   ('bias', vbc_string())]))
-    # row 2: MP1 in its well, switches of the pedestal and code 0; the n1 mirror
-    R.append(Row('n', sum((ch(k, [mp1(k), mamd(k, 'ped', False), mamd(k, 'c0', False)]) for k in range(4)), []) +
+    # row 2: the switches to A and VDD, flipped (A meets MP2 and MP1 one channel up)
+    R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
-    # row 3: switch logic; codes 1 and 2 flipped (their gate nodes meet the switches of row 4)
-    R.append(Row('n', sum((ch(k, [logic(k, 'ped'), logic(k, 'c0'), logic(k, 'c1', True), logic(k, 'c2', True)])
-                           for k in range(4)), []) + [('bias', mcl_stack())]))
-    # row 4: switches of codes 1 and 2 (flipped), the replica diode
-    R.append(Row('n', sum((ch(k, [mamd(k, 'c1', True), mamd(k, 'c2', True), mru1(k)]) for k in range(4)), [])))
-    # row 5: small pMOS; the IREF mirror and the VBC string's pMOS
-    R.append(Row('p', sum((ch(k, p_small(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
-    # row 6: MPP/MPM and MPS/MP2 in their rings; the p2 mirror and the tails with the bias diode
-    R.append(Row('p', sum((ch(k, mppm(k)) for k in range(4)), []) + [('bias', b) for b in p2_stacks() + [tails()]]))
+    # row 3: comparator units and the nMOS on D, N, O1, flipped where their node is a drain, and the
+    # clamps MCL: D, N and P meet MPC, MPS and MP2 in the channel above
+    R.append(Row('n', sum((ch(k, comp_core(k)) for k in range(4)), []) + [('bias', mcl_stack(True))]))
+    # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
+    R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
+    # row 5: MPP/MPM in their ring; the p2 mirror and the tails with the bias diode (G meets MP2, MP1)
+    R.append(Row('p', sum((ch(k, [mppm(k)]) for k in range(4)), []) +
+                 [('bias', b) for b in p2_stacks() + [tails()]]))
     return R
 
 
@@ -1141,13 +1185,13 @@ def main():
     rows = build_core(nl)
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
     for k in range(4):
-        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 1, 1.2, 0.5)
+        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3, 1.2, 0.5)
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
-    core.add_mim('XB/XC0', 'bias', 1, 1.2, 0.5)
-    core.add_mim('XB/XC1', 'bias', 1, 1.2 + 22 + 4.6, 0.5)
-    core.add_mim('XB/XC2', 'bias', 4, 1.2, 0.5)
-    core.add_mim('XB/XC3', 'bias', 4, 1.2 + 16 + 4.6, 0.5)
+    core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
+    core.add_mim('XB/XC1', 'bias', 2, 1.2 + 22 + 4.6, 0.5)
+    core.add_mim('XB/XC2', 'bias', 0, 1.2, 0.5)
+    core.add_mim('XB/XC3', 'bias', 0, 1.2 + 16 + 4.6, 0.5)
     nl.check_all_used()
     core.build()
     gds = os.path.join(ROOT, 'build/gds/lecto_core.gds')
