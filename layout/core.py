@@ -954,6 +954,12 @@ def png(gds, out, size=800, legend=()):
     node.fill_color = node.frame_color = 0xffffff
     node.name = 'legend'
     view.insert_layer(view.end_layers(), node)
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if lp.source_datatype in (5, 16):
+            lp.visible = False
+        it.next()
     view.set_config('default-text-size', '3')
     view.set_config('text-font', '1')
     view.set_config('text-color', '#ffffff')
