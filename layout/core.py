@@ -511,7 +511,7 @@ class Row:
         self.blocks = [b if isinstance(b, tuple) else ('main', b) for b in blocks]
 
 
-def route_channel(below, above, extra, ext):
+def route_channel(below, above, extra, ext, quiet=()):
     """Tracks for one channel. below/above: [(net, x)] lanes entering from the row below/above;
     extra: [(net, x)] via points with no lane; ext: {net: (x0, x1)} the spine corridor a trunk must
     reach. Returns {net: track index}, {net: (x0, x1)}, number of tracks."""
@@ -533,6 +533,20 @@ def route_channel(below, above, extra, ext):
         ready = sorted((n for n in left if must[n] <= set(track)), key=lambda n: (span[n][0], n))
         if not ready:
             raise SystemExit(f'layout/core.py: channel routing cycle among {sorted(left)}')
+        q = [n for n in ready if n in quiet]
+        if q:
+            # a quiet net alone on its track, with an empty track on each side
+            if t > 0 and any(v == t - 1 for v in track.values()):
+                t += 1
+            last = None
+            for n in q:
+                lo, hi = span[n]
+                if last is None or lo - 160 >= last + 1000:
+                    track[n] = t
+                    left.discard(n)
+                    last = hi + 160
+            t += 2
+            continue
         last = None
         for n in ready:
             lo, hi = span[n]
@@ -551,6 +565,7 @@ class Core:
         self.nl, self.rows, self.ports = nl, rows, ports
         self.order, self.fixed = list(order), fixed or {}
         self.probes = []
+        self.quiet = set()
         self.vdd, self.vss = rails
         self.sh = Shapes()
         self.mims = []
@@ -702,7 +717,7 @@ class Core:
                 ext[n] = (-XM, -XM) if ch == 'L' else (XM, XM) if ch == 'R' else self.corr[ch]
             tr, span, nt = route_channel([(n, x) for n, x, *_ in self.below[c]],
                                          [(n, x) for n, x, *_ in self.above[c]],
-                                         self.extra[c], ext)
+                                         self.extra[c], ext, self.quiet)
             self.routes.append((tr, span, nt))
         # -- y of channels and rows
         TAPZ = self.TAPZ
@@ -741,19 +756,33 @@ class Core:
                 if choice[n] != corr:
                     continue
                 lo, hi = ext[n]
-                for ci, col in enumerate(cols):
-                    if all(hi + 600 < a or lo - 600 > b for a, b in col):
-                        col.append((lo, hi))
-                        break
+                free = lambda col: all(hi + 600 < a or lo - 600 > b for a, b in col)
+                if n in self.quiet:
+                    # a quiet spine keeps the columns on both sides free over its length
+                    for ci in range(len(cols) + 2):
+                        while len(cols) <= ci + 1:
+                            cols.append([])
+                        if all(free(cols[j]) for j in (ci - 1, ci, ci + 1) if j >= 0):
+                            break
+                    for j in (ci - 1, ci, ci + 1):
+                        if j >= 0:
+                            cols[j].append((lo, hi))
                 else:
-                    cols.append([(lo, hi)])
-                    ci = len(cols) - 1
+                    for ci, col in enumerate(cols):
+                        if free(col):
+                            col.append((lo, hi))
+                            break
+                    else:
+                        cols.append([(lo, hi)])
+                        ci = len(cols) - 1
                 if corr == 'L':
                     self.spine_x[n] = -600 - ci * LANE_P
                 elif corr == 'R':
                     self.spine_x[n] = self.xmax + 600 + ci * LANE_P
                 else:
                     self.spine_x[n] = self.corr[corr][0] + 400 + ci * LANE_P
+            while cols and not cols[-1]:
+                cols.pop()
             ncols[corr] = len(cols)
             if corr not in ('L', 'R'):
                 need[corr] = len(cols) * LANE_P + 400 if cols else 0
@@ -1149,13 +1178,13 @@ def build_core(nl):
 
     def comp_core(k):
         c = CH[k] + 'XC/'
-        return [mnpt(k, True), chains([c + 'XMNC'], 'n', flip=True),
+        return [chains([c + 'XMNC'], 'n', flip=True), chains([c + 'XMCL'], 'n', flip=True),
                 chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
                 chains([c + 'XMND'], 'n')]
 
     def replica_n(k):
         i = CH[k] + 'XI/'
-        return [mru1(k), chains([i + 'XMRS'], 'n'), chains([i + 'XMCH'], 'n')]
+        return [chains([i + 'XMRS'], 'n'), chains([i + 'XMCH'], 'n')]
 
     def p_row(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
@@ -1165,19 +1194,19 @@ def build_core(nl):
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
-    # row 0: the vh replica's nMOS; the VBI array (its drains reach the switches on spines)
-    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) + [('bias', vbi_array())] +
-                 ch(2, replica_n(2)) + ch(3, replica_n(3))))
+    # row 0: comparator units of each channel; the VBI array (its drains reach the switches on spines)
+    R.append(Row('n', ch(0, [mnpt(0)] + replica_n(0)) + ch(1, [mnpt(1)] + replica_n(1)) +
+                 [('bias', vbi_array())] + ch(2, [mnpt(2)] + replica_n(2)) + ch(3, [mnpt(3)] + replica_n(3))))
     # row 1: switch logic, flipped (gon/goff meet the switches' gates in the channel above)
     R.append(Row('n', sum((ch(k, [logic(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
                   ('bias', vbc_string())]))
-    # row 2: the switches to A and VDD, flipped (A meets MP2 and MP1 one channel up)
-    R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS]) for k in range(4)), []) +
+    # row 2: the switches to A and VDD, flipped (A meets MP2 and MP1 one channel up); vh replica
+    R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS] + [mru1(k)]) for k in range(4)), []) +
                  [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
-    # row 3: comparator units and the nMOS on D, N, O1, flipped where their node is a drain, and the
-    # clamps MCL: D, N and P meet MPC, MPS and MP2 in the channel above
-    R.append(Row('n', sum((ch(k, comp_core(k)) for k in range(4)), []) + [('bias', mcl_stack(True))]))
+    # row 3: the nMOS on D and O1 (MNC and the clamp MCL flipped, their drains up): D meets MPC and
+    # the starved inverter's gate in the channel above, within the channel's column
+    R.append(Row('n', sum((ch(k, comp_core(k)) for k in range(4)), [])))
     # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
     R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
     # row 5: MPP/MPM in their ring; the p2 mirror and the tails with the bias diode (G meets MP2, MP1)
@@ -1192,6 +1221,9 @@ def main():
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
     for k in range(4):
         core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3, 1.2, 0.5)
+    # the photodiode nodes and the comparator's D keep a free track and a free spine column on
+    # each side (an event's full-swing nodes and the code lines couple into them otherwise)
+    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/D' for k in range(4)}
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
