@@ -31,6 +31,26 @@ class WaveFileError(ValueError):
     """A wrdata file that is missing or cannot be read as data."""
 
 
+class Waves(dict):
+    """{name: array} of one wrdata file, which also finds an inner net by its schematic path.
+
+    Where a bench simulates a drawn cell's extraction, signoff renames the probes of its inner nets
+    to the flat netlist's names (xcore.xch0.xc.d becomes xcore.xch0_xc_d), and wrdata writes them so.
+    A name that is not a column is looked up again with dots and underscores taken as one: a post
+    script reads the same path from the schematic and from the extraction. Two columns that meet
+    under that rule make the lookup fail rather than pick one.
+    """
+
+    def __missing__(self, key):
+        flat = str(key).lower().replace(".", "_")
+        matches = [name for name in self if name.replace(".", "_") == flat]
+        if len(matches) == 1:
+            return self[matches[0]]
+        if matches:
+            raise KeyError(f"{key}: more than one column matches ({', '.join(matches)})")
+        raise KeyError(key)
+
+
 def read_wrdata(path, complex_=None):
     """Read an ngspice wrdata file into {name: numpy array}.
 
@@ -128,8 +148,8 @@ def _column_groups(path, header, n_fields, complex_):
 
 
 def _assemble(groups, data):
-    """Build the name -> array dictionary from the parsed columns."""
-    result = {}
+    """Build the name -> array dictionary (a Waves) from the parsed columns."""
+    result = Waves()
     for k, (name, cols) in enumerate(groups):
         if len(cols) == 1:
             result[name] = data[:, cols[0]].copy()

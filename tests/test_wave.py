@@ -114,3 +114,22 @@ def test_unreadable_files(tmp_path, text, message):
 
 def test_error_is_a_value_error(tmp_path):
     assert issubclass(WaveFileError, ValueError)
+
+
+def test_extracted_probe_names_found_by_schematic_path(tmp_path):
+    # signoff renames a drawn cell's inner nets (xcore.xch0.xc.d -> xcore.xch0_xc_d) in wrdata's header
+    path = tmp_path / "x.dat"
+    path.write_text(" time a0 xcore.xch0_xc_d\n 0 1 2\n 1 3 4\n")
+    data = read_wrdata(path)
+    np.testing.assert_array_equal(data["xcore.xch0.xc.d"], [2, 4])
+    np.testing.assert_array_equal(data["XCORE.XCH0.XC.D"], [2, 4])
+    with pytest.raises(KeyError):
+        data["xcore.xch1.xc.d"]
+
+
+def test_ambiguous_probe_name_refused(tmp_path):
+    path = tmp_path / "x.dat"
+    path.write_text(" time x.a_b x_a.b\n 0 1 2\n")
+    data = read_wrdata(path)
+    with pytest.raises(KeyError, match="more than one"):
+        data["x.a.b"]
