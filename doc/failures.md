@@ -94,3 +94,29 @@ README's results table, from the signoff run named there.
 16. **A small figure was taken for a missing unit prefix.** signoff read the flag time (0.19 ms
     against 20 ms) and the leakage drop (0.01 mV against 50 mV) as possibly mis-scaled. They are
     right as printed, so their benches list them in as_printed.
+
+## Issue: the core drawn and extracted, with corners, mismatch and noise closed
+
+Runs named "scratch" were development runs in a helper's work folder; their files were not kept.
+
+### The drawn core (layout/core.py)
+
+17. **LVS saw an extra device for every dummy.** netgen keeps a dummy strip whose gate is the stack's
+    gate while its drain and source sit on the rail; it drops only a dummy whose terminals are all on
+    one net. Fix: each stack's dummies have drain, source and gate on the stack's gate net.
+18. **KLayout's li.5 and Magic's licon.7 failed on the tap strips' and guard rings' contacts**: the li1
+    and tap edges were too tight around them. Fix: tap strips 0.45 um high, li1 0.33 um, and no ring
+    contacts at the corners.
+19. **Magic's licon.9 with psdm.5a**: a poly contact must be 0.235 um from p+ diffusion. Fix: gate
+    contacts 0.24 um above the diffusion.
+20. **nsdm.2 necks** where flipped and upright blocks of different heights merged their implants. Fix:
+    each block's implant covers its whole footprint.
+21. **MP1's VSS ring was drawn n+ outside its well**, because the ring's implant followed the device
+    type. Fix: a ring's implant follows the ring's net.
+22. **Two channels of each core missed the flag at tt on the first extracted core** (scratch run of the
+    step bench): D carried 47 fF and A coupled 4.2 fF to C1_0, O2 and LINE. Cause: D's four devices
+    sat in four routing channels, with MCL in the bias column. Fix: rows reordered and blocks flipped
+    so that D, N, M and A each meet in one channel, MCL beside MNC in each channel, and A and D with
+    free neighbour tracks.
+23. **With MP1 in the pMOS row the VDD well left slivers** (nwell.1, nwell.2a, tap.10). Fix: a hole in
+    the VDD well the full height of MP1's band, with the n-tap strips clipped to the well.
