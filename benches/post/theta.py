@@ -1,0 +1,89 @@
+"""Figures of the theta bench (benches/theta.sp): each channel's real comparator threshold at rest.
+
+  theta        per channel: I(MCL) / I(MPM) at rest, from the bench-side replicas (mean of the
+               last 2 ms); the comparator trips when MPM's copy rises by this share of itself
+               (project rows theta_mean and theta_sigma, design review R11)
+  ip_pa        per channel: MPM's current at rest (I_p as MPM copies it), per replica
+  ith_pa       per channel: MCL's current at rest (the threshold current I_th), per replica
+  theta_avg    the mean of theta over the run's 8 channels (row theta_mean: its mean over 10
+               mismatch seeds within 0.2 to 0.3)
+  theta_var_rel  the sample variance of theta over the run's 8 channels over theta_avg squared
+               (row theta_sigma: its mean over 10 seeds, the pooled sigma^2/mean^2, at most 1/25,
+               so the mean is at least 5 sigma above zero). signoff judges a statistic on one value
+               a sample, so the run pools its own 8 channels; the seeds' shared bias lines cancel in
+               theta (unit ratios on one VBN), so the spread within a run is the spread of theta.
+  flag_rest_v  the highest FLAG in the window (the column must be at rest)
+Before reading, it checks that the deck's replicas have the model, size and junctions of MCL and
+MPM in cells/lecto_comp.spice, and stops (the run fails) if not, naming the difference.
+Usage: python3 benches/post/theta.py   (reads theta.dat in $SIGNOFF_DIR)
+"""
+
+import re
+
+import numpy as np
+
+from common import CHANNELS, ROOT, emit, read_wrdata, run_dir
+
+WINDOW = 2e-3  # s at the end of the transient
+REPLICAS = {"XMCL": "XCL", "XMPM": "XPM"}  # cell device: replica prefix in the deck
+SIZE_KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps")
+
+
+def device_lines(text, name_pattern):
+    """{instance name: (model, {size key: value})} of the instance lines whose name matches."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not re.fullmatch(name_pattern, words[0], flags=re.IGNORECASE):
+            continue
+        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
+        model = next(w for w in words[1:] if w.lower().startswith("sky130_fd_pr__"))
+        found[words[0]] = (model.lower(), {k: float(params[k]) for k in SIZE_KEYS if k in params})
+    return found
+
+
+def check_replicas():
+    cell = (ROOT / "cells" / "lecto_comp.spice").read_text()
+    deck = (ROOT / "benches" / "theta.sp").read_text()
+    for device, prefix in REPLICAS.items():
+        original = device_lines(cell, device)
+        if len(original) != 1:
+            raise SystemExit(f"cells/lecto_comp.spice has {len(original)} instances {device}, expected 1")
+        want = next(iter(original.values()))
+        copies = device_lines(deck, prefix + r"\d+")
+        if not copies:
+            raise SystemExit(f"benches/theta.sp has no replica {prefix}n of {device}")
+        for name, got in copies.items():
+            if got != want:
+                raise SystemExit(f"replica {name} in benches/theta.sp is {got}, but {device} in "
+                                 f"cells/lecto_comp.spice is {want}: the bench no longer measures the cell")
+    return len(device_lines(deck, "XCL" + r"\d+")), len(device_lines(deck, "XPM" + r"\d+"))
+
+
+def main():
+    n_cl, n_pm = check_replicas()
+    w = read_wrdata(run_dir() / "theta.dat")
+    t = w["time"]
+    last = t >= t[-1] - WINDOW
+    if last.sum() < 5:
+        raise SystemExit("fewer than 5 samples in the last 2 ms of theta.dat")
+    thetas = []
+    for k in range(CHANNELS):
+        i_cl = float(np.mean(w[f"i(vcl{k})"][last])) / n_cl
+        i_pm = float(np.mean(w[f"i(vpm{k})"][last])) / n_pm
+        if not i_pm > 0:
+            raise SystemExit(f"channel {k}: MPM's replica carries {i_pm:.4g} A, not a positive current")
+        thetas.append(i_cl / i_pm)
+        emit("theta", thetas[-1])
+        emit("ip_pa", i_pm * 1e12)
+        emit("ith_pa", i_cl * 1e12)
+    mean = float(np.mean(thetas))
+    if not mean > 0:
+        raise SystemExit(f"the channels' mean theta is {mean:.4g}: no threshold to compare a spread with")
+    emit("theta_avg", mean)
+    emit("theta_var_rel", float(np.var(thetas, ddof=1)) / mean**2)
+    emit("flag_rest_v", float(np.max(w["flag"][last])))
+
+
+if __name__ == "__main__":
+    main()
