@@ -1,8 +1,11 @@
 LECTO P-node bench: the capacitive copy at P and the comparator's least charge packet
 * Project bench (design review R1, R2).
-* Part 1: channel 0 steps from 100 pA to 150 pA at 10 ms. A replica of MPP (same device and size as
-* in lecto_comp), its gate and drain driven from V(P) by a unity VCVS so that it loads nothing, gives
-* MPP's current: x_50p = peak I(MPP) / I_p - 1 (plan: at least 0.3).
+* Part 1: channel 0 steps from 100 pA to 150 pA at 10 ms. A replica of MPP's self-cascoded diode
+* (MPP over MPPC, same devices and sizes as in lecto_comp; benches/post/pnode.py checks them), its
+* gates and drain driven from V(P) by a unity VCVS so that it loads nothing, gives MPP's current:
+* x_50p = peak I(MPP) / I_p - 1 (plan: at least 0.3). The current is the replica's channel current
+* (@m...[id] of its upper device): the VCVS's own current holds the displacement current of the
+* replica's 60 um2 gate as P moves, 30 pA at the step's edge, which had read as copy gain.
 * Part 2: charge packets drawn from P of channel 1 (what C does in a brighter step): 20 us pulses
 * of 5, 10, 15, 20, 30, 40, 60 fC at 20 ms + 10 ms x n. q_min_fc is the least packet after which FLAG rises
 * within 5 ms, with every larger packet flagging too (benches/post/pnode.py).
@@ -19,9 +22,10 @@ IPH4 a4 0 100p
 IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
-* Replica of MPP (pfet_01v8 W=6 L=10), diode-connected on a copy of V(P) of channel 0.
+* Replica of MPP's diode (MPP W=6 L=10 over MPPC W=1 L=1, gates on P) on a copy of V(P) of channel 0.
 EREP prep 0 xcol.xk0.xch0.p 0 1
-XMPPR prep prep vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Charge packets drawn from P of channel 1: 20 us pulses, amplitude q / 20 us.
 IPK xcol.xk0.xch1.p 0 PWL(0 0
 + 20m 0 20.0001m 250p 20.0199m 250p 20.02m 0
@@ -38,9 +42,9 @@ set num_threads=1
 echo "$&vdd_set" > stim.txt
 set wr_singlescale
 set wr_vecnames
-save i(erep) flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
+save @m.xmppr.msky130_fd_pr__pfet_01v8[id] flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
 tran 10u 90m 0 20u
-let impp = i(erep)
+let impp = @m.xmppr.msky130_fd_pr__pfet_01v8[id]
 wrdata pnode.dat impp flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
 echo "pnode.dat written"
 .endc

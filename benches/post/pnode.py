@@ -4,12 +4,13 @@
   ip_pa        I_p, MPP's standing current before the step
   q_min_fc     least charge packet drawn from P after which FLAG rises within 5 ms, every larger one
                flagging too (design review R2); the failing 1000 fC if none or not monotone
+It first checks that the bench's replica of MPP's diode has the devices of cells/lecto_comp.spice.
 Usage: python3 benches/post/pnode.py   (reads pnode.dat and stim.txt in $SIGNOFF_DIR)
 """
 
 import numpy as np
 
-from common import emit, read_numbers, read_wrdata, run_dir
+from common import check_replicas, emit, read_numbers, read_wrdata, run_dir
 
 T_STEP = 10e-3
 PACKETS_FC = (5, 10, 15, 20, 30, 40, 60)
@@ -18,6 +19,7 @@ NONE_FC = 1000.0
 
 
 def main():
+    check_replicas("cells/lecto_comp.spice", "benches/pnode.sp", {"XMPP": "XMPPR", "XMPPC": "XMPPCR"})
     folder = run_dir()
     (vdd,) = read_numbers(folder / "stim.txt", 1)
     w = read_wrdata(folder / "pnode.dat")

@@ -18,50 +18,16 @@ MPM in cells/lecto_comp.spice, and stops (the run fails) if not, naming the diff
 Usage: python3 benches/post/theta.py   (reads theta.dat in $SIGNOFF_DIR)
 """
 
-import re
-
 import numpy as np
 
-from common import CHANNELS, ROOT, emit, read_wrdata, run_dir
+from common import CHANNELS, check_replicas, emit, read_wrdata, run_dir
 
 WINDOW = 2e-3  # s at the end of the transient
-REPLICAS = {"XMCL": "XCL", "XMPM": "XPM"}  # cell device: replica prefix in the deck
-SIZE_KEYS = ("w", "l", "nf", "ad", "as", "pd", "ps")
-
-
-def device_lines(text, name_pattern):
-    """{instance name: (model, {size key: value})} of the instance lines whose name matches."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if not words or not re.fullmatch(name_pattern, words[0], flags=re.IGNORECASE):
-            continue
-        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-        model = next(w for w in words[1:] if w.lower().startswith("sky130_fd_pr__"))
-        found[words[0]] = (model.lower(), {k: float(params[k]) for k in SIZE_KEYS if k in params})
-    return found
-
-
-def check_replicas():
-    cell = (ROOT / "cells" / "lecto_comp.spice").read_text()
-    deck = (ROOT / "benches" / "theta.sp").read_text()
-    for device, prefix in REPLICAS.items():
-        original = device_lines(cell, device)
-        if len(original) != 1:
-            raise SystemExit(f"cells/lecto_comp.spice has {len(original)} instances {device}, expected 1")
-        want = next(iter(original.values()))
-        copies = device_lines(deck, prefix + r"\d+")
-        if not copies:
-            raise SystemExit(f"benches/theta.sp has no replica {prefix}n of {device}")
-        for name, got in copies.items():
-            if got != want:
-                raise SystemExit(f"replica {name} in benches/theta.sp is {got}, but {device} in "
-                                 f"cells/lecto_comp.spice is {want}: the bench no longer measures the cell")
-    return len(device_lines(deck, "XCL" + r"\d+")), len(device_lines(deck, "XPM" + r"\d+"))
 
 
 def main():
-    n_cl, n_pm = check_replicas()
+    counts = check_replicas("cells/lecto_comp.spice", "benches/theta.sp", {"XMCL": r"XCL\d+", "XMPM": r"XPM\d+"})
+    n_cl, n_pm = counts["XMCL"], counts["XMPM"]
     w = read_wrdata(run_dir() / "theta.dat")
     t = w["time"]
     last = t >= t[-1] - WINDOW
