@@ -31,6 +31,13 @@ class FlagTime(NamedTuple):
     reason: str  # empty when ok
 
 
+class ChannelFlag(NamedTuple):
+    value: float  # s from the step to the FLAG edge, or the failing value
+    ok: bool
+    reason: str  # empty when ok
+    pulled_by: tuple  # channels whose o2 rose above vdd/2 between the step and the return edge
+
+
 class FlagWidth(NamedTuple):
     value: float  # s
     open: bool  # True when FLAG is still high at the end of the data
@@ -102,6 +109,80 @@ def flag_time(t, flag, t_step, vdd, low_before=1e-3, missing=1.0):
     k = int(np.argmax(above))  # k >= 1: the first point is below the level
     edge = _crossing(at[k - 1], af[k - 1], at[k], af[k], level)
     return FlagTime(float(edge - t_step), True, "")
+
+
+def channel_flag_time(t, flag, d, o2, channel, t_step, t_return, vdd, d_trip,
+                      low_before=1e-3, lag=0.1e-3, missing=1.0):
+    """Time from a step in one channel to the FLAG edge that this channel raised.
+
+    d and o2 are sequences of waveforms, one per channel of the column:
+    each channel's comparator node D and its second inverter's output, on
+    the time base t. `channel` is the index of the stepped channel.
+
+    Definition (design review R13): FLAG must be below vdd/2 at every
+    sample in [t_step - low_before, t_step]. t_f is the first crossing of
+    vdd/2 by FLAG in (t_step, t_return), interpolated: a FLAG that rises
+    only at or after the return edge does not count. The flag counts only
+    if, within [t_step, t_f + lag] (lag allows for sampling; in the circuit
+    o2 leads FLAG by the pull-down, the line and the Schmitt trigger), the
+    stepped channel's D rose above d_trip and its o2 above vdd/2, and no
+    other channel's o2 was above vdd/2 at any sample of
+    [t_step - low_before, t_f + lag]. The value is t_f - t_step.
+
+    pulled_by lists every channel whose o2 was above vdd/2 at some sample
+    of [t_step, t_return], whatever the verdict: the channels that pulled
+    LINE in that step.
+
+    Returns ChannelFlag(value, ok, reason, pulled_by); otherwise the failing
+    value `missing` (default 1.0 s) with ok False and the reason.
+    Raises ValueError when the data do not cover [t_step - low_before,
+    t_return], or the waveforms do not match the time base.
+    """
+    t, (flag,) = _trace(t, flag)
+    d = [_trace(t, y)[1][0] for y in d]
+    o2 = [_trace(t, y)[1][0] for y in o2]
+    if len(d) != len(o2) or not 0 <= channel < len(d):
+        raise ValueError(f"{len(d)} D and {len(o2)} o2 waveforms for channel {channel}")
+    _check_positive("vdd", vdd)
+    _check_finite("missing", missing)
+    if not t_step < t_return:
+        raise ValueError(f"the return edge {t_return:.6g} s is not after the step {t_step:.6g} s")
+    if t[0] > t_step - low_before or t[-1] < t_return:
+        raise ValueError(
+            f"data {t[0]:.6g} to {t[-1]:.6g} s do not cover "
+            f"[{t_step - low_before:.6g} s, {t_return:.6g} s]")
+    level = vdd / 2
+    pulled_by = tuple(k for k, y in enumerate(o2)
+                      if (_segment(t, y, t_step, t_return)[1] > level).any())
+
+    def fail(reason):
+        return ChannelFlag(float(missing), False, reason, pulled_by)
+
+    wt, wf = _segment(t, flag, t_step - low_before, t_step)
+    high = wf >= level
+    if high.any():
+        k = int(np.argmax(high))
+        return fail(f"FLAG at {wf[k]:.4g} V (not below vdd/2) at t = {wt[k]:.6g} s, "
+                    f"within {low_before:.3g} s before the step")
+    at, af = _segment(t, flag, t_step, t_return)
+    above = af > level
+    if not above.any():
+        return fail(f"no FLAG rise above vdd/2 from the step at {t_step:.6g} s to the "
+                    f"return edge at {t_return:.6g} s")
+    k = int(np.argmax(above))
+    t_f = _crossing(at[k - 1], af[k - 1], at[k], af[k], level)
+    t_end = min(t_f + lag, t[-1])
+    if not (_segment(t, d[channel], t_step, t_end)[1] > d_trip).any():
+        return fail(f"FLAG rose at {t_f:.6g} s, but channel {channel}'s D stayed under "
+                    f"{d_trip:.4g} V from the step to then")
+    if not (_segment(t, o2[channel], t_step, t_end)[1] > level).any():
+        return fail(f"FLAG rose at {t_f:.6g} s, but channel {channel}'s second inverter "
+                    f"stayed under vdd/2 from the step to then")
+    for j, y in enumerate(o2):
+        if j != channel and (_segment(t, y, t_step - low_before, t_end)[1] > level).any():
+            return fail(f"FLAG rose at {t_f:.6g} s with channel {j}'s second inverter above "
+                        f"vdd/2: the flag is not channel {channel}'s alone")
+    return ChannelFlag(float(t_f - t_step), True, "", pulled_by)
 
 
 def flag_width(t, flag, vdd, t_from):

@@ -127,16 +127,19 @@ def main():
         raise SystemExit(f"the step bench's post script failed:\n{post.stderr}")
     figures = {}
     for line in post.stdout.splitlines():
+        if line.startswith("#"):
+            print(line)
+            continue
         name, _, value = line.partition(" = ")
         figures.setdefault(name, []).append(float(value))
     print(f"\nLECTO column, process {args.corner}, {temp:g} C, {vdd:g} V: 50 pA step on 100 pA")
-    print("O_R here is for this step (I_F/I_S = 1.5), with n of MP2 from the same run.")
-    print(f"{'channel':>7} {'T_R (us)':>9} {'O_R':>6} {'n MP2':>6} {'flag (ms)':>10}")
-    for k, (tr, orr, n, flag) in enumerate(
-        zip(figures["tr_ms"], figures["o_r"], figures["n_mp2"], figures["flag_ms"])
-    ):
+    (n,) = figures["n_mp2"]
+    print(f"O_R here is for this step (I_F/I_S = 1.5), with n = {n:.3f} of MP2 from the block bench")
+    print("in the same run (a separate device of MP2's size at MP2's V_SD, forced to I_S and I_F).")
+    print(f"{'channel':>7} {'T_R (us)':>9} {'O_R':>6} {'flag (ms)':>10}")
+    for k, (tr, orr, flag) in enumerate(zip(figures["tr_ms"], figures["o_r"], figures["flag_ms"])):
         shown = f"{flag:10.3f}" if flag < 1000 else "   missing"
-        print(f"{k:>7} {tr * 1e3:9.1f} {orr:6.3f} {n:6.3f} {shown}")
+        print(f"{k:>7} {tr * 1e3:9.1f} {orr:6.3f} {shown}")
 
 
 if __name__ == "__main__":

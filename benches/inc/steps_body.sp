@@ -1,19 +1,35 @@
 * Common body of the step, weak and ratio benches: the column with each channel k stepping from i0
-* to i0 + istep at t_k = 20 ms + k x 22 ms (1 us edge) and back 8 ms later. The deck that includes it
-* sets vdd, i0 and istep. Written data: steps.dat (V_A, G, D and the second inverter's output of each
-* channel, LINE and FLAG) for benches/post/steps.py.
+* to i0 + istep at t_k = 20 ms + k x 25 ms (1 us edge), held 20 ms, and back at t_k + 20 ms; 5 ms
+* of recovery follow before the next channel's step (design review R13: a flag counts only before
+* the return edge). The deck that includes it sets vdd, i0 and istep.
+* Block bench of MP2 (design review R12): XN2, a separate device of MP2's size (checked against
+* cells/lecto_cmdiff.spice by benches/post/steps.py), carries a forced current, i0 until 20 ms and
+* i0 + istep after; a servo holds its drain at V(a0) (V_SD of channel 0's MP2, which sits at i0
+* until 20 ms and at i0 + istep until 40 ms): V_SG = 100 (V_A - V_drain), so the drain sits 6 mV
+* under V_A, and 10 pF on the drain keep the servo slow (tens of us) for the transient. V_SG is
+* bounded to 0 to 1.2 V: unbounded, the operating point settled with the gate at 8 V, where the
+* drain's gate-induced leakage carried the forced current. n of MP2 comes from its V_SG at the two
+* currents, never from the channel's own levels.
+* Written data: steps.dat (V_A, G, D and the second inverter's output of each channel, LINE, FLAG and
+* the block device's gate) for benches/post/steps.py.
 .include column_dut.sp
 VDD vdd 0 {vdd}
 .include lines_idle.sp
-* Photocurrents: I0, stepping by istep in a 1 us edge at t_k = 20 ms + k x 22 ms, back at t_k + 8 ms.
-IPH0 a0 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep} 28m {i0+istep} 28.001m {i0})
-IPH1 a1 0 PWL(0 {i0} 42m {i0} 42.001m {i0+istep} 50m {i0+istep} 50.001m {i0})
-IPH2 a2 0 PWL(0 {i0} 64m {i0} 64.001m {i0+istep} 72m {i0+istep} 72.001m {i0})
-IPH3 a3 0 PWL(0 {i0} 86m {i0} 86.001m {i0+istep} 94m {i0+istep} 94.001m {i0})
-IPH4 a4 0 PWL(0 {i0} 108m {i0} 108.001m {i0+istep} 116m {i0+istep} 116.001m {i0})
-IPH5 a5 0 PWL(0 {i0} 130m {i0} 130.001m {i0+istep} 138m {i0+istep} 138.001m {i0})
-IPH6 a6 0 PWL(0 {i0} 152m {i0} 152.001m {i0+istep} 160m {i0+istep} 160.001m {i0})
-IPH7 a7 0 PWL(0 {i0} 174m {i0} 174.001m {i0+istep} 182m {i0+istep} 182.001m {i0})
+* Photocurrents: I0, stepping by istep in a 1 us edge at t_k = 20 ms + k x 25 ms, back at t_k + 20 ms.
+IPH0 a0 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep} 40m {i0+istep} 40.001m {i0})
+IPH1 a1 0 PWL(0 {i0} 45m {i0} 45.001m {i0+istep} 65m {i0+istep} 65.001m {i0})
+IPH2 a2 0 PWL(0 {i0} 70m {i0} 70.001m {i0+istep} 90m {i0+istep} 90.001m {i0})
+IPH3 a3 0 PWL(0 {i0} 95m {i0} 95.001m {i0+istep} 115m {i0+istep} 115.001m {i0})
+IPH4 a4 0 PWL(0 {i0} 120m {i0} 120.001m {i0+istep} 140m {i0+istep} 140.001m {i0})
+IPH5 a5 0 PWL(0 {i0} 145m {i0} 145.001m {i0+istep} 165m {i0+istep} 165.001m {i0})
+IPH6 a6 0 PWL(0 {i0} 170m {i0} 170.001m {i0+istep} 190m {i0+istep} 190.001m {i0})
+IPH7 a7 0 PWL(0 {i0} 195m {i0} 195.001m {i0+istep} 215m {i0+istep} 215.001m {i0})
+* Block bench of MP2: the device (pfet_01v8 W=4 L=2, as XMP2 in lecto_cmdiff), its forced current,
+* and the servo of its gate n2g that holds its drain n2d at V(a0).
+XN2 n2d n2g vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+IN2 n2d 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep})
+BN2 n2g 0 V = V(vdd) - max(0, min(1.2, 100 * (V(a0) - V(n2d))))
+CN2 n2d 0 10p
 .option gmin=1e-14 abstol=1e-14 reltol=1e-4
 .csparam i0={i0}
 .csparam istep={istep}
@@ -21,16 +37,16 @@ IPH7 a7 0 PWL(0 {i0} 174m {i0} 174.001m {i0+istep} 182m {i0+istep} 182.001m {i0}
 .control
 set num_threads=1
 echo "$&i0 $&istep $&vdd_set" > stim.txt
-save a0 a1 a2 a3 a4 a5 a6 a7 line flag
+save a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d
 + xcol.xk0.xch0.xd.g xcol.xk0.xch1.xd.g xcol.xk0.xch2.xd.g xcol.xk0.xch3.xd.g xcol.xk1.xch0.xd.g xcol.xk1.xch1.xd.g xcol.xk1.xch2.xd.g xcol.xk1.xch3.xd.g
 + xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d
 + xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
 + xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2
 + xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
-tran 10u 196m 0 20u
+tran 10u 220m 0 20u
 set wr_singlescale
 set wr_vecnames
-wrdata steps.dat a0 a1 a2 a3 a4 a5 a6 a7 line flag
+wrdata steps.dat a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d
 + xcol.xk0.xch0.xd.g xcol.xk0.xch1.xd.g xcol.xk0.xch2.xd.g xcol.xk0.xch3.xd.g xcol.xk1.xch0.xd.g xcol.xk1.xch1.xd.g xcol.xk1.xch2.xd.g xcol.xk1.xch3.xd.g
 + xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d
 + xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d

@@ -1,24 +1,36 @@
 """Figures of the step, weak and ratio benches (benches/inc/steps_body.sp).
 
-Each channel k steps from i0 to i0 + istep at t_k = 20 ms + k x 22 ms and back at t_k + 8 ms.
-Per channel it prints:
-  flag_ms        step to FLAG above VDD/2; FLAG must be low for 1 ms before; a missing flag
-                 prints the failing 1000 ms (rows flag_50p and flag_20p)
-  o_r            peak excursion of V_A / (n U_T ln(I_F/I_S)), n of MP2 from this run: V_SG2 = VDD - V_G
-                 settled at i0 and at i0 + istep (row o_r in the ratio bench)
-  n_mp2, tr_ms, va_peak_mv, d_peak_v, o2_peak_v, line_min_v, flag_width_ms (design review R2)
+Each channel k steps from i0 to i0 + istep at t_k = 20 ms + k x 25 ms, holds 20 ms and returns at
+t_k + 20 ms. Per channel it prints:
+  flag_ms        step to FLAG above VDD/2, counted only if FLAG was low for 1 ms before, rose before
+                 the return edge, and the stepped channel's own D rose above D_TRIP and its second
+                 inverter above VDD/2 while no other channel's did (design review R13); otherwise the
+                 failing 1000 ms (rows flag_50p and flag_20p)
+  o_r            peak excursion of V_A / (n U_T ln(I_F/I_S)), n of MP2 from the block bench in the same
+                 deck (row o_r in the ratio bench, design review R12)
+  tr_ms, va_peak_mv, d_peak_v, o2_peak_v, line_min_v, flag_width_ms (design review R2)
+and once per run n_mp2, the n that O_R used: the block device XN2's V_SG at I_S (the millisecond
+before 20 ms) and at I_F (the millisecond before 40 ms), V_SG against ln I. An n outside 1 to 2 is
+refused: every o_r prints the failing 0 and the log says why. XN2 must have the model, size and
+junctions of XMP2 in cells/lecto_cmdiff.spice, or the run stops.
+The log names, for each step, the channels whose second inverter pulled LINE.
 Usage: python3 benches/post/steps.py   (reads steps.dat and stim.txt in $SIGNOFF_DIR)
 """
 
 import numpy as np
 
-from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir, temp_c
-from meas.figures import flag_time, flag_width, o_r, rise_time, slope_factor
+from common import CHANNELS, channel_path, check_replicas, emit, read_numbers, read_wrdata, run_dir, temp_c
+from meas.figures import channel_flag_time, flag_width, o_r, rise_time, slope_factor
 
 T_FIRST = 20e-3  # s, first step
-T_PITCH = 22e-3  # s, between channels' steps
-T_HOLD = 8e-3  # s, the step lasts this long
+T_PITCH = 25e-3  # s, between channels' steps
+T_HOLD = 20e-3  # s, the step lasts this long; the flag counts only before the return edge
 SETTLED = 1e-3  # s, averaging window for a settled level
+# D must rise above this to count as crossing its trip: over D's rest level (0.23 to 0.26 V over the
+# corners) and under the starved inverter's least trip (0.39 V, ff_hot).
+D_TRIP = 0.35  # V
+N_RANGE = (1.0, 2.0)  # a weak-inversion slope factor of MP2 outside this is a broken bench
+O_R_REFUSED = 0.0
 
 
 def mean_between(t, y, ta, tb):
@@ -28,7 +40,16 @@ def mean_between(t, y, ta, tb):
     return float(np.mean(y[sel]))
 
 
+def block_n(t, w, vdd, i0, istep, temp):
+    """n of MP2 from the block device XN2: V_SG at i0 before 20 ms and at i0 + istep before 40 ms."""
+    vsg = vdd - w["n2g"]
+    v_s = mean_between(t, vsg, T_FIRST - SETTLED, T_FIRST)
+    v_f = mean_between(t, vsg, T_FIRST + T_HOLD - SETTLED, T_FIRST + T_HOLD)
+    return slope_factor([v_s, v_f], [i0, i0 + istep], temp)
+
+
 def main():
+    check_replicas("cells/lecto_cmdiff.spice", "benches/inc/steps_body.sp", {"XMP2": "XN2"})
     folder = run_dir()
     i0, istep, vdd = read_numbers(folder / "stim.txt", 3)
     temp = temp_c()
@@ -36,32 +57,35 @@ def main():
     t = w["time"]
     flag = w["flag"]
     line = w["line"]
+    d_all = [w[f"{channel_path(k)}.xc.d"] for k in range(CHANNELS)]
+    o2_all = [w[f"{channel_path(k)}.xc.o2"] for k in range(CHANNELS)]
+    n = block_n(t, w, vdd, i0, istep, temp)
+    n_ok = N_RANGE[0] <= n <= N_RANGE[1]
+    emit("n_mp2", n)
+    if not n_ok:
+        print(f"# O_R refused: n of MP2 from the block bench is {n:.4g}, outside {N_RANGE[0]:g} to "
+              f"{N_RANGE[1]:g}; every o_r prints {O_R_REFUSED:g}")
     for k in range(CHANNELS):
         tk = T_FIRST + k * T_PITCH
-        window = t < tk + T_PITCH - 0.1e-3
+        t_return = tk + T_HOLD
         path = channel_path(k)
         va = w[f"a{k}"]
-        vsg2 = vdd - w[f"{path}.xd.g"]
-        d = w[f"{path}.xc.d"]
-        o2 = w[f"{path}.xc.o2"]
-        ft = flag_time(t[window], flag[window], tk, vdd)
+        ft = channel_flag_time(t, flag, d_all, o2_all, k, tk, t_return, vdd, D_TRIP)
         emit("flag_ms", ft.value * 1e3)
+        pulled = ", ".join(str(j) for j in ft.pulled_by) or "none"
+        verdict = "flag counted" if ft.ok else f"flag not counted: {ft.reason}"
+        print(f"# channel {k} stepped: LINE pulled by channel(s) {pulled}; {verdict}")
         # V_A from 2 ms before the step while it holds: T_R and the peak excursion.
-        hold = (t >= tk - 2e-3) & (t < tk + T_HOLD)
+        hold = (t >= tk - 2e-3) & (t < t_return)
         tr = rise_time(t[hold], va[hold], tk)
-        n = slope_factor(
-            [mean_between(t, vsg2, tk - SETTLED, tk), mean_between(t, vsg2, tk + T_HOLD - SETTLED, tk + T_HOLD)],
-            [i0, i0 + istep],
-            temp,
-        )
-        emit("o_r", o_r(tr.peak, n, temp, i0 + istep, i0))
-        emit("n_mp2", n)
+        emit("o_r", o_r(tr.peak, n, temp, i0 + istep, i0) if n_ok else O_R_REFUSED)
         emit("tr_ms", tr.value * 1e3)
         emit("va_peak_mv", tr.peak * 1e3)
-        span = (t >= tk) & window
-        emit("d_peak_v", float(d[span].max()))
-        emit("o2_peak_v", float(o2[span].max()))
+        span = (t >= tk) & (t < t_return)
+        emit("d_peak_v", float(w[f"{path}.xc.d"][span].max()))
+        emit("o2_peak_v", float(w[f"{path}.xc.o2"][span].max()))
         emit("line_min_v", float(line[span].min()))
+        window = (t >= tk - 1e-3) & (t < tk + T_PITCH - 0.1e-3)
         fw = flag_width(t[window], flag[window], vdd, tk)
         emit("flag_width_ms", fw.value * 1e3)
 

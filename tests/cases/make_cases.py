@@ -27,6 +27,20 @@ FLAG_RISE = 25e-3  # s, FLAG starts rising
 FLAG_EDGE = 1e-6  # s, 0 to VDD ramp time of each FLAG edge
 FLAG_HIGH = 0.2e-3  # s, from the start of the rise to the start of the fall
 
+# Channel flag (design review R13): two channels, channel 0 stepped at T_STEP and returned at
+# CF_RETURN. D rests at CF_D_REST and rises to CF_D_HIGH over CF_EDGE; o2 and FLAG are 0 or VDD with
+# CF_EDGE ramps. The post scripts count a flag only before the return edge, tied to channel 0's own
+# D (above CF_D_TRIP) and o2, with channel 1's o2 low.
+CF_RETURN = 40e-3  # s
+CF_END = 45e-3  # s
+CF_EDGE = 10e-6  # s
+CF_D_REST, CF_D_HIGH, CF_D_TRIP = 0.25, 1.2, 0.35  # V
+CF_CAUSE = 20.2e-3  # s, the comparator that pulls LINE starts to move (good and other-channel cases)
+CF_LATE = 40.5e-3  # s, the same after the return edge (late case)
+CF_FLAG_DELAY = 20e-6  # s, from the o2 edge to the FLAG edge (pull-down, line, Schmitt trigger)
+CF_PULSE = 0.5e-3  # s, width of each pulse
+
+
 # AC: loop gain T(f) = A0 / ((1 + jf/F1)(1 + jf/F2)); V(A) a one-pole response.
 A0 = 1000.0
 F1 = 10.0  # Hz
@@ -47,6 +61,47 @@ def flag(t):
     fall = FLAG_RISE + FLAG_HIGH
     return VDD * np.interp(t, [FLAG_RISE, FLAG_RISE + FLAG_EDGE, fall, fall + FLAG_EDGE],
                            [0.0, 1.0, 1.0, 0.0])
+
+
+def pulse(t, start, low, high, width=CF_PULSE, edge=CF_EDGE):
+    """A trapezoid from low to high starting at start, high for width, with linear edges."""
+    return low + (high - low) * np.interp(t, [start, start + edge, start + width, start + width + edge],
+                                          [0.0, 1.0, 1.0, 0.0])
+
+
+def channel_flag_times():
+    """Time points of the channel-flag cases: 0.25 ms steps, plus the corners of every edge."""
+    coarse = np.linspace(T_STEP - 2e-3, CF_END, round((CF_END - T_STEP + 2e-3) / 0.25e-3) + 1)
+    corners = []
+    for cause in (CF_CAUSE, CF_LATE):
+        for start in (cause, cause + CF_EDGE, cause + CF_EDGE + CF_FLAG_DELAY):
+            corners += [start, start + CF_EDGE, start + CF_PULSE, start + CF_PULSE + CF_EDGE]
+    return np.unique(np.round(np.concatenate((coarse, corners)), 12))
+
+
+def channel_flag_waves(case):
+    """{name: waveform} of a channel-flag case: 'good', 'late' or 'other'."""
+    t = channel_flag_times()
+    rest_d = np.full_like(t, CF_D_REST)
+    zero = np.zeros_like(t)
+    cause = CF_LATE if case == "late" else CF_CAUSE
+    moving = pulse(t, cause, CF_D_REST, CF_D_HIGH)
+    o2_edge = cause + CF_EDGE
+    o2_up = pulse(t, o2_edge, 0.0, VDD)
+    flag_up = pulse(t, o2_edge + CF_FLAG_DELAY, 0.0, VDD)
+    if case == "other":
+        d0, o2_0, d1, o2_1 = rest_d, zero, moving, o2_up
+    else:
+        d0, o2_0, d1, o2_1 = moving, o2_up, rest_d, zero
+    return {"time": t, "flag": flag_up, "d0": d0, "d1": d1, "o2_0": o2_0, "o2_1": o2_1}
+
+
+def channel_flag_text(case):
+    waves = channel_flag_waves(case)
+    words = {"good": "channel 0's own D and o2 raise FLAG 0.23 ms after its step",
+             "late": "channel 0 raises FLAG only after its return edge at 40 ms",
+             "other": "channel 1's D and o2 raise FLAG while channel 0 is stepped"}
+    return _wrdata(words[case], list(waves), list(waves.values()))
 
 
 def t_loop(f):
@@ -118,6 +173,9 @@ def bad_row_text():
 
 CASES = {
     "tran_step.txt": tran_step_text,
+    "flag_good.txt": lambda: channel_flag_text("good"),
+    "flag_after_return.txt": lambda: channel_flag_text("late"),
+    "flag_other_channel.txt": lambda: channel_flag_text("other"),
     "ac_loop.txt": ac_loop_text,
     "ac_single_names.txt": ac_single_names_text,
     "bad_row.txt": bad_row_text,
