@@ -44,15 +44,15 @@ VC2K C2K 0 pwl(0 0 5u 0 5.001u {vdd})
 * one differentiator tail on VBP, drain held at VDD - 0.6 V
 XMT TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VT TAIL 0 {vdd-0.6}
-* eight comparator units on VBN, drains held at 0.3 V
-XMC1 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC2 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC3 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC4 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC5 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC6 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC7 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC8 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* eight comparator units on VBN (the cell's unit, nfet_01v8 W=1 L=20), drains held at 0.3 V
+XMC1 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC3 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC4 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC5 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC6 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC7 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC8 CMP VBN 0 0 sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 VC CMP 0 0.3
 
 .save v(VDD) v(VBI) v(VBC) v(AK) i(VA) i(VT) i(VC) i(VMB) i(VMI)

@@ -4,7 +4,7 @@
 *   IREF  reference input: the bench sinks 50 to 150 nA (100 nA nominal) from this pin to VSS.
 *   VBP   gate line of the four differentiator tails (pfet_01v8 W=2 L=2, source VDD): each carries IREF.
 *   VBN   gate line of the comparator units (nfet_01v8 W=1 L=20, source VSS): 20 pA each at IREF = 100 nA.
-*   VBC   cascode gate line of the comparators' nMOS and pMOS cascodes: about 0.6 V at tt.
+*   VBC   gate line of the comparators' nMOS cascodes (MNC, MNPC) and rest clamp (MCL): 0.59 V at tt.
 *   VBI   gate line of the injector units (nfet_01v8 W=0.5 L=20, source VSS): 50 pA each (the LSB).
 *   VDD, VSS supply.
 *
@@ -24,11 +24,12 @@
 *   The injector unit is W=0.5 L=20, not W=0.42: in the kit's ss section an nfet_01v8 of W=0.42 and
 *   L above about 19.4 has no solution for |V_DS| under about 0.05 V, and the injector's operating
 *   point at ss does not converge with it. The comparator's units are W=1 L=20 (W at least 0.44 for the
-*   same reason, and W=1 for their matching; MNT sits near 42 mV at rest), and the VBN diode is made of
+*   same reason, and W=1 for their matching; MNT's drain rests at 0.21 to 0.24 V), and the VBN diode is made of
 *   that unit.
-*   VBC: about 4 nA from a three-device pMOS string on VBP into a nine-device nMOS diode string
-*   (W=0.42 L=10): the V_GS of a long nMOS in moderate inversion, 0.53 to 0.67 V over the corners.
-*   Supply: IREF + 25 + 100 + 5 + 1 + about 4 nA, about 235 nA at IREF = 100 nA.
+*   VBC: 2.7 to 3.7 nA from a three-device pMOS string on VBP (W=0.5 L=20: the kit's ss section
+*   refuses a 0.42/20 pfet, Pclm < 0) into a nine-device nMOS diode string (W=0.42 L=10): the V_GS
+*   of a long nMOS in moderate inversion, 0.53 to 0.65 V over the corners.
+*   Supply: IREF + 25 + 100 + 5 + 1 + about 3 nA, about 234 nA at IREF = 100 nA.
 *   Decoupling (cap_mim_m3_1, to sit over the devices): see the comment above each capacitor.
 *
 .subckt lecto_bias IREF VBP VBN VBC VBI VDD VSS
@@ -228,13 +229,13 @@ XMN5_10 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd
 * drains (tens of mV through aF-level C_gd) and sets a 1.5 kHz noise corner
 XC2 VSS VBN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 *
-* --- VBC: about 4 nA into a nine-device nMOS diode string ---
-* pMOS string device 1 of 3 on VBP (W=0.42 L=20 each): about 4 nA, under 10 nA at every corner
-XMP5_1 c1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pMOS string device 2 of 3 on VBP (W=0.42 L=20 each): about 4 nA, under 10 nA at every corner
-XMP5_2 c2 VBP c1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pMOS string device 3 of 3 on VBP (W=0.42 L=20 each): about 4 nA, under 10 nA at every corner
-XMP5_3 VBC VBP c2 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* --- VBC: about 3 nA into a nine-device nMOS diode string ---
+* pMOS string device 1 of 3 on VBP (W=0.5 L=20 each; the ss section refuses a 0.42/20 pfet): 2.7 to 3.7 nA over the corners
+XMP5_1 c1 VBP VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pMOS string device 2 of 3 on VBP (W=0.5 L=20 each; the ss section refuses a 0.42/20 pfet): 2.7 to 3.7 nA over the corners
+XMP5_2 c2 VBP c1 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* pMOS string device 3 of 3 on VBP (W=0.5 L=20 each; the ss section refuses a 0.42/20 pfet): 2.7 to 3.7 nA over the corners
+XMP5_3 VBC VBP c2 VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * nMOS diode string device 1 of 9 (W=0.42 L=10, clear of the ss low-V_DS defect of L=20)
 XMN6_1 VBC VBC c3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * nMOS diode string device 2 of 9 (W=0.42 L=10, clear of the ss low-V_DS defect of L=20)

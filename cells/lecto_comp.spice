@@ -3,7 +3,7 @@
 * Ports
 *   P     return plate of the channel's integrating capacitor
 *   VBN   gate line of the nMOS units (nfet_01v8 W=1 L=20, 20 pA each at tt)
-*   VBC   cascode gate line (0.53 to 0.67 V over the corners)
+*   VBC   cascode and clamp gate line (0.53 to 0.65 V over the corners)
 *   LINE  wired-OR event line (pulled low on an event)
 *   VDD VSS
 *
@@ -12,12 +12,12 @@
 * a brighter step pulls P down and MPM's copy exceeds MNT's sink: D rises.
 * Threshold by unit counts (design review R11): each side of each pair sits at the same drain
 * voltage. MNP's units sit under the cascode MNPC on VBC, as MNT's sit under MNC, so both groups see
-* VBC - V_GS (NP 0.24 to 0.28 V, N 0.21 to 0.24 V). MPP and MPM are self-cascoded the same way:
+* VBC - V_GS (NP 0.23 to 0.28 V, N 0.20 to 0.24 V). MPP and MPM are self-cascoded the same way:
 * MPP over MPPC and MPM over MPC, all four gates on P, so M sits where Q does (VDD - 86 to 100 mV)
 * whatever D does. The real theta, MCL's current over MPM's at rest, is 0.243 to 0.245 over the
 * five corners (scratch operating points); it was 0.10 to 0.20 with MNP at V_DS = V_P and MPM's
 * drain held by a cascode on VBC.
-* The clamp MCL holds D's rest level (0.23 to 0.26 V) by supplying the difference I_th, so MNT rests
+* The clamp MCL holds D's rest level (0.21 to 0.26 V) by supplying the difference I_th, so MNT rests
 * saturated: left to fall to 40 mV, D dragged N and the MNT units in triode with it (about 40 fF),
 * and a weak step's charge packet did not lift it to the trip. D drives a current-starved inverter
 * (trip 0.39 to 0.50 V, no static current while D rests), an inverter, and the pull-down MND on LINE.
@@ -34,8 +34,8 @@ XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 
 * MPC, twin of MPPC (gate on P): holds M at Q's level, so MPM copies MPP at the same V_SD, and D's
 * swing does not reach M or P. Small (1 um2): its drain is on D, its gate on P.
 XMPC D P M VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNC, nMOS cascode of MNT (gate on VBC): at rest it is in triode (V_DS 19 to 23 mV; N rests at
-* 0.21 to 0.24 V, 20 mV under D); as D rises in an event it saturates and holds N near VBC - V_GS.
+* MNC, nMOS cascode of MNT (gate on VBC): at rest it is in triode (V_DS 18 to 23 mV; N rests at
+* 0.20 to 0.24 V, 20 mV under D); as D rises in an event it saturates and holds N near VBC - V_GS.
 XMNC D VBC N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MNPC, nMOS cascode of MNP (gate on VBC, twin of MNC): MNP's units sit at NP = VBC - V_GS, near MNT's
 * N, instead of at V_P (0.8 to 1.4 V), where each carried 11% more than an MNT unit at tt.
@@ -56,12 +56,12 @@ XMNT3 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 XMNT4 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MCL, rest clamp of D: an nMOS follower from VDD, gate on VBC. At rest it supplies I_th (20 pA) with
-* D near VBC - V_GS (0.23 to 0.26 V over the corners), which keeps the MNT units saturated and D's node
+* D near VBC - V_GS (0.21 to 0.26 V over the corners), which keeps the MNT units saturated and D's node
 * small. In an event it turns itself off once MPM's copy exceeds MNT's sink (D up by a few n U_T).
 * W=0.5 L=20: a weak device, so D rests well under the trip; W at least 0.44 for the kit's ss section.
 XMCL VDD VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MNI, input of the current-starved inverter: small gate (C_D under 3 fF); W/L = 0.42 sinks MPS's
-* 4 to 10 nA at V_GS of 0.39 to 0.50 V (O1 at VDD/2, P at rest), the trip of D, 0.16 to 0.25 V above
+* 4 to 10 nA at V_GS of 0.39 to 0.50 V (O1 at VDD/2, P at rest), the trip of D, 0.14 to 0.26 V above
 * D's rest level.
 XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MPS, the starving source: a copy of MPP (gate on P), W/L = 8 against MPP's 0.6 and a lower threshold

@@ -26,7 +26,7 @@ T_FIRST = 20e-3  # s, first step
 T_PITCH = 25e-3  # s, between channels' steps
 T_HOLD = 20e-3  # s, the step lasts this long; the flag counts only before the return edge
 SETTLED = 1e-3  # s, averaging window for a settled level
-# D must rise above this to count as crossing its trip: over D's rest level (0.23 to 0.26 V over the
+# D must rise above this to count as crossing its trip: over D's rest level (0.21 to 0.26 V over the
 # corners) and under the starved inverter's least trip (0.39 V, ff_hot).
 D_TRIP = 0.35  # V
 N_RANGE = (1.0, 2.0)  # a weak-inversion slope factor of MP2 outside this is a broken bench
