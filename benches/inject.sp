@@ -8,10 +8,20 @@ LECTO inject bench: the test-mode code waveform, one channel at a time, in the d
 * carries its rest offset against theta (the seed's fingerprint, design review R7), the kicks of
 * VBI and node A at each code edge (R9), and in each channel's code-1 window the peak of V(D), the
 * peak of the second inverter's output, the least LINE and the FLAG width (R2).
+* Seeded noise at every node A (design review R10, constants in inc/noise_a.sp). In the dark there is
+* no photon noise: the injected currents are transistor currents, and their noise is the units' own
+* channel noise, which the noise bench's .noise runs hold together with the channel's (nz_kinj, from
+* the pedestal alone and with code 4). Each unit group (pedestal 2 units, C0 1, C1 2, C2 4 units of
+* 50 pA) gets its own unit Gaussian source held for nz_t (trrandom, seeded by the run's seed), scaled
+* to the one-sided density S = 2q I_group nz_kinj (sigma = sqrt(S / (2 nz_t))) and switched with
+* its line, as the group's current is: where a group's current goes to VDD, so does its noise.
 * Code line k, bit b rises at 21 ms + k x 100 ms + window x 25 ms + 10 ms (1 ns edges) for 15 ms.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include inc/column_dut.sp
+.include inc/noise_a.sp
+* sigma of a group of u units: sqrt(2q u 50 pA nz_kinj / (2 nz_t)) = u^0.5 nz_s1
+.param nz_s1={sqrt(2*nz_q*50p*nz_kinj/(2*nz_t))}
 VDD vdd 0 {vdd}
 * Dark: no photocurrent, only the bench photodiode's capacitance.
 IPH0 a0 0 0
@@ -22,6 +32,48 @@ IPH4 a4 0 0
 IPH5 a5 0 0
 IPH6 a6 0 0
 IPH7 a7 0 0
+* Unit Gaussian sources, four a channel (pedestal, C0, C1, C2 groups), and each channel's noise
+* current at A: sum of group sigma x unit source x its line / VDD.
+VNZp0 nzp0 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ00 nz00 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ10 nz10 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ20 nz20 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp1 nzp1 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ01 nz01 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ11 nz11 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ21 nz21 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp2 nzp2 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ02 nz02 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ12 nz12 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ22 nz22 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp3 nzp3 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ03 nz03 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ13 nz13 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ23 nz23 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp4 nzp4 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ04 nz04 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ14 nz14 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ24 nz24 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp5 nzp5 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ05 nz05 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ15 nz15 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ25 nz25 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp6 nzp6 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ06 nz06 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ16 nz16 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ26 nz26 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZp7 nzp7 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ07 nz07 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ17 nz17 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+VNZ27 nz27 0 DC 0 TRRANDOM(2 {nz_t} 0 1 0)
+BNZ0 a0 0 I = {nz_s1/vdd}*(1.41421356*v(nzp0)*v(ped) + v(nz00)*v(c0_0) + 1.41421356*v(nz10)*v(c1_0) + 2*v(nz20)*v(c2_0))
+BNZ1 a1 0 I = {nz_s1/vdd}*(1.41421356*v(nzp1)*v(ped) + v(nz01)*v(c0_1) + 1.41421356*v(nz11)*v(c1_1) + 2*v(nz21)*v(c2_1))
+BNZ2 a2 0 I = {nz_s1/vdd}*(1.41421356*v(nzp2)*v(ped) + v(nz02)*v(c0_2) + 1.41421356*v(nz12)*v(c1_2) + 2*v(nz22)*v(c2_2))
+BNZ3 a3 0 I = {nz_s1/vdd}*(1.41421356*v(nzp3)*v(ped) + v(nz03)*v(c0_3) + 1.41421356*v(nz13)*v(c1_3) + 2*v(nz23)*v(c2_3))
+BNZ4 a4 0 I = {nz_s1/vdd}*(1.41421356*v(nzp4)*v(ped) + v(nz04)*v(c0_4) + 1.41421356*v(nz14)*v(c1_4) + 2*v(nz24)*v(c2_4))
+BNZ5 a5 0 I = {nz_s1/vdd}*(1.41421356*v(nzp5)*v(ped) + v(nz05)*v(c0_5) + 1.41421356*v(nz15)*v(c1_5) + 2*v(nz25)*v(c2_5))
+BNZ6 a6 0 I = {nz_s1/vdd}*(1.41421356*v(nzp6)*v(ped) + v(nz06)*v(c0_6) + 1.41421356*v(nz16)*v(c1_6) + 2*v(nz26)*v(c2_6))
+BNZ7 a7 0 I = {nz_s1/vdd}*(1.41421356*v(nzp7)*v(ped) + v(nz07)*v(c0_7) + 1.41421356*v(nz17)*v(c1_7) + 2*v(nz27)*v(c2_7))
 VPED ped 0 PWL(0 0 1m 0 1.000001m {vdd})
 VC00 c0_0 0 PWL(0 0 56m 0 56.000001m {vdd} 71m {vdd} 71.000001m 0)
 VC10 c1_0 0 PWL(0 0 81m 0 81.000001m {vdd} 96m {vdd} 96.000001m 0)

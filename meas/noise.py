@@ -1,0 +1,171 @@
+"""Noise figures of LECTO: the comparator's band, equivalent densities at node A, seeded sources.
+
+Densities are one-sided (A^2/Hz for currents, V^2/Hz for voltages), frequencies in Hz, times in
+seconds. Spectra come from ngspice's .noise: onoise_spectrum (V/sqrt(Hz) at the output node) and
+inoise_spectrum (the same referred to the input source, A/sqrt(Hz) for a current source), so the
+transfer from the input current to the output node is |H| = onoise / inoise.
+
+Equivalent white density at A. A white current density S at node A gives the output power
+S * B_H at the comparator's node, with the noise bandwidth B_H = integral |H|^2 df. So the white
+density at A that gives the output power P of the channel's own sources is S_eq = P / B_H; the
+same weighting of a density S_A(f) at A gives S_eq = integral S_A |H|^2 df / B_H.
+
+A seeded source that holds a Gaussian value of variance sigma^2 for each step T (ngspice's
+trrandom, type 2) has the two-sided density sigma^2 T sinc^2(f T), so the one-sided density
+2 sigma^2 T near DC: sigma = sqrt(S / (2 T)). Its density is within 0.4 dB of S up to
+f = 1 / (2 pi T), which is why the step is taken as 1 / (2 pi f_hi), f_hi the band's top edge.
+
+No function returns NaN: data that cannot give a figure raise ValueError.
+"""
+
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+CHARGE = 1.602176634e-19  # C, exact in the SI
+
+
+class Band(NamedTuple):
+    f_peak: float  # Hz, where |H| is largest
+    f_lo: float  # Hz, lower -3 dB edge (the first point of the data if |H| never falls that far)
+    f_hi: float  # Hz, upper -3 dB edge
+
+
+def _spectrum(f, *ys):
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 1 or len(f) < 3:
+        raise ValueError("a spectrum needs at least three frequencies")
+    if not (np.diff(f) > 0).all() or f[0] <= 0:
+        raise ValueError("frequencies must be positive and rising")
+    out = []
+    for y in ys:
+        y = np.asarray(y, dtype=float)
+        if y.shape != f.shape:
+            raise ValueError(f"spectrum has {y.shape} points, frequency {f.shape}")
+        if not np.isfinite(y).all():
+            raise ValueError("spectrum holds NaN or inf")
+        out.append(y)
+    return f, out
+
+
+def _edge(fa, ha, fb, hb, level):
+    """Frequency between two points where |H| crosses level, interpolated in log-log."""
+    la, lb = math.log(ha), math.log(hb)
+    x = (math.log(level) - la) / (lb - la)
+    return float(math.exp(math.log(fa) + x * (math.log(fb) - math.log(fa))))
+
+
+def band(f, h):
+    """Peak and -3 dB edges of a band-pass magnitude |H(f)|.
+
+    The upper edge must lie inside the data (ValueError otherwise): a band with no top cannot set
+    a step. The lower edge is the first frequency of the data when |H| stays above the level.
+    """
+    f, (h,) = _spectrum(f, np.abs(h))
+    if (h <= 0).any():
+        raise ValueError("|H| must be positive at every frequency")
+    k = int(np.argmax(h))
+    level = h[k] / math.sqrt(2)
+    above = h[k:] < level
+    if not above.any():
+        raise ValueError(f"|H| does not fall 3 dB below its peak by {f[-1]:.4g} Hz")
+    j = k + int(np.argmax(above))
+    f_hi = _edge(f[j - 1], h[j - 1], f[j], h[j], level)
+    below = np.nonzero(h[:k] < level)[0]
+    if len(below):
+        i = int(below[-1])
+        f_lo = _edge(f[i], h[i], f[i + 1], h[i + 1], level)
+    else:
+        f_lo = float(f[0])
+    return Band(float(f[k]), f_lo, f_hi)
+
+
+def _integral(f, y):
+    """Trapezoidal integral of y over f (log-spaced points are fine: the rule is exact for
+    straight segments in linear f, and the .noise grid is dense)."""
+    return float(np.sum((y[1:] + y[:-1]) * np.diff(f)) / 2)
+
+
+def noise_bandwidth(f, h):
+    """B_H = integral |H|^2 df over the data (units of |H|^2 Hz)."""
+    f, (h,) = _spectrum(f, np.abs(h))
+    return _integral(f, h**2)
+
+
+def white_equivalent(f, h, s_out=None, s_in=None):
+    """Equivalent white density at the input, weighted by the band |H|.
+
+    Give s_out, the output density (|H|^2 units times the input's): S_eq = int s_out / B_H.
+    Or give s_in, a density at the input: S_eq = int s_in |H|^2 / B_H.
+    """
+    if (s_out is None) == (s_in is None):
+        raise ValueError("give exactly one of s_out and s_in")
+    f, (h, s) = _spectrum(f, np.abs(h), s_out if s_in is None else s_in)
+    if (s < 0).any():
+        raise ValueError("a density cannot be negative")
+    b = _integral(f, h**2)
+    if not b > 0:
+        raise ValueError("the band has no noise bandwidth")
+    top = _integral(f, s) if s_in is None else _integral(f, s * h**2)
+    return top / b
+
+
+def shot(i):
+    """One-sided shot-noise density 2 q I (A^2/Hz) of a current I (A)."""
+    if i < 0:
+        raise ValueError(f"a current for shot noise must not be negative, got {i}")
+    return 2 * CHARGE * i
+
+
+def step_for_band(f_hi):
+    """Hold time of the seeded source for a band reaching f_hi: T = 1 / (2 pi f_hi)."""
+    if not f_hi > 0:
+        raise ValueError(f"the band's top edge must be positive, got {f_hi}")
+    return 1 / (2 * math.pi * f_hi)
+
+
+def sigma_for(density, t_step):
+    """Standard deviation of a held Gaussian source with one-sided density S: sqrt(S / (2 T))."""
+    if density < 0 or not t_step > 0:
+        raise ValueError(f"need a density of at least 0 and a positive step, got {density}, {t_step}")
+    return math.sqrt(density / (2 * t_step))
+
+
+# ---------------------------------------------------------------- the benches' constants
+
+_SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+           "t": 1e12}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix ('20u', '1.5meg', '3e-12')."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"{text!r} is not a plain SPICE number")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def read_params(path, names):
+    """The values of plain '.param name=number' lines in a SPICE file, for the given names.
+
+    Every name must be defined once with a plain number (an expression raises ValueError).
+    """
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].lower() != ".param":
+            continue
+        for item in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(words[0]):]):
+            key = item[0].lower()
+            if key in names:
+                if key in found:
+                    raise ValueError(f"{path}: {key} is defined twice")
+                found[key] = spice_number(item[1])
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ValueError(f"{path}: no plain .param for {', '.join(missing)}")
+    return found
