@@ -38,11 +38,11 @@ alterparam ped=0
 alterparam code4=0
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d1.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a1.dat onoise_spectrum inoise_spectrum
 alterparam iph=1n
@@ -50,11 +50,11 @@ alterparam ped=0
 alterparam code4=0
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d2.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a2.dat onoise_spectrum inoise_spectrum
 alterparam iph=5n
@@ -62,11 +62,11 @@ alterparam ped=0
 alterparam code4=0
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d3.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a3.dat onoise_spectrum inoise_spectrum
 alterparam iph=10n
@@ -74,11 +74,11 @@ alterparam ped=0
 alterparam code4=0
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d4.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a4.dat onoise_spectrum inoise_spectrum
 alterparam iph=0
@@ -86,11 +86,11 @@ alterparam ped=1
 alterparam code4=0
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d5.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a5.dat onoise_spectrum inoise_spectrum
 alterparam iph=0
@@ -98,11 +98,11 @@ alterparam ped=1
 alterparam code4=1
 reset
 destroy all
-noise v(xch.xc.d) iph dec 20 1 10meg
+noise v(xch.xc.d) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_d6.dat onoise_spectrum inoise_spectrum
 destroy all
-noise v(a) iph dec 20 1 10meg
+noise v(a) iph dec 40 1 10meg
 setplot noise1
 wrdata noise_a6.dat onoise_spectrum inoise_spectrum
 echo "noise_d1.dat to noise_a6.dat written"

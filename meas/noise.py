@@ -83,33 +83,42 @@ def band(f, h):
     return Band(float(f[k]), f_lo, f_hi)
 
 
-def _integral(f, y):
-    """Trapezoidal integral of y over f (log-spaced points are fine: the rule is exact for
-    straight segments in linear f, and the .noise grid is dense)."""
+def _integral(f, y, within=None):
+    """Trapezoidal integral of y over f, over the whole data or over within = (lo, hi), whose ends
+    are interpolated (log-spaced points are fine: the .noise grid is dense)."""
+    if within is not None:
+        lo, hi = within
+        if not f[0] <= lo < hi <= f[-1]:
+            raise ValueError(f"the range {lo:.4g} to {hi:.4g} Hz is not inside the data "
+                             f"{f[0]:.4g} to {f[-1]:.4g} Hz")
+        inside = (f > lo) & (f < hi)
+        f, y = (np.concatenate(([lo], f[inside], [hi])),
+                np.concatenate(([np.interp(lo, f, y)], y[inside], [np.interp(hi, f, y)])))
     return float(np.sum((y[1:] + y[:-1]) * np.diff(f)) / 2)
 
 
-def noise_bandwidth(f, h):
-    """B_H = integral |H|^2 df over the data (units of |H|^2 Hz)."""
+def noise_bandwidth(f, h, within=None):
+    """B_H = integral |H|^2 df over the data, or over within = (lo, hi) (units of |H|^2 Hz)."""
     f, (h,) = _spectrum(f, np.abs(h))
-    return _integral(f, h**2)
+    return _integral(f, h**2, within)
 
 
-def white_equivalent(f, h, s_out=None, s_in=None):
+def white_equivalent(f, h, s_out=None, s_in=None, within=None):
     """Equivalent white density at the input, weighted by the band |H|.
 
     Give s_out, the output density (|H|^2 units times the input's): S_eq = int s_out / B_H.
     Or give s_in, a density at the input: S_eq = int s_in |H|^2 / B_H.
+    Integrals run over the data, or over within = (lo, hi), e.g. a band's -3 dB edges.
     """
     if (s_out is None) == (s_in is None):
         raise ValueError("give exactly one of s_out and s_in")
     f, (h, s) = _spectrum(f, np.abs(h), s_out if s_in is None else s_in)
     if (s < 0).any():
         raise ValueError("a density cannot be negative")
-    b = _integral(f, h**2)
+    b = _integral(f, h**2, within)
     if not b > 0:
         raise ValueError("the band has no noise bandwidth")
-    top = _integral(f, s) if s_in is None else _integral(f, s * h**2)
+    top = _integral(f, s, within) if s_in is None else _integral(f, s * h**2, within)
     return top / b
 
 
@@ -125,6 +134,19 @@ def step_for_band(f_hi):
     if not f_hi > 0:
         raise ValueError(f"the band's top edge must be positive, got {f_hi}")
     return 1 / (2 * math.pi * f_hi)
+
+
+def held_share(f, h, t_step, within=None):
+    """Share of a white density that a held source (step t_step, sized by sigma_for) delivers
+    through the band |H|: int sinc^2(f T) |H|^2 df / int |H|^2 df (at most 1), over the data or
+    over within = (lo, hi)."""
+    if not t_step > 0:
+        raise ValueError(f"the step must be positive, got {t_step}")
+    f, (h,) = _spectrum(f, np.abs(h))
+    b = _integral(f, h**2, within)
+    if not b > 0:
+        raise ValueError("the band has no noise bandwidth")
+    return _integral(f, np.sinc(f * t_step) ** 2 * h**2, within) / b
 
 
 def sigma_for(density, t_step):

@@ -9,6 +9,7 @@ from scipy import signal
 from meas.noise import (
     CHARGE,
     band,
+    held_share,
     noise_bandwidth,
     read_params,
     shot,
@@ -74,6 +75,17 @@ def test_white_equivalent_weights_by_the_band():
     assert white_equivalent(F, h, s_in=inside) > 3 * s
 
 
+def test_white_equivalent_within_a_range():
+    # A density that is white inside the range and zero outside gives itself within the range.
+    h = bandpass(F)
+    s = 1e-28
+    b = band(F, h)
+    inside = np.where((F >= b.f_lo) & (F <= b.f_hi), s, 0.0)
+    assert white_equivalent(F, h, s_in=inside, within=(b.f_lo * 1.01, b.f_hi / 1.01)) == pytest.approx(s)
+    with pytest.raises(ValueError, match="not inside"):
+        white_equivalent(F, h, s_in=inside, within=(0.1, 1e3))
+
+
 def test_white_equivalent_needs_one_density():
     h = bandpass(F)
     with pytest.raises(ValueError, match="exactly one"):
@@ -123,6 +135,24 @@ def test_held_gaussian_sequence_has_the_density_it_was_sized_for():
     assert np.mean(p[low]) == pytest.approx(s, rel=0.05)
     near_top = (f > 0.9 / (2 * math.pi * t_step)) & (f < 1.1 / (2 * math.pi * t_step))
     assert np.mean(p[near_top]) == pytest.approx(s * np.sinc(1 / (2 * math.pi)) ** 2, rel=0.05)
+
+
+def test_held_share():
+    # A band far below 1 / T loses nothing; the share falls as the step grows; a one-pole band
+    # at fc held for T = 1 / (2 pi fc) keeps more than 90%.
+    h = bandpass(F)
+    assert held_share(F, h, 1e-9) == pytest.approx(1.0, abs=1e-6)
+    shares = [held_share(F, h, t) for t in (10e-6, 25e-6, 50e-6, 200e-6)]
+    assert all(a > b for a, b in zip(shares, shares[1:]))
+    # Over the band's own -3 dB edges, a step of 1 / (2 pi f_hi) keeps more than 90%; over all
+    # frequencies less, since the one-pole tail above f_hi holds much of the power.
+    b = band(F, h)
+    t_step = 1 / (2 * math.pi * b.f_hi)
+    inside = held_share(F, h, t_step, within=(b.f_lo, b.f_hi))
+    assert 0.9 < inside < 1.0
+    assert held_share(F, h, t_step) < inside
+    with pytest.raises(ValueError):
+        held_share(F, h, 0.0)
 
 
 def test_sigma_for_refuses_bad_input():

@@ -6,18 +6,22 @@ gives their density at A, S_A = inoise^2 (the output noise at A referred back).
 
   f_hi_khz      per case: the upper -3 dB edge of |H|, the top of the comparator's band
   f_lo_hz       per case: its lower edge (the differentiator's high-pass)
-  k_ch          per quiet case (100 pA, 1 nA, 5 nA, 10 nA): S_eq / 2qI, where S_eq = int S_D df / B_H is
-                the white current density at A that gives V(D) the power of all the channel's own
-                noise (MP2, MP1, MPB, bias, and the comparator's own devices referred back through H)
+  k_ch          per quiet case (100 pA, 1 nA, 5 nA, 10 nA): S_eq / 2qI, where S_eq = int S_D df / B_H over
+                the band (f_lo to f_hi, as every integral below) is the white current density at A
+                that gives V(D) the power of all the channel's own noise in the comparator's band
+                (MP2, MP1, MPB, bias, and the comparator's own devices referred back through H)
   k_a           per case: the same weighting of S_A alone (the noise that reaches node A), for the record
   k_inj         per inject case (dark; pedestal 100 pA, code 4 300 pA): S_eq / 2qI_inj, where the
                 injector's units carry the current and their noise is part of S_D
   d_rms_mv      per case: V(D)'s rms noise from the channel's own sources, 1 Hz to 10 MHz
+  held_share    per case: the share of its density that a source held for nz_step delivers through the
+                band, int sinc^2(f nz_step) |H|^2 df / B_H
   t_step_us     the seeded sources' hold time, 1 / (2 pi f_hi) at the widest case of this corner
 The constants that benches/quiet.sp and benches/inject.sp use (benches/inc/noise_a.sp) are checked
-against these: the benches must inject at least what was measured, with a step no longer:
-  cover_quiet   least (1 + nz_k1 (I / 100 pA)^nz_x) / (1 + k_ch) over the quiet cases (at least 1)
-  cover_inject  least nz_kinj / k_inj over the inject cases (at least 1)
+against these: the benches must inject at least what was measured, through the band, with a step no
+longer:
+  cover_quiet   least held_share (1 + nz_k1 (I / 100 pA)^nz_x) / (1 + k_ch) over the quiet cases (at least 1)
+  cover_inject  least held_share nz_kinj / k_inj over the inject cases (at least 1)
   step_ratio    nz_step / t_step (at most 1)
 Usage: python3 benches/post/noise.py   (reads noise_d1.dat .. noise_a6.dat in $SIGNOFF_DIR)
 """
@@ -27,14 +31,14 @@ import math
 import numpy as np
 
 from common import ROOT, emit, read_wrdata, run_dir
-from meas.noise import band, read_params, shot, step_for_band, white_equivalent
+from meas.noise import band, held_share, read_params, shot, step_for_band, white_equivalent
 
 QUIET = (100e-12, 1e-9, 5e-9, 10e-9)  # A, photocurrent of cases 1 to 4
 INJECT = (100e-12, 300e-12)  # A, injected current of cases 5 and 6 (pedestal; pedestal + code 4)
 CONSTANTS = ROOT / "benches" / "inc" / "noise_a.sp"
 
 
-def case(folder, n):
+def case(folder, n, t_step):
     d = read_wrdata(folder / f"noise_d{n}.dat", complex_=False)
     a = read_wrdata(folder / f"noise_a{n}.dat", complex_=False)
     f = d["frequency"]
@@ -44,10 +48,11 @@ def case(folder, n):
     s_d = d["onoise_spectrum"] ** 2
     s_a = a["inoise_spectrum"] ** 2
     edges = band(f, h)
-    s_eq = white_equivalent(f, h, s_out=s_d)
-    s_eq_a = white_equivalent(f, h, s_in=s_a)
+    within = (edges.f_lo, edges.f_hi)
+    s_eq = white_equivalent(f, h, s_out=s_d, within=within)
+    s_eq_a = white_equivalent(f, h, s_in=s_a, within=within)
     d_rms = math.sqrt(float(np.sum((s_d[1:] + s_d[:-1]) * np.diff(f)) / 2))
-    return edges, s_eq, s_eq_a, d_rms
+    return edges, s_eq, s_eq_a, d_rms, held_share(f, h, t_step, within)
 
 
 def main():
@@ -56,26 +61,28 @@ def main():
     f_top = 0.0
     cover_quiet, cover_inject = math.inf, math.inf
     for n, i in enumerate(QUIET, start=1):
-        edges, s_eq, s_eq_a, d_rms = case(folder, n)
+        edges, s_eq, s_eq_a, d_rms, share = case(folder, n, c["nz_step"])
         k = s_eq / shot(i)
         emit("f_hi_khz", edges.f_hi / 1e3)
         emit("f_lo_hz", edges.f_lo)
         emit("k_ch", k)
         emit("k_a", s_eq_a / shot(i))
         emit("d_rms_mv", d_rms * 1e3)
+        emit("held_share", share)
         f_top = max(f_top, edges.f_hi)
         k_deck = c["nz_k1"] * (i / 100e-12) ** c["nz_x"]
-        cover_quiet = min(cover_quiet, (1 + k_deck) / (1 + k))
+        cover_quiet = min(cover_quiet, share * (1 + k_deck) / (1 + k))
     for n, i in enumerate(INJECT, start=len(QUIET) + 1):
-        edges, s_eq, s_eq_a, d_rms = case(folder, n)
+        edges, s_eq, s_eq_a, d_rms, share = case(folder, n, c["nz_step"])
         k = s_eq / shot(i)
         emit("f_hi_khz", edges.f_hi / 1e3)
         emit("f_lo_hz", edges.f_lo)
         emit("k_inj", k)
         emit("k_a", s_eq_a / shot(i))
         emit("d_rms_mv", d_rms * 1e3)
+        emit("held_share", share)
         f_top = max(f_top, edges.f_hi)
-        cover_inject = min(cover_inject, c["nz_kinj"] / k)
+        cover_inject = min(cover_inject, share * c["nz_kinj"] / k)
     t_step = step_for_band(f_top)
     emit("t_step_us", t_step * 1e6)
     emit("cover_quiet", cover_quiet)

@@ -1,0 +1,99 @@
+* Common body of the inject bench (benches/inject.sp) and its quarter-step check
+* (benches/inject_quarter.sp); the deck that includes it sets vdd and nz_div.
+.include column_dut.sp
+.include noise_a.sp
+* sigma of a group of u units: sqrt(2q u 50 pA nz_kinj / (2 nz_t)) = u^0.5 nz_s1
+.param nz_s1={sqrt(2*nz_q*50p*nz_kinj/(2*nz_t))}
+VDD vdd 0 {vdd}
+* Dark: no photocurrent, only the bench photodiode's capacitance.
+IPH0 a0 0 0
+IPH1 a1 0 0
+IPH2 a2 0 0
+IPH3 a3 0 0
+IPH4 a4 0 0
+IPH5 a5 0 0
+IPH6 a6 0 0
+IPH7 a7 0 0
+* Unit Gaussian sources, four a channel (pedestal, C0, C1, C2 groups), and each channel's noise
+* current at A: sum of group sigma x unit source x its line / VDD.
+VNZp0 nzp0 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ00 nz00 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ10 nz10 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ20 nz20 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp1 nzp1 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ01 nz01 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ11 nz11 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ21 nz21 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp2 nzp2 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ02 nz02 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ12 nz12 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ22 nz22 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp3 nzp3 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ03 nz03 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ13 nz13 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ23 nz23 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp4 nzp4 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ04 nz04 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ14 nz14 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ24 nz24 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp5 nzp5 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ05 nz05 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ15 nz15 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ25 nz25 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp6 nzp6 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ06 nz06 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ16 nz16 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ26 nz26 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZp7 nzp7 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ07 nz07 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ17 nz17 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+VNZ27 nz27 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+BNZ0 a0 0 I = {nz_s1/vdd}*(1.41421356*v(nzp0)*v(ped) + v(nz00)*v(c0_0) + 1.41421356*v(nz10)*v(c1_0) + 2*v(nz20)*v(c2_0))
+BNZ1 a1 0 I = {nz_s1/vdd}*(1.41421356*v(nzp1)*v(ped) + v(nz01)*v(c0_1) + 1.41421356*v(nz11)*v(c1_1) + 2*v(nz21)*v(c2_1))
+BNZ2 a2 0 I = {nz_s1/vdd}*(1.41421356*v(nzp2)*v(ped) + v(nz02)*v(c0_2) + 1.41421356*v(nz12)*v(c1_2) + 2*v(nz22)*v(c2_2))
+BNZ3 a3 0 I = {nz_s1/vdd}*(1.41421356*v(nzp3)*v(ped) + v(nz03)*v(c0_3) + 1.41421356*v(nz13)*v(c1_3) + 2*v(nz23)*v(c2_3))
+BNZ4 a4 0 I = {nz_s1/vdd}*(1.41421356*v(nzp4)*v(ped) + v(nz04)*v(c0_4) + 1.41421356*v(nz14)*v(c1_4) + 2*v(nz24)*v(c2_4))
+BNZ5 a5 0 I = {nz_s1/vdd}*(1.41421356*v(nzp5)*v(ped) + v(nz05)*v(c0_5) + 1.41421356*v(nz15)*v(c1_5) + 2*v(nz25)*v(c2_5))
+BNZ6 a6 0 I = {nz_s1/vdd}*(1.41421356*v(nzp6)*v(ped) + v(nz06)*v(c0_6) + 1.41421356*v(nz16)*v(c1_6) + 2*v(nz26)*v(c2_6))
+BNZ7 a7 0 I = {nz_s1/vdd}*(1.41421356*v(nzp7)*v(ped) + v(nz07)*v(c0_7) + 1.41421356*v(nz17)*v(c1_7) + 2*v(nz27)*v(c2_7))
+VPED ped 0 PWL(0 0 1m 0 1.000001m {vdd})
+VC00 c0_0 0 PWL(0 0 56m 0 56.000001m {vdd} 71m {vdd} 71.000001m 0)
+VC10 c1_0 0 PWL(0 0 81m 0 81.000001m {vdd} 96m {vdd} 96.000001m 0)
+VC20 c2_0 0 PWL(0 0 106m 0 106.000001m {vdd} 121m {vdd} 121.000001m 0)
+VC01 c0_1 0 PWL(0 0 156m 0 156.000001m {vdd} 171m {vdd} 171.000001m 0)
+VC11 c1_1 0 PWL(0 0 181m 0 181.000001m {vdd} 196m {vdd} 196.000001m 0)
+VC21 c2_1 0 PWL(0 0 206m 0 206.000001m {vdd} 221m {vdd} 221.000001m 0)
+VC02 c0_2 0 PWL(0 0 256m 0 256.000001m {vdd} 271m {vdd} 271.000001m 0)
+VC12 c1_2 0 PWL(0 0 281m 0 281.000001m {vdd} 296m {vdd} 296.000001m 0)
+VC22 c2_2 0 PWL(0 0 306m 0 306.000001m {vdd} 321m {vdd} 321.000001m 0)
+VC03 c0_3 0 PWL(0 0 356m 0 356.000001m {vdd} 371m {vdd} 371.000001m 0)
+VC13 c1_3 0 PWL(0 0 381m 0 381.000001m {vdd} 396m {vdd} 396.000001m 0)
+VC23 c2_3 0 PWL(0 0 406m 0 406.000001m {vdd} 421m {vdd} 421.000001m 0)
+VC04 c0_4 0 PWL(0 0 456m 0 456.000001m {vdd} 471m {vdd} 471.000001m 0)
+VC14 c1_4 0 PWL(0 0 481m 0 481.000001m {vdd} 496m {vdd} 496.000001m 0)
+VC24 c2_4 0 PWL(0 0 506m 0 506.000001m {vdd} 521m {vdd} 521.000001m 0)
+VC05 c0_5 0 PWL(0 0 556m 0 556.000001m {vdd} 571m {vdd} 571.000001m 0)
+VC15 c1_5 0 PWL(0 0 581m 0 581.000001m {vdd} 596m {vdd} 596.000001m 0)
+VC25 c2_5 0 PWL(0 0 606m 0 606.000001m {vdd} 621m {vdd} 621.000001m 0)
+VC06 c0_6 0 PWL(0 0 656m 0 656.000001m {vdd} 671m {vdd} 671.000001m 0)
+VC16 c1_6 0 PWL(0 0 681m 0 681.000001m {vdd} 696m {vdd} 696.000001m 0)
+VC26 c2_6 0 PWL(0 0 706m 0 706.000001m {vdd} 721m {vdd} 721.000001m 0)
+VC07 c0_7 0 PWL(0 0 756m 0 756.000001m {vdd} 771m {vdd} 771.000001m 0)
+VC17 c1_7 0 PWL(0 0 781m 0 781.000001m {vdd} 796m {vdd} 796.000001m 0)
+VC27 c2_7 0 PWL(0 0 806m 0 806.000001m {vdd} 821m {vdd} 821.000001m 0)
+.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+.csparam vdd_set={vdd}
+.control
+set num_threads=1
+echo "$&vdd_set" > stim.txt
+set wr_singlescale
+set wr_vecnames
+save flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
++ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
++ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
+tran 20u 822m 0 100u
+wrdata inject.dat flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
++ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
++ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
+echo "inject.dat written"
+.endc
