@@ -156,6 +156,30 @@ def sigma_for(density, t_step):
     return math.sqrt(density / (2 * t_step))
 
 
+class Held(NamedTuple):
+    rms: float  # rms of the held values over the window
+    hold: float  # s, mean time between changes of value
+
+
+def held_source(t, v, t0, t1):
+    """What a held random source did between t0 and t1: the rms of its values (each hold counted
+    once, at its first sample) and the mean time between changes. A source that never changes
+    raises ValueError: a silent noise source must not pass as a quiet run."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or not np.isfinite(v).all():
+        raise ValueError("time and values must be finite arrays of one length")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"the window {t0:.6g} to {t1:.6g} s is not inside the data")
+    inside = (t >= t0) & (t <= t1)
+    w = v[inside]
+    starts = np.concatenate(([True], np.diff(w) != 0))
+    changes = int(np.count_nonzero(starts)) - 1
+    if changes < 1:
+        raise ValueError(f"the source holds {w[0]:.4g} from {t0:.6g} to {t1:.6g} s: no noise")
+    return Held(float(np.sqrt(np.mean(w[starts] ** 2))), (t1 - t0) / changes)
+
+
 # ---------------------------------------------------------------- the benches' constants
 
 _SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,

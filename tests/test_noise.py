@@ -10,6 +10,7 @@ from meas.noise import (
     CHARGE,
     band,
     held_share,
+    held_source,
     noise_bandwidth,
     read_params,
     shot,
@@ -182,3 +183,22 @@ def test_read_params_refuses_missing_names_and_expressions(cases_dir):
         read_params(cases_dir / "noise_params.sp", ("nz_step", "nz_kinj"))
     with pytest.raises(ValueError, match="plain SPICE number"):
         read_params(cases_dir / "noise_params.sp", ("nz_t",))
+
+
+def test_held_source_reads_rms_and_hold():
+    # A unit Gaussian held for 25 us, sampled four times a hold as the simulator does.
+    rng = np.random.default_rng(7)
+    values = rng.normal(0.0, 1.0, 2000)
+    t = np.arange(8000) * 6.25e-6
+    v = np.repeat(values, 4)
+    h = held_source(t, v, 1e-3, 49e-3)
+    assert h.rms == pytest.approx(1.0, rel=0.05)
+    assert h.hold == pytest.approx(25e-6, rel=0.01)
+
+
+def test_held_source_refuses_a_silent_source():
+    t = np.linspace(0, 0.07, 1000)
+    with pytest.raises(ValueError, match="no noise"):
+        held_source(t, np.zeros_like(t), 0.02, 0.07)
+    with pytest.raises(ValueError, match="not inside"):
+        held_source(t, np.zeros_like(t), 0.02, 0.08)
