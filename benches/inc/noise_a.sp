@@ -4,10 +4,13 @@
 * noise_step). Densities are one-sided; a source holds a Gaussian value for nz_step (trrandom type 2)
 * with sigma = sqrt(S / (2 nz_step)), whose density is S from DC to near 1 / (2 pi nz_step).
 *
-* nz_step: the hold time. The comparator's band (the transfer from a current at A to V(D)) reaches
-*   f_hi = 3.0 to 5.7 kHz over the corners and levels; 1 / (2 pi f_hi) is 27.7 us at the widest
-*   (sf_cold, 10 nA), rounded down to 25 us (design review R10: about 20 us, at most 50 us). The deck
-*   that includes this sets nz_div: 1 in every row, 4 for the quarter-step check (design review R10).
+* nz_step: the hold time, from the comparator's band (the transfer |H| from a current at A to V(D),
+*   -3 dB edges f_lo = 130 to 160 Hz and f_hi = 3.0 to 5.7 kHz over the corners and levels). A source
+*   held for T has the density S sinc^2(f T); over the band it delivers the share
+*   int sinc^2(f T) |H|^2 df / int |H|^2 df of S, which the noise bench prints and its row noise_step
+*   keeps at 0.9 or more. At 50 us (design review R10's longest step) the least share is 0.928
+*   (sf_cold, 1 to 10 nA); 1 / (2 pi f_hi) would be 27.7 us. The cover rows count the share in.
+*   The deck that includes this sets nz_div: 1 in every row, 4 for the quarter-step check (R10).
 *   Each held step costs the simulator about four time points (it cuts its step to a tenth at every
 *   breakpoint), so the run time grows as 1 / nz_t.
 * nz_td: the sources start at 15 ms, 5 ms before the quiet bench judges FLAG (the band's lower edge,
@@ -21,15 +24,14 @@
 *   light level, while the gain from A to D falls nearly as 1/I (the copy is of the contrast), so
 *   referred to A they grow faster than I.
 *   Measured k = S_own / 2qI at 100 pA, 1 nA, 5 nA, 10 nA: 5.0, 26.2, 89.2, 159 at tt; the largest
-*   over the corners 5.5, 27.8, 97.9, 178; nz_k1 = 6 and nz_x = 0.75 give 6, 33.7, 113, 190.
+*   over the corners 5.5, 27.8, 97.9, 178; nz_k1 = 6.5 and nz_x = 0.75 give 6.5, 36.6, 122, 206.
 * Inject (dark; the injector's pedestal and code units carry I): S = 2qI nz_kinj for each unit group,
 *   switched with its current; no photon noise. nz_kinj holds the units' own noise and the channel's:
 *   measured 7.1 (pedestal) and 13.3 (pedestal and code 4) at tt, at most 13.8 over the corners.
-* The noise bench checks that these cover its figures through the held sources' share of the band
-*   (0.98 to 0.99 at 25 us).
-.param nz_step=25u
+* The noise bench checks that these cover its figures through the held sources' share of the band.
+.param nz_step=50u
 .param nz_td=15m
-.param nz_k1=6
+.param nz_k1=6.5
 .param nz_x=0.75
 .param nz_kinj=16
 .param nz_q=1.602176634e-19

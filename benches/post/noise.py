@@ -16,13 +16,13 @@ gives their density at A, S_A = inoise^2 (the output noise at A referred back).
   d_rms_mv      per case: V(D)'s rms noise from the channel's own sources, 1 Hz to 10 MHz
   held_share    per case: the share of its density that a source held for nz_step delivers through the
                 band, int sinc^2(f nz_step) |H|^2 df / B_H
-  t_step_us     the seeded sources' hold time, 1 / (2 pi f_hi) at the widest case of this corner
+  t_step_us     for the record: 1 / (2 pi f_hi) at the widest case of this corner
 The constants that benches/quiet.sp and benches/inject.sp use (benches/inc/noise_a.sp) are checked
-against these: the benches must inject at least what was measured, through the band, with a step no
-longer:
+against these: the benches must inject at least what was measured, through the band, with a step
+that keeps most of the band:
   cover_quiet   least held_share (1 + nz_k1 (I / 100 pA)^nz_x) / (1 + k_ch) over the quiet cases (at least 1)
   cover_inject  least held_share nz_kinj / k_inj over the inject cases (at least 1)
-  step_ratio    nz_step / t_step (at most 1)
+  held_share_min  the least held_share over the cases (at least 0.9)
 Usage: python3 benches/post/noise.py   (reads noise_d1.dat .. noise_a6.dat in $SIGNOFF_DIR)
 """
 
@@ -59,6 +59,7 @@ def main():
     folder = run_dir()
     c = read_params(CONSTANTS, ("nz_step", "nz_k1", "nz_x", "nz_kinj"))
     f_top = 0.0
+    shares = []
     cover_quiet, cover_inject = math.inf, math.inf
     for n, i in enumerate(QUIET, start=1):
         edges, s_eq, s_eq_a, d_rms, share = case(folder, n, c["nz_step"])
@@ -69,6 +70,7 @@ def main():
         emit("k_a", s_eq_a / shot(i))
         emit("d_rms_mv", d_rms * 1e3)
         emit("held_share", share)
+        shares.append(share)
         f_top = max(f_top, edges.f_hi)
         k_deck = c["nz_k1"] * (i / 100e-12) ** c["nz_x"]
         cover_quiet = min(cover_quiet, share * (1 + k_deck) / (1 + k))
@@ -81,13 +83,14 @@ def main():
         emit("k_a", s_eq_a / shot(i))
         emit("d_rms_mv", d_rms * 1e3)
         emit("held_share", share)
+        shares.append(share)
         f_top = max(f_top, edges.f_hi)
         cover_inject = min(cover_inject, share * c["nz_kinj"] / k)
     t_step = step_for_band(f_top)
     emit("t_step_us", t_step * 1e6)
     emit("cover_quiet", cover_quiet)
     emit("cover_inject", cover_inject)
-    emit("step_ratio", c["nz_step"] / t_step)
+    emit("held_share_min", min(shares))
 
 
 if __name__ == "__main__":
