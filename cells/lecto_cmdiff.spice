@@ -14,10 +14,12 @@
 * under the G pole g_m1/C_Gx, which I_bias = 100 nA and C in series with C_P set.
 *
 .subckt lecto_cmdiff A P VBP VDD VSS
-* MP2, mirror output VDD -> A: W/L = 2 keeps V_SG2 low (0.63 V at 100 pA, tt) for V_A headroom.
-* Its gate loads G: at W=8 L=4 (32 um2) the G pole fell to 45 degrees of margin at 10 nA; W=4 L=2
-* (8 um2) gives 61 degrees at 10 nA with no wire load, and L = 2 still gives a loop gain of V_E/(n U_T).
-XMP2 A G VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MP2, mirror output VDD -> A: W/L = 16 for V_A headroom at sf_cold (slowest pMOS, 1.62 V, 0 C):
+* V_SG2 at 10 nA is 0.81 V there against 0.94 V at W=4 L=2, which left V_A at 0.12 V (design review
+* R4; V_A is now 0.25 V). A regular pMOS, not lvt: an lvt at A leaks about 100 pA at V_SG = 0 at
+* ff and fs, 70 C, above the least photocurrent. Its gate loads G: at W=8 L=4 (32 um2) the G pole
+* fell to 45 degrees of margin at 10 nA; 4 um2 gives 61.6 degrees at worst (fs_hot, 10 nA, no wire).
+XMP2 A G VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * MP1, pMOS transconductor as a follower A -> G: lvt, W/L = 4, so V_SG1 at 100 nA is 0.37 V at tt;
 * its body is its own n-well tied to G (no body effect, follower gain near 1).
 XMP1 VSS A G G sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
