@@ -23,16 +23,16 @@
 *   comparator's own devices (MPM, MNT, MCL, cascodes). Those stay near 1.2 to 2.5 mV rms at D at any
 *   light level, while the gain from A to D falls nearly as 1/I (the copy is of the contrast), so
 *   referred to A they grow faster than I.
-*   Measured k = S_own / 2qI at 100 pA, 1 nA, 5 nA, 10 nA: 5.0, 26.2, 89.2, 159 at tt; the largest
-*   over the corners 5.5, 27.8, 97.9, 178; nz_k1 = 6.5 and nz_x = 0.75 give 6.5, 36.6, 122, 206.
+*   Measured k = S_own / 2qI at 100 pA, 1 nA, 5 nA, 10 nA: 5.8, 38, 153, 267 at tt; the largest
+*   over the corners 6.7, 43.6, 162, 277 (sf_cold); nz_k1 = 8 and nz_x = 0.8 give 8, 50, 183, 318.
 * Inject (dark; the injector's pedestal and code units carry I): S = 2qI nz_kinj for each unit group,
 *   switched with its current; no photon noise. nz_kinj holds the units' own noise and the channel's:
-*   measured 7.1 (pedestal) and 13.3 (pedestal and code 4) at tt, at most 13.8 over the corners.
+*   measured 7.8 (pedestal) and 16.2 (pedestal and code 4) at tt, at most 18.1 over the corners.
 * The noise bench checks that these cover its figures through the held sources' share of the band.
 .param nz_step=50u
 .param nz_td=15m
-.param nz_k1=6.5
-.param nz_x=0.75
-.param nz_kinj=16
+.param nz_k1=8
+.param nz_x=0.8
+.param nz_kinj=21
 .param nz_q=1.602176634e-19
 .param nz_t={nz_step/nz_div}
