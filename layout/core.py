@@ -1178,7 +1178,9 @@ def build_core(nl):
 
     def comp_core(k):
         c = CH[k] + 'XC/'
-        return [chains([c + 'XMNC'], 'n', flip=True), chains([c + 'XMCL'], 'n', flip=True),
+        # MNC and MNPC, the twin cascodes on VBC: one gate over two strips
+        return [stack(f'mnc{k}', [c + 'XMNC', c + 'XMNPC'], 'n', False, flip=True),
+                chains([c + 'XMCL'], 'n', flip=True),
                 chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
                 chains([c + 'XMND'], 'n')]
 
@@ -1189,7 +1191,8 @@ def build_core(nl):
     def p_row(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
         return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
-                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p'),
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
+                stack(f'mpc{k}', [c + 'XMPC', c + 'XMPPC'], 'p', False),
                 chains([c + 'XMPS*2', d + 'XMP2*2'], 'p', ring='VDD'),
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
