@@ -822,6 +822,7 @@ class Core:
                     self.via1(self.spine_x[n], yy)
                 self.trunk_span[(c, n)] = (min(pts), max(pts))
                 sh.box('m2', min(pts) - 160, yy - TRK_W // 2, max(pts) + 160, yy + TRK_W // 2)
+            done = {}
             for lst, up in ((self.below[c], True), (self.above[c], False)):
                 for n, x, py, ri in lst:
                     yy = self.trunk_y[(c, n)]
@@ -831,6 +832,12 @@ class Core:
                         sh.box('m1', x - LANE // 2, py - 85 - 60, x + LANE // 2, yy + 160)
                     else:
                         sh.box('m1', x - LANE // 2, yy - 160, x + LANE // 2, py + 85 + 60)
+                    # two lanes of one net that land closer than a via pitch share one via
+                    near = [x0 for x0 in done.get(n, []) if abs(x0 - x) < VIA + 170 + 10]
+                    if near:
+                        sh.box('m1', min(x, near[0]) - LANE // 2, yy - 160, max(x, near[0]) + LANE // 2, yy + 160)
+                        continue
+                    done.setdefault(n, []).append(x)
                     self.via1(x, yy)
         # -- taps and wells
         self.taps()
@@ -1110,22 +1117,22 @@ def build_core(nl):
         return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p')]
 
+    # Devices are drawn whole (one strip of the schematic's W): a W = 6 device drawn as two W = 3
+    # fingers is another device in the kit's models (narrow-width terms), and the extracted bias
+    # moved with it (VBP 38 mV, VBC 29 mV at tt with MP0 and the tails split in two).
     def mppm(k):
         c = CH[k] + 'XC/'
-        order = [c + 'XMPP*2', c + 'XMPM*2']
-        fp_, fm = F(c + 'XMPP', 2), F(c + 'XMPM', 2)
-        strips = [[fp_[0]], [fm[0]], [fm[1]], [fp_[1]]]
-        g = fp_[0].g
-        strips = [[dummy(fp_[0], g, g)]] + strips + [[dummy(fp_[0], g, g)]]
+        fp_, fm = F(c + 'XMPP')[0], F(c + 'XMPM')[0]
+        g = fp_.g
+        strips = [[dummy(fp_, g, g)], [fp_], [fm], [dummy(fp_, g, g)]]
         return Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD')
 
     def tails():
-        a = {k: F(CH[k] + 'XD/XMPB', 2) for k in range(4)}
-        m0 = F('XB/XMP0', 2)
-        strips = [[a[0][0]], [a[1][0]], [a[2][0]], [a[3][0]], [m0[0]], [m0[1]], [a[3][1]], [a[2][1]],
-                  [a[1][1]], [a[0][1]]]
-        g = m0[0].g
-        strips = [[dummy(m0[0], g, g)]] + strips + [[dummy(m0[0], g, g)]]
+        a = {k: F(CH[k] + 'XD/XMPB')[0] for k in range(4)}
+        m0 = F('XB/XMP0')[0]
+        strips = [[a[0]], [a[1]], [m0], [a[2]], [a[3]]]
+        g = m0.g
+        strips = [[dummy(m0, g, g)]] + strips + [[dummy(m0, g, g)]]
         return Block('tails', strips, 'p', left='VDD')
 
     def iref_stack():
@@ -1179,9 +1186,13 @@ def build_core(nl):
     def comp_core(k):
         c = CH[k] + 'XC/'
         # MNC and MNPC, the twin cascodes on VBC: one gate over two strips
-        return [stack(f'mnc{k}', [c + 'XMNC', c + 'XMNPC'], 'n', False, flip=True),
-                chains([c + 'XMCL'], 'n', flip=True),
+        # the MNT/MNP units beside their cascodes (N and NP stay within one channel, no spine);
+        # D's devices side by side: MNC's drain, MNI's gate, MCL's source on its left end
+        return [mnpt(k, flip=True),
+                chains([c + 'XMNPC'], 'n', flip=True, left=CH[k] + 'P'),
+                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N'),
                 chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
+                chains([c + 'XMCL'], 'n', flip=True, left=c + 'D'),
                 chains([c + 'XMND'], 'n')]
 
     def replica_n(k):
@@ -1190,16 +1201,17 @@ def build_core(nl):
 
     def p_row(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
-        return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
+        return [chains([c + 'XMPPC'], 'p'),
+                chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
-                stack(f'mpc{k}', [c + 'XMPC', c + 'XMPPC'], 'p', False),
-                chains([c + 'XMPS*2', d + 'XMP2*2'], 'p', ring='VDD'),
+                chains([c + 'XMPS', d + 'XMP2'], 'p', ring='VDD'),
+                chains([c + 'XMPC'], 'p', left=c + 'D'),
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
     # row 0: comparator units of each channel; the VBI array (its drains reach the switches on spines)
-    R.append(Row('n', ch(0, [mnpt(0)] + replica_n(0)) + ch(1, [mnpt(1)] + replica_n(1)) +
-                 [('bias', vbi_array())] + ch(2, [mnpt(2)] + replica_n(2)) + ch(3, [mnpt(3)] + replica_n(3))))
+    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) +
+                 [('bias', vbi_array())] + ch(2, replica_n(2)) + ch(3, replica_n(3))))
     # row 1: switch logic, flipped (gon/goff meet the switches' gates in the channel above)
     R.append(Row('n', sum((ch(k, [logic(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
