@@ -193,8 +193,9 @@ class Block:
     """
 
     def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None,
-                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact'):
+                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact', top=False):
         self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
+        self.top = top              # placed against the row's upper channel (its pins go up)
         self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
         self.ring = ring            # None or the ring's net (p+ ring on VSS for nMOS, n+ on VDD)
         self.tap_left = tap_left    # own-well tap left of the strip, on this net
@@ -389,8 +390,9 @@ class Block:
         self.nright = len(side_nets[ncol])
         # own-well tap (MP1: its n-well on G), left of the strip, joined by li1 to the left contact
         if self.tap_left is not None:
-            if self.cnets[0][0] != self.tap_left or nst != 1:
-                raise SystemExit(f'layout/core.py: block {self.name}: well tap net must be the left contact net')
+            if nst != 1:
+                raise SystemExit(f'layout/core.py: block {self.name}: an own well holds one strip')
+            joined = self.cnets[0][0] == self.tap_left
             w = self.strips[0][0].w
             tx1 = -DS
             tx0 = tx1 - 410
@@ -399,7 +401,11 @@ class Block:
             for yl in lic[0]:
                 sh.box('licon', tx0 + 120, yl, tx0 + 120 + LIC, yl + LIC)
             sh.box('li', tx0 + 120, lic[0][0] - 80, tx0 + 120 + LIC, lic[0][-1] + LIC + 80)
-            sh.box('li', tx0 + 120, lic[0][0], cx[0] + LIC, lic[0][0] + LIC)
+            if joined:
+                sh.box('li', tx0 + 120, lic[0][0], cx[0] + LIC, lic[0][0] + LIC)
+            else:
+                # a tap on another net (a pMOS on D in an nMOS row: its well on VDD) leaves on its own lane
+                self.pins.append(Pin(self.tap_left, tx0 + 120 + LIC // 2, lic[0][0] + LIC // 2, False))
             sh.reg['psdm'] = db.Region(db.Box(-135, -125, xr + 125, yt + 125))
         if self.well is not None:
             x0 = -DS - 410 - 180 if self.tap_left is not None else -180
@@ -639,6 +645,7 @@ class Core:
                     r.placed.append((b, dx, -b.fp.bottom, g))
                     x = b.fp.right + dx
                     r.top = max(r.top, b.fp.height())
+            r.placed = [(b, dx, r.top - b.fp.top if b.top else by, g) for b, dx, by, g in r.placed]
         # -- pins per channel; a net's lanes are drawn only when it has two pins or more
         count = {}
         for r in self.rows:
@@ -1188,11 +1195,15 @@ def build_core(nl):
         # MNC and MNPC, the twin cascodes on VBC: one gate over two strips
         # the MNT/MNP units beside their cascodes (N and NP stay within one channel, no spine);
         # D's devices side by side: MNC's drain, MNI's gate, MCL's source on its left end
+        # MPC (pMOS, drain on D) in its own n-well on VDD in this nMOS row: all of D's devices sit
+        # side by side in one row and D is one short trunk (it ran down from the pMOS row before)
         return [mnpt(k, flip=True),
-                chains([c + 'XMNPC'], 'n', flip=True, left=CH[k] + 'P'),
-                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N'),
-                chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
-                chains([c + 'XMCL'], 'n', flip=True, left=c + 'D'),
+                chains([c + 'XMNPC'], 'n', flip=True, left=c + 'NP', top=True),
+                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True),
+                chains([c + 'XMPC'], 'p', flip=True, well='VDD', tap_left='VDD', top=True),
+                chains([c + 'XMNI'], 'n', top=True),
+                chains([c + 'XMCL'], 'n', flip=True, left=c + 'D', top=True),
+                chains([c + 'XMNO'], 'n', flip=True),
                 chains([c + 'XMND'], 'n')]
 
     def replica_n(k):
@@ -1205,7 +1216,7 @@ def build_core(nl):
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
                 chains([c + 'XMPS', d + 'XMP2'], 'p', ring='VDD'),
-                chains([c + 'XMPC'], 'p', left=c + 'D'),
+
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
