@@ -753,6 +753,7 @@ class Core:
         for n in (self.vdd, self.vss):
             ext[n] = (0, self.ymax)
         self.spine_x = {}
+        self.shield_cols = []
         order = [self.vss, self.vdd] + sorted((n for n in ext if n not in (self.vdd, self.vss)),
                                               key=lambda n: (ext[n][0], n))
         need = {}
@@ -765,8 +766,9 @@ class Core:
                 lo, hi = ext[n]
                 free = lambda col: all(hi + 600 < a or lo - 600 > b for a, b in col)
                 if n in self.quiet:
-                    # a quiet spine keeps the columns on both sides free over its length
-                    for ci in range(len(cols) + 2):
+                    # a quiet spine keeps the columns on both sides for shields (rail wires) over
+                    # its length
+                    for ci in range(1, len(cols) + 2):
                         while len(cols) <= ci + 1:
                             cols.append([])
                         if all(free(cols[j]) for j in (ci - 1, ci, ci + 1) if j >= 0):
@@ -782,12 +784,11 @@ class Core:
                     else:
                         cols.append([(lo, hi)])
                         ci = len(cols) - 1
-                if corr == 'L':
-                    self.spine_x[n] = -600 - ci * LANE_P
-                elif corr == 'R':
-                    self.spine_x[n] = self.xmax + 600 + ci * LANE_P
-                else:
-                    self.spine_x[n] = self.corr[corr][0] + 400 + ci * LANE_P
+                colx = lambda c: (-600 - c * LANE_P if corr == 'L' else self.xmax + 600 + c * LANE_P
+                                  if corr == 'R' else self.corr[corr][0] + 400 + c * LANE_P)
+                self.spine_x[n] = colx(ci)
+                if n in self.quiet:
+                    self.shield_cols += [(colx(ci - 1), lo, hi), (colx(ci + 1), lo, hi)]
             while cols and not cols[-1]:
                 cols.pop()
             ncols[corr] = len(cols)
@@ -848,14 +849,30 @@ class Core:
                     self.via1(x, yy)
         # -- taps and wells
         self.taps()
+        self.shields()
         self.draw_mims()
         self.labels()
 
     def via1(self, x, y):
         self.sh.cbox('via1', x, y, VIA, VIA)
 
+    def shields(self):
+        """Rail wires on metal 1 on both sides of each quiet spine, tied by mcon to the substrate
+        tap strips (VSS) they cross, or else to the well tap strips (VDD)."""
+        sh = self.sh
+        for x, lo, hi in self.shield_cols:
+            ys = {rail: [yc for yc, r in self.tap_strips if r == rail and lo - 160 + 200 < yc < hi + 160 - 200]
+                  for rail in (self.vss, self.vdd)}
+            rail = self.vss if ys[self.vss] else self.vdd
+            if not ys[rail]:
+                raise SystemExit(f'layout/core.py: a shield at x = {x} crosses no tap strip')
+            sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
+            for yc in ys[rail]:
+                sh.cbox('mcon', x, yc, LIC, LIC)
+
     def taps(self):
         sh = self.sh
+        self.tap_strips = []
         x0, x1 = 0, self.xmax
         nch = len(self.rows) + 1
         # n-wells of the pMOS rows, from tap strip to tap strip (through a channel between two pMOS
@@ -900,6 +917,7 @@ class Core:
                     if (db.Region(lb.enlarged(120, 95)) - tap).is_empty():
                         sh.reg['licon'].insert(lb)
                 rail = self.vss if kind == 'n' else self.vdd
+                self.tap_strips.append((yc, rail))
                 xs = self.spine_x[rail]
                 sh.box('li', xs - 85, yc - 165, x1 - 70, yc + 165)
                 sh.cbox('mcon', xs, yc, LIC, LIC)
