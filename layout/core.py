@@ -754,6 +754,7 @@ class Core:
             ext[n] = (0, self.ymax)
         self.spine_x = {}
         self.shield_cols = []
+        self.shield_of = {}
         order = [self.vss, self.vdd] + sorted((n for n in ext if n not in (self.vdd, self.vss)),
                                               key=lambda n: (ext[n][0], n))
         need = {}
@@ -773,9 +774,9 @@ class Core:
                             cols.append([])
                         if all(free(cols[j]) for j in (ci - 1, ci, ci + 1) if j >= 0):
                             break
-                    for j in (ci - 1, ci, ci + 1):
-                        if j >= 0:
-                            cols[j].append((lo, hi))
+                    for j in (ci - 1, ci + 1):
+                        cols[j].append((lo - 700, hi + 700))
+                    cols[ci].append((lo, hi))
                 else:
                     for ci, col in enumerate(cols):
                         if free(col):
@@ -788,7 +789,8 @@ class Core:
                                   if corr == 'R' else self.corr[corr][0] + 400 + c * LANE_P)
                 self.spine_x[n] = colx(ci)
                 if n in self.quiet:
-                    self.shield_cols += [(colx(ci - 1), lo, hi), (colx(ci + 1), lo, hi)]
+                    self.shield_cols += [(colx(ci - 1), lo - 620, hi + 620), (colx(ci + 1), lo - 620, hi + 620)]
+                    self.shield_of[n] = [colx(ci - 1), colx(ci + 1)]
             while cols and not cols[-1]:
                 cols.pop()
             ncols[corr] = len(cols)
@@ -869,6 +871,19 @@ class Core:
             sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
             for yc in ys[rail]:
                 sh.cbox('mcon', x, yc, LIC, LIC)
+        # metal-2 rail wires on the free tracks beside a quiet spine net's trunks, tied by via1 to
+        # the shield columns beside its spine
+        for (c, n), yy in self.trunk_y.items():
+            if n not in self.shield_of:
+                continue
+            lo, hi = self.trunk_span[(c, n)]
+            xs = [x for x in self.shield_of[n] if lo <= x <= hi]
+            if not xs:
+                continue
+            for y in (yy - TRK_P, yy + TRK_P):
+                sh.box('m2', lo - 160, y - TRK_W // 2, hi + 160, y + TRK_W // 2)
+                for x in xs:
+                    self.via1(x, y)
 
     def taps(self):
         sh = self.sh
