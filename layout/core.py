@@ -862,17 +862,20 @@ class Core:
         """Rail wires on metal 1 on both sides of each quiet spine, tied by mcon to the substrate
         tap strips (VSS) they cross, or else to the well tap strips (VDD)."""
         sh = self.sh
+        rail_at = {}
         for x, lo, hi in self.shield_cols:
             ys = {rail: [yc for yc, r in self.tap_strips if r == rail and lo - 160 + 200 < yc < hi + 160 - 200]
                   for rail in (self.vss, self.vdd)}
             rail = self.vss if ys[self.vss] else self.vdd
             if not ys[rail]:
                 raise SystemExit(f'layout/core.py: a shield at x = {x} crosses no tap strip')
+            rail_at[x] = rail
             sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
             for yc in ys[rail]:
                 sh.cbox('mcon', x, yc, LIC, LIC)
         # metal-2 rail wires on the free tracks beside a quiet spine net's trunks, tied by via1 to
         # the shield columns beside its spine
+        drawn = []
         for (c, n), yy in self.trunk_y.items():
             if n not in self.shield_of:
                 continue
@@ -880,7 +883,12 @@ class Core:
             xs = [x for x in self.shield_of[n] if lo <= x <= hi]
             if not xs:
                 continue
+            rail = rail_at[xs[0]]
             for y in (yy - TRK_P, yy + TRK_P):
+                # a free track between two quiet trunks is drawn once, and only on one rail
+                if any(y == y2 and lo - 500 < hi2 and lo2 - 500 < hi for y2, lo2, hi2, r2 in drawn):
+                    continue
+                drawn.append((y, lo, hi, rail))
                 sh.box('m2', lo - 160, y - TRK_W // 2, hi + 160, y + TRK_W // 2)
                 for x in xs:
                     self.via1(x, y)
@@ -1282,7 +1290,7 @@ def main():
         core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3, 1.2, 0.5)
     # the photodiode nodes and the comparator's D keep a free track and a free spine column on
     # each side (an event's full-swing nodes and the code lines couple into them otherwise)
-    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/D' for k in range(4)}
+    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'}
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
