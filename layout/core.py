@@ -498,10 +498,10 @@ class Netlist:
                              + ', '.join(left))
 
 
-def dummy(like, rail, gate=None):
-    """A dummy finger shaped like `like`, drain and source on the rail, gate on the rail (chains)
-    or on the sheet's gate (stacks)."""
-    f = Finger(like.dev, like.w, rail, gate if gate is not None else rail, rail, dummy=True)
+def dummy(like, rail, gate=None, w=None):
+    """A dummy finger shaped like `like` (or of width w), drain and source on the rail, gate on the
+    rail (chains) or on the sheet's gate (stacks)."""
+    f = Finger(like.dev, w or like.w, rail, gate if gate is not None else rail, rail, dummy=True)
     return f
 
 
@@ -1168,11 +1168,14 @@ def build_core(nl):
     # Devices are drawn whole (one strip of the schematic's W): a W = 6 device drawn as two W = 3
     # fingers is another device in the kit's models (narrow-width terms), and the extracted bias
     # moved with it (VBP 38 mV, VBC 29 mV at tt with MP0 and the tails split in two).
+    # MPP and MPM's dummies share their gate sheet (P): drawn narrow (W = 0.5, the least that the
+    # kit's ss section takes for long pMOS), since a full W = 6 dummy on P loads it like a third
+    # device (D's peak in an event fell by 0.05 V at tt)
     def mppm(k):
         c = CH[k] + 'XC/'
         fp_, fm = F(c + 'XMPP')[0], F(c + 'XMPM')[0]
         g = fp_.g
-        strips = [[dummy(fp_, g, g)], [fp_], [fm], [dummy(fp_, g, g)]]
+        strips = [[dummy(fp_, g, g, w=500)], [fp_], [fm], [dummy(fp_, g, g, w=500)]]
         return Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD')
 
     def tails():
