@@ -688,7 +688,7 @@ class Core:
             for c in range(nch):
                 for n, x, *_ in self.below[c] + self.above[c] + self.extra[c]:
                     sx.setdefault(n, []).append(x)
-            centres = {'L': -10 ** 6 // 2, 'R': 10 ** 6 // 2}
+            centres = {'L': 0, 'R': self.xmax}
             centres.update({j: x0 for j, (x0, x1) in self.corr.items()})
             choice = {}
             for n in self.spine_nets:
@@ -702,7 +702,9 @@ class Core:
                 gs = pgroups.get(n, set())
                 if len(gs) == 1:
                     gi = G.index(next(iter(gs)))
-                    cands = [c for c in (gi - 1, gi) if c in self.corr] or ['L']
+                    # the corridors on either side of its column; the outer columns' margins count
+                    cands = [c for c in (gi - 1, gi) if c in self.corr] + (['L'] if gi == 0 else []) + \
+                        (['R'] if gi == len(G) - 1 else [])
                 else:
                     cands = list(self.corr) + ['L', 'R']
                 if not self.corr:
@@ -873,6 +875,11 @@ class Core:
             sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
             for yc in ys[rail]:
                 sh.cbox('mcon', x, yc, LIC, LIC)
+                if x < 0:
+                    # in the left margin the strip's li1 starts at the rail's spine: reach it
+                    sh.box('li', x - 85, yc - 165, self.spine_x[rail], yc + 165)
+                elif x > self.xmax - 70:
+                    sh.box('li', self.xmax - 200, yc - 165, x + 85, yc + 165)
         # metal-2 rail wires on the free tracks beside a quiet spine net's trunks, tied by via1 to
         # the shield columns beside its spine
         drawn = []
