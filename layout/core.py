@@ -1300,7 +1300,7 @@ def main():
         core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3, 1.2, 0.5)
     # the photodiode nodes and the comparator's D keep a free track and a free spine column on
     # each side (an event's full-swing nodes and the code lines couple into them otherwise)
-    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'}
+    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'} | {f'XCH{k}/P' for k in range(4)}
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
