@@ -533,10 +533,19 @@ def route_channel(below, above, extra, ext, quiet=()):
         for nb, xb in below:
             if na != nb and abs(xa - xb) < LANE + 140:
                 must[na].add(nb)
+    # a quiet net with more lanes from above than from below takes the upper tracks
+    nab = {}
+    for n, x in above:
+        nab[n] = nab.get(n, 0) + 1
+    for n, x in below:
+        nab[n] = nab.get(n, 0) - 1
+    late = {n for n in quiet if nab.get(n, 0) > 0}
     track, left = {}, set(span)
     t = 0
     while left:
         ready = sorted((n for n in left if must[n] <= set(track)), key=lambda n: (span[n][0], n))
+        if any(n not in late for n in ready):
+            ready = [n for n in ready if n not in late]
         if not ready:
             raise SystemExit(f'layout/core.py: channel routing cycle among {sorted(left)}')
         q = [n for n in ready if n in quiet]
@@ -1241,21 +1250,25 @@ def build_core(nl):
     def ch(k, blocks):
         return [(f'ch{k}', b) for b in blocks]
 
-    def comp_core(k):
+    def comp_units(k):
+        """Row 3a, flipped (drains up): the MNT/MNP units beside their twin cascodes MNPC and MNC,
+        so N and NP stay within one channel (no spine) and alike."""
         c = CH[k] + 'XC/'
-        # MNC and MNPC, the twin cascodes on VBC: one gate over two strips
-        # the MNT/MNP units beside their cascodes (N and NP stay within one channel, no spine);
-        # D's devices side by side: MNC's drain, MNI's gate, MCL's source on its left end
-        # MPC (pMOS, drain on D) in its own n-well on VDD in this nMOS row: all of D's devices sit
-        # side by side in one row and D is one short trunk (it ran down from the pMOS row before)
         return [mnpt(k, flip=True),
                 chains([c + 'XMNPC'], 'n', flip=True, left=c + 'NP', top=True),
-                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True),
-                chains([c + 'XMPC'], 'p', flip=True, well='VDD', tap_left='VDD', top=True),
-                chains([c + 'XMNI'], 'n', top=True),
-                chains([c + 'XMCL'], 'n', flip=True, left=c + 'D', top=True),
-                chains([c + 'XMNO'], 'n', flip=True),
-                chains([c + 'XMND'], 'n')]
+                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True)]
+
+    def comp_d(k):
+        """Row 3b, D's devices with their D terminals down, into the channel MNC's drain rises to:
+        MPC (pMOS) in its own n-well on VDD, MNI's gate (flipped), MCL's source on its right end.
+        D is one short trunk there, under MNC's drain; MNO and MND (O1, O2) sit beyond MCL, MND flipped
+        so that LINE runs in the channel above, away from D."""
+        c = CH[k] + 'XC/'
+        return [chains([c + 'XMND'], 'n', flip=True),
+                chains([c + 'XMNO'], 'n'),
+                chains([c + 'XMCL'], 'n', left='VDD'),
+                chains([c + 'XMNI'], 'n', flip=True),
+                chains([c + 'XMPC'], 'p', well='VDD', tap_left='VDD')]
 
     def replica_n(k):
         i = CH[k] + 'XI/'
@@ -1281,9 +1294,10 @@ def build_core(nl):
     # row 2: the switches to A and VDD, flipped (A meets MP2 and MP1 one channel up); vh replica
     R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS] + [mru1(k)]) for k in range(4)), []) +
                  [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
-    # row 3: the nMOS on D and O1 (MNC and the clamp MCL flipped, their drains up): D meets MPC and
-    # the starved inverter's gate in the channel above, within the channel's column
-    R.append(Row('n', sum((ch(k, comp_core(k)) for k in range(4)), [])))
+    # rows 3a and 3b: the comparator's nMOS units and cascodes (drains up), D's devices (D down):
+    # D, N, NP and MNPC's P meet in the channel between them, within the channel's column
+    R.append(Row('n', sum((ch(k, comp_units(k)) for k in range(4)), [])))
+    R.append(Row('n', sum((ch(k, comp_d(k)) for k in range(4)), [])))
     # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
     R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
     # row 5: MPP/MPM in their ring; the p2 mirror and the tails with the bias diode (G meets MP2, MP1)
