@@ -1154,11 +1154,11 @@ def build_core(nl):
     def vbc_string():
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
-    def mnpt(k, flip=False):
+    def mnpt(k, flip=False, top=False):
         c = CH[k] + 'XC/'
         order = [c + 'XMNT1', c + 'XMNP1', c + 'XMNT2', c + 'XMNP2', c + 'XMNT3', c + 'XMNP3', c + 'XMNT4',
                  c + 'XMNP4', c + 'XMNT5']
-        return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip)
+        return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
         return stack('mcl', [CH[k] + 'XC/XMCL' for k in range(4)], 'n', False, left='VDD', flip=flip)
@@ -1254,7 +1254,7 @@ def build_core(nl):
         """Row 3a, flipped (drains up): the MNT/MNP units beside their twin cascodes MNPC and MNC,
         so N and NP stay within one channel (no spine) and alike."""
         c = CH[k] + 'XC/'
-        return [mnpt(k, flip=True),
+        return [mnpt(k, flip=True, top=True),
                 chains([c + 'XMNPC'], 'n', flip=True, left=c + 'NP', top=True),
                 chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True)]
 
@@ -1284,9 +1284,8 @@ def build_core(nl):
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
-    # row 0: comparator units of each channel; the VBI array (its drains reach the switches on spines)
-    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) +
-                 [('bias', vbi_array())] + ch(2, replica_n(2)) + ch(3, replica_n(3))))
+    # row 0: the injectors' vh replica switches of each channel
+    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) + ch(2, replica_n(2)) + ch(3, replica_n(3))))
     # row 1: switch logic, flipped (gon/goff meet the switches' gates in the channel above)
     R.append(Row('n', sum((ch(k, [logic(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
@@ -1295,8 +1294,9 @@ def build_core(nl):
     R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS] + [mru1(k)]) for k in range(4)), []) +
                  [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
     # rows 3a and 3b: the comparator's nMOS units and cascodes (drains up), D's devices (D down):
-    # D, N, NP and MNPC's P meet in the channel between them, within the channel's column
-    R.append(Row('n', sum((ch(k, comp_units(k)) for k in range(4)), [])))
+    # D, N, NP and MNPC's P meet in the channel between them, within the channel's column; the VBI
+    # array in row 3a's bias column (its drains meet the switches' d_x in the channel below)
+    R.append(Row('n', sum((ch(k, comp_units(k)) for k in range(4)), []) + [('bias', vbi_array())]))
     R.append(Row('n', sum((ch(k, comp_d(k)) for k in range(4)), [])))
     # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
     R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
