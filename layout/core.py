@@ -193,8 +193,9 @@ class Block:
     """
 
     def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None,
-                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact'):
+                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact', top=False):
         self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
+        self.top = top              # placed against the row's upper channel (its pins go up)
         self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
         self.ring = ring            # None or the ring's net (p+ ring on VSS for nMOS, n+ on VDD)
         self.tap_left = tap_left    # own-well tap left of the strip, on this net
@@ -389,8 +390,9 @@ class Block:
         self.nright = len(side_nets[ncol])
         # own-well tap (MP1: its n-well on G), left of the strip, joined by li1 to the left contact
         if self.tap_left is not None:
-            if self.cnets[0][0] != self.tap_left or nst != 1:
-                raise SystemExit(f'layout/core.py: block {self.name}: well tap net must be the left contact net')
+            if nst != 1:
+                raise SystemExit(f'layout/core.py: block {self.name}: an own well holds one strip')
+            joined = self.cnets[0][0] == self.tap_left
             w = self.strips[0][0].w
             tx1 = -DS
             tx0 = tx1 - 410
@@ -399,7 +401,11 @@ class Block:
             for yl in lic[0]:
                 sh.box('licon', tx0 + 120, yl, tx0 + 120 + LIC, yl + LIC)
             sh.box('li', tx0 + 120, lic[0][0] - 80, tx0 + 120 + LIC, lic[0][-1] + LIC + 80)
-            sh.box('li', tx0 + 120, lic[0][0], cx[0] + LIC, lic[0][0] + LIC)
+            if joined:
+                sh.box('li', tx0 + 120, lic[0][0], cx[0] + LIC, lic[0][0] + LIC)
+            else:
+                # a tap on another net (a pMOS on D in an nMOS row: its well on VDD) leaves on its own lane
+                self.pins.append(Pin(self.tap_left, tx0 + 120 + LIC // 2, lic[0][0] + LIC // 2, False))
             sh.reg['psdm'] = db.Region(db.Box(-135, -125, xr + 125, yt + 125))
         if self.well is not None:
             x0 = -DS - 410 - 180 if self.tap_left is not None else -180
@@ -492,10 +498,10 @@ class Netlist:
                              + ', '.join(left))
 
 
-def dummy(like, rail, gate=None):
-    """A dummy finger shaped like `like`, drain and source on the rail, gate on the rail (chains)
-    or on the sheet's gate (stacks)."""
-    f = Finger(like.dev, like.w, rail, gate if gate is not None else rail, rail, dummy=True)
+def dummy(like, rail, gate=None, w=None):
+    """A dummy finger shaped like `like` (or of width w), drain and source on the rail, gate on the
+    rail (chains) or on the sheet's gate (stacks)."""
+    f = Finger(like.dev, w or like.w, rail, gate if gate is not None else rail, rail, dummy=True)
     return f
 
 
@@ -527,10 +533,19 @@ def route_channel(below, above, extra, ext, quiet=()):
         for nb, xb in below:
             if na != nb and abs(xa - xb) < LANE + 140:
                 must[na].add(nb)
+    # a quiet net with more lanes from above than from below takes the upper tracks
+    nab = {}
+    for n, x in above:
+        nab[n] = nab.get(n, 0) + 1
+    for n, x in below:
+        nab[n] = nab.get(n, 0) - 1
+    late = {n for n in quiet if nab.get(n, 0) > 0}
     track, left = {}, set(span)
     t = 0
     while left:
         ready = sorted((n for n in left if must[n] <= set(track)), key=lambda n: (span[n][0], n))
+        if any(n not in late for n in ready):
+            ready = [n for n in ready if n not in late]
         if not ready:
             raise SystemExit(f'layout/core.py: channel routing cycle among {sorted(left)}')
         q = [n for n in ready if n in quiet]
@@ -639,6 +654,7 @@ class Core:
                     r.placed.append((b, dx, -b.fp.bottom, g))
                     x = b.fp.right + dx
                     r.top = max(r.top, b.fp.height())
+            r.placed = [(b, dx, r.top - b.fp.top if b.top else by, g) for b, dx, by, g in r.placed]
         # -- pins per channel; a net's lanes are drawn only when it has two pins or more
         count = {}
         for r in self.rows:
@@ -681,7 +697,7 @@ class Core:
             for c in range(nch):
                 for n, x, *_ in self.below[c] + self.above[c] + self.extra[c]:
                     sx.setdefault(n, []).append(x)
-            centres = {'L': -10 ** 6 // 2, 'R': 10 ** 6 // 2}
+            centres = {'L': 0, 'R': self.xmax}
             centres.update({j: x0 for j, (x0, x1) in self.corr.items()})
             choice = {}
             for n in self.spine_nets:
@@ -695,7 +711,9 @@ class Core:
                 gs = pgroups.get(n, set())
                 if len(gs) == 1:
                     gi = G.index(next(iter(gs)))
-                    cands = [c for c in (gi - 1, gi) if c in self.corr] or ['L']
+                    # the corridors on either side of its column; the outer columns' margins count
+                    cands = [c for c in (gi - 1, gi) if c in self.corr] + (['L'] if gi == 0 else []) + \
+                        (['R'] if gi == len(G) - 1 else [])
                 else:
                     cands = list(self.corr) + ['L', 'R']
                 if not self.corr:
@@ -746,6 +764,8 @@ class Core:
         for n in (self.vdd, self.vss):
             ext[n] = (0, self.ymax)
         self.spine_x = {}
+        self.shield_cols = []
+        self.shield_of = {}
         order = [self.vss, self.vdd] + sorted((n for n in ext if n not in (self.vdd, self.vss)),
                                               key=lambda n: (ext[n][0], n))
         need = {}
@@ -758,15 +778,16 @@ class Core:
                 lo, hi = ext[n]
                 free = lambda col: all(hi + 600 < a or lo - 600 > b for a, b in col)
                 if n in self.quiet:
-                    # a quiet spine keeps the columns on both sides free over its length
-                    for ci in range(len(cols) + 2):
+                    # a quiet spine keeps the columns on both sides for shields (rail wires) over
+                    # its length
+                    for ci in range(1, len(cols) + 2):
                         while len(cols) <= ci + 1:
                             cols.append([])
                         if all(free(cols[j]) for j in (ci - 1, ci, ci + 1) if j >= 0):
                             break
-                    for j in (ci - 1, ci, ci + 1):
-                        if j >= 0:
-                            cols[j].append((lo, hi))
+                    for j in (ci - 1, ci + 1):
+                        cols[j].append((lo - 700, hi + 700))
+                    cols[ci].append((lo, hi))
                 else:
                     for ci, col in enumerate(cols):
                         if free(col):
@@ -775,12 +796,12 @@ class Core:
                     else:
                         cols.append([(lo, hi)])
                         ci = len(cols) - 1
-                if corr == 'L':
-                    self.spine_x[n] = -600 - ci * LANE_P
-                elif corr == 'R':
-                    self.spine_x[n] = self.xmax + 600 + ci * LANE_P
-                else:
-                    self.spine_x[n] = self.corr[corr][0] + 400 + ci * LANE_P
+                colx = lambda c: (-600 - c * LANE_P if corr == 'L' else self.xmax + 600 + c * LANE_P
+                                  if corr == 'R' else self.corr[corr][0] + 400 + c * LANE_P)
+                self.spine_x[n] = colx(ci)
+                if n in self.quiet:
+                    self.shield_cols += [(colx(ci - 1), lo - 620, hi + 620), (colx(ci + 1), lo - 620, hi + 620)]
+                    self.shield_of[n] = [colx(ci - 1), colx(ci + 1)]
             while cols and not cols[-1]:
                 cols.pop()
             ncols[corr] = len(cols)
@@ -822,6 +843,7 @@ class Core:
                     self.via1(self.spine_x[n], yy)
                 self.trunk_span[(c, n)] = (min(pts), max(pts))
                 sh.box('m2', min(pts) - 160, yy - TRK_W // 2, max(pts) + 160, yy + TRK_W // 2)
+            done = {}
             for lst, up in ((self.below[c], True), (self.above[c], False)):
                 for n, x, py, ri in lst:
                     yy = self.trunk_y[(c, n)]
@@ -831,17 +853,65 @@ class Core:
                         sh.box('m1', x - LANE // 2, py - 85 - 60, x + LANE // 2, yy + 160)
                     else:
                         sh.box('m1', x - LANE // 2, yy - 160, x + LANE // 2, py + 85 + 60)
+                    # two lanes of one net that land closer than a via pitch share one via
+                    near = [x0 for x0 in done.get(n, []) if abs(x0 - x) < VIA + 170 + 10]
+                    if near:
+                        sh.box('m1', min(x, near[0]) - LANE // 2, yy - 160, max(x, near[0]) + LANE // 2, yy + 160)
+                        continue
+                    done.setdefault(n, []).append(x)
                     self.via1(x, yy)
         # -- taps and wells
         self.taps()
+        self.shields()
         self.draw_mims()
         self.labels()
 
     def via1(self, x, y):
         self.sh.cbox('via1', x, y, VIA, VIA)
 
+    def shields(self):
+        """Rail wires on metal 1 on both sides of each quiet spine, tied by mcon to the substrate
+        tap strips (VSS) they cross, or else to the well tap strips (VDD)."""
+        sh = self.sh
+        rail_at = {}
+        for x, lo, hi in self.shield_cols:
+            ys = {rail: [yc for yc, r in self.tap_strips if r == rail and lo - 160 + 200 < yc < hi + 160 - 200]
+                  for rail in (self.vss, self.vdd)}
+            rail = self.vss if ys[self.vss] else self.vdd
+            if not ys[rail]:
+                raise SystemExit(f'layout/core.py: a shield at x = {x} crosses no tap strip')
+            rail_at[x] = rail
+            sh.box('m1', x - LANE // 2, lo - 160, x + LANE // 2, hi + 160)
+            for yc in ys[rail]:
+                sh.cbox('mcon', x, yc, LIC, LIC)
+                if x < 0:
+                    # in the left margin the strip's li1 starts at the rail's spine: reach it
+                    sh.box('li', x - 85, yc - 165, self.spine_x[rail], yc + 165)
+                elif x > self.xmax - 70:
+                    sh.box('li', self.xmax - 200, yc - 165, x + 85, yc + 165)
+        # metal-2 rail wires on the free tracks beside a quiet spine net's trunks, tied by via1 to
+        # the shield columns beside its spine
+        drawn = []
+        for (c, n), yy in self.trunk_y.items():
+            if n not in self.shield_of:
+                continue
+            lo, hi = self.trunk_span[(c, n)]
+            xs = [x for x in self.shield_of[n] if lo <= x <= hi]
+            if not xs:
+                continue
+            rail = rail_at[xs[0]]
+            for y in (yy - TRK_P, yy + TRK_P):
+                # a free track between two quiet trunks is drawn once, and only on one rail
+                if any(y == y2 and lo - 500 < hi2 and lo2 - 500 < hi for y2, lo2, hi2, r2 in drawn):
+                    continue
+                drawn.append((y, lo, hi, rail))
+                sh.box('m2', lo - 160, y - TRK_W // 2, hi + 160, y + TRK_W // 2)
+                for x in xs:
+                    self.via1(x, y)
+
     def taps(self):
         sh = self.sh
+        self.tap_strips = []
         x0, x1 = 0, self.xmax
         nch = len(self.rows) + 1
         # n-wells of the pMOS rows, from tap strip to tap strip (through a channel between two pMOS
@@ -886,6 +956,7 @@ class Core:
                     if (db.Region(lb.enlarged(120, 95)) - tap).is_empty():
                         sh.reg['licon'].insert(lb)
                 rail = self.vss if kind == 'n' else self.vdd
+                self.tap_strips.append((yc, rail))
                 xs = self.spine_x[rail]
                 sh.box('li', xs - 85, yc - 165, x1 - 70, yc + 165)
                 sh.cbox('mcon', xs, yc, LIC, LIC)
@@ -1083,11 +1154,11 @@ def build_core(nl):
     def vbc_string():
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
-    def mnpt(k, flip=False):
+    def mnpt(k, flip=False, top=False):
         c = CH[k] + 'XC/'
         order = [c + 'XMNT1', c + 'XMNP1', c + 'XMNT2', c + 'XMNP2', c + 'XMNT3', c + 'XMNP3', c + 'XMNT4',
                  c + 'XMNP4', c + 'XMNT5']
-        return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip)
+        return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
         return stack('mcl', [CH[k] + 'XC/XMCL' for k in range(4)], 'n', False, left='VDD', flip=flip)
@@ -1110,22 +1181,25 @@ def build_core(nl):
         return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p')]
 
+    # Devices are drawn whole (one strip of the schematic's W): a W = 6 device drawn as two W = 3
+    # fingers is another device in the kit's models (narrow-width terms), and the extracted bias
+    # moved with it (VBP 38 mV, VBC 29 mV at tt with MP0 and the tails split in two).
+    # MPP and MPM's dummies share their gate sheet (P): drawn narrow (W = 0.5, the least that the
+    # kit's ss section takes for long pMOS), since a full W = 6 dummy on P loads it like a third
+    # device (D's peak in an event fell by 0.05 V at tt)
     def mppm(k):
         c = CH[k] + 'XC/'
-        order = [c + 'XMPP*2', c + 'XMPM*2']
-        fp_, fm = F(c + 'XMPP', 2), F(c + 'XMPM', 2)
-        strips = [[fp_[0]], [fm[0]], [fm[1]], [fp_[1]]]
-        g = fp_[0].g
-        strips = [[dummy(fp_[0], g, g)]] + strips + [[dummy(fp_[0], g, g)]]
+        fp_, fm = F(c + 'XMPP')[0], F(c + 'XMPM')[0]
+        g = fp_.g
+        strips = [[dummy(fp_, g, g, w=500)], [fp_], [fm], [dummy(fp_, g, g, w=500)]]
         return Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD')
 
     def tails():
-        a = {k: F(CH[k] + 'XD/XMPB', 2) for k in range(4)}
-        m0 = F('XB/XMP0', 2)
-        strips = [[a[0][0]], [a[1][0]], [a[2][0]], [a[3][0]], [m0[0]], [m0[1]], [a[3][1]], [a[2][1]],
-                  [a[1][1]], [a[0][1]]]
-        g = m0[0].g
-        strips = [[dummy(m0[0], g, g)]] + strips + [[dummy(m0[0], g, g)]]
+        a = {k: F(CH[k] + 'XD/XMPB')[0] for k in range(4)}
+        m0 = F('XB/XMP0')[0]
+        strips = [[a[0]], [a[1]], [m0], [a[2]], [a[3]]]
+        g = m0.g
+        strips = [[dummy(m0, g, g)]] + strips + [[dummy(m0, g, g)]]
         return Block('tails', strips, 'p', left='VDD')
 
     def iref_stack():
@@ -1176,11 +1250,25 @@ def build_core(nl):
     def ch(k, blocks):
         return [(f'ch{k}', b) for b in blocks]
 
-    def comp_core(k):
+    def comp_units(k):
+        """Row 3a, flipped (drains up): the MNT/MNP units beside their twin cascodes MNPC and MNC,
+        so N and NP stay within one channel (no spine) and alike."""
         c = CH[k] + 'XC/'
-        return [chains([c + 'XMNC'], 'n', flip=True), chains([c + 'XMCL'], 'n', flip=True),
-                chains([c + 'XMNI', c + 'XMNO'], 'n', jumpers=[c + 'O1'], jumper_pin='gate'),
-                chains([c + 'XMND'], 'n')]
+        return [mnpt(k, flip=True, top=True),
+                chains([c + 'XMNPC'], 'n', flip=True, left=c + 'NP', top=True),
+                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True)]
+
+    def comp_d(k):
+        """Row 3b, D's devices with their D terminals down, into the channel MNC's drain rises to:
+        MPC (pMOS) in its own n-well on VDD, MNI's gate (flipped), MCL's source on its right end.
+        D is one short trunk there, under MNC's drain; MNO and MND (O1, O2) sit beyond MCL, MND flipped
+        so that LINE runs in the channel above, away from D."""
+        c = CH[k] + 'XC/'
+        return [chains([c + 'XMND'], 'n', flip=True),
+                chains([c + 'XMNO'], 'n'),
+                chains([c + 'XMCL'], 'n', left='VDD'),
+                chains([c + 'XMNI'], 'n', flip=True),
+                chains([c + 'XMPC'], 'p', well='VDD', tap_left='VDD')]
 
     def replica_n(k):
         i = CH[k] + 'XI/'
@@ -1188,15 +1276,16 @@ def build_core(nl):
 
     def p_row(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
-        return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
-                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p'),
-                chains([c + 'XMPS*2', d + 'XMP2*2'], 'p', ring='VDD'),
+        return [chains([c + 'XMPPC'], 'p'),
+                chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
+                chains([c + 'XMPS', d + 'XMP2'], 'p', ring='VDD'),
+
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
-    # row 0: comparator units of each channel; the VBI array (its drains reach the switches on spines)
-    R.append(Row('n', ch(0, [mnpt(0)] + replica_n(0)) + ch(1, [mnpt(1)] + replica_n(1)) +
-                 [('bias', vbi_array())] + ch(2, [mnpt(2)] + replica_n(2)) + ch(3, [mnpt(3)] + replica_n(3))))
+    # row 0: the injectors' vh replica switches of each channel
+    R.append(Row('n', ch(0, replica_n(0)) + ch(1, replica_n(1)) + ch(2, replica_n(2)) + ch(3, replica_n(3))))
     # row 1: switch logic, flipped (gon/goff meet the switches' gates in the channel above)
     R.append(Row('n', sum((ch(k, [logic(k, b, True) for b in BITS]) for k in range(4)), []) +
                  [('bias', mirrored('vbn_ref', [f'XB/XMN5_{i}' for i in range(1, 11)], 'n', 'VSS')),
@@ -1204,9 +1293,11 @@ def build_core(nl):
     # row 2: the switches to A and VDD, flipped (A meets MP2 and MP1 one channel up); vh replica
     R.append(Row('n', sum((ch(k, [mamd(k, b, True) for b in BITS] + [mru1(k)]) for k in range(4)), []) +
                  [('bias', mirrored('n1', pairs, 'n', 'VSS'))]))
-    # row 3: the nMOS on D and O1 (MNC and the clamp MCL flipped, their drains up): D meets MPC and
-    # the starved inverter's gate in the channel above, within the channel's column
-    R.append(Row('n', sum((ch(k, comp_core(k)) for k in range(4)), [])))
+    # rows 3a and 3b: the comparator's nMOS units and cascodes (drains up), D's devices (D down):
+    # D, N, NP and MNPC's P meet in the channel between them, within the channel's column; the VBI
+    # array in row 3a's bias column (its drains meet the switches' d_x in the channel below)
+    R.append(Row('n', sum((ch(k, comp_units(k)) for k in range(4)), []) + [('bias', vbi_array())]))
+    R.append(Row('n', sum((ch(k, comp_d(k)) for k in range(4)), [])))
     # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
     R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
     # row 5: MPP/MPM in their ring; the p2 mirror and the tails with the bias diode (G meets MP2, MP1)
@@ -1223,7 +1314,7 @@ def main():
         core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3, 1.2, 0.5)
     # the photodiode nodes and the comparator's D keep a free track and a free spine column on
     # each side (an event's full-swing nodes and the code lines couple into them otherwise)
-    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/D' for k in range(4)}
+    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'} | {f'XCH{k}/P' for k in range(4)}
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
