@@ -1279,7 +1279,7 @@ def build_core(nl):
         return [chains([c + 'XMPPC'], 'p'),
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
-                chains([c + 'XMPS', d + 'XMP2'], 'p', ring='VDD'),
+                chains([c + 'XMPS'], 'p'), chains([d + 'XMP2'], 'p', ring='VDD'),
 
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
