@@ -28,7 +28,7 @@ foreach lev 80e-12 81.6e-12 160e-12 163.2e-12 400e-12 408e-12 1e-9 1.02e-9 2e-9 
   alter iph0 dc = $lev
   op
   let va = v(a0)
-  let vg = v(xcol.xk0.xch0.xd.g)
+  let vg = v(xk0.xch0.xd.g)
   echo "$lev $&va $&vg" >> headroom.txt
 end
 echo "headroom.txt written"

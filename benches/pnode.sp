@@ -23,11 +23,11 @@ IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
 * Replica of MPP's diode (MPP W=6 L=10 over MPPC W=1 L=1, gates on P) on a copy of V(P) of channel 0.
-EREP prep 0 xcol.xk0.xch0.p 0 1
+EREP prep 0 xk0.xch0.p 0 1
 XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Charge packets drawn from P of channel 1: 20 us pulses, amplitude q / 20 us.
-IPK xcol.xk0.xch1.p 0 PWL(0 0
+IPK xk0.xch1.p 0 PWL(0 0
 + 20m 0 20.0001m 250p 20.0199m 250p 20.02m 0
 + 30m 0 30.0001m 500p 30.0199m 500p 30.02m 0
 + 40m 0 40.0001m 750p 40.0199m 750p 40.02m 0
@@ -42,10 +42,10 @@ set num_threads=1
 echo "$&vdd_set" > stim.txt
 set wr_singlescale
 set wr_vecnames
-save @m.xmppr.msky130_fd_pr__pfet_01v8[id] flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
+save @m.xmppr.msky130_fd_pr__pfet_01v8[id] flag xk0.xch0.p xk0.xch1.xc.d
 tran 10u 90m 0 20u
 let impp = @m.xmppr.msky130_fd_pr__pfet_01v8[id]
-wrdata pnode.dat impp flag xcol.xk0.xch0.p xcol.xk0.xch1.xc.d
+wrdata pnode.dat impp flag xk0.xch0.p xk0.xch1.xc.d
 echo "pnode.dat written"
 .endc
 .end

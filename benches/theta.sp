@@ -50,28 +50,28 @@ XPM8 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58
 .ends theta_probe
 VCL0 vdd cl0 0
 VPM0 vdd pm0 0
-XTH0 xcol.xk0.xch0.xc.d xcol.xk0.xch0.p xcol.xk0.xch0.xc.m xcol.xk0.vbc cl0 pm0 vdd 0 theta_probe
+XTH0 xk0.xch0.xc.d xk0.xch0.p xk0.xch0.xc.m xk0.vbc cl0 pm0 vdd 0 theta_probe
 VCL1 vdd cl1 0
 VPM1 vdd pm1 0
-XTH1 xcol.xk0.xch1.xc.d xcol.xk0.xch1.p xcol.xk0.xch1.xc.m xcol.xk0.vbc cl1 pm1 vdd 0 theta_probe
+XTH1 xk0.xch1.xc.d xk0.xch1.p xk0.xch1.xc.m xk0.vbc cl1 pm1 vdd 0 theta_probe
 VCL2 vdd cl2 0
 VPM2 vdd pm2 0
-XTH2 xcol.xk0.xch2.xc.d xcol.xk0.xch2.p xcol.xk0.xch2.xc.m xcol.xk0.vbc cl2 pm2 vdd 0 theta_probe
+XTH2 xk0.xch2.xc.d xk0.xch2.p xk0.xch2.xc.m xk0.vbc cl2 pm2 vdd 0 theta_probe
 VCL3 vdd cl3 0
 VPM3 vdd pm3 0
-XTH3 xcol.xk0.xch3.xc.d xcol.xk0.xch3.p xcol.xk0.xch3.xc.m xcol.xk0.vbc cl3 pm3 vdd 0 theta_probe
+XTH3 xk0.xch3.xc.d xk0.xch3.p xk0.xch3.xc.m xk0.vbc cl3 pm3 vdd 0 theta_probe
 VCL4 vdd cl4 0
 VPM4 vdd pm4 0
-XTH4 xcol.xk1.xch0.xc.d xcol.xk1.xch0.p xcol.xk1.xch0.xc.m xcol.xk1.vbc cl4 pm4 vdd 0 theta_probe
+XTH4 xk1.xch0.xc.d xk1.xch0.p xk1.xch0.xc.m xk1.vbc cl4 pm4 vdd 0 theta_probe
 VCL5 vdd cl5 0
 VPM5 vdd pm5 0
-XTH5 xcol.xk1.xch1.xc.d xcol.xk1.xch1.p xcol.xk1.xch1.xc.m xcol.xk1.vbc cl5 pm5 vdd 0 theta_probe
+XTH5 xk1.xch1.xc.d xk1.xch1.p xk1.xch1.xc.m xk1.vbc cl5 pm5 vdd 0 theta_probe
 VCL6 vdd cl6 0
 VPM6 vdd pm6 0
-XTH6 xcol.xk1.xch2.xc.d xcol.xk1.xch2.p xcol.xk1.xch2.xc.m xcol.xk1.vbc cl6 pm6 vdd 0 theta_probe
+XTH6 xk1.xch2.xc.d xk1.xch2.p xk1.xch2.xc.m xk1.vbc cl6 pm6 vdd 0 theta_probe
 VCL7 vdd cl7 0
 VPM7 vdd pm7 0
-XTH7 xcol.xk1.xch3.xc.d xcol.xk1.xch3.p xcol.xk1.xch3.xc.m xcol.xk1.vbc cl7 pm7 vdd 0 theta_probe
+XTH7 xk1.xch3.xc.d xk1.xch3.p xk1.xch3.xc.m xk1.vbc cl7 pm7 vdd 0 theta_probe
 .option gmin=1e-14 abstol=1e-14 reltol=1e-4
 .control
 set num_threads=1

@@ -88,12 +88,12 @@ set num_threads=1
 echo "$&vdd_set" > stim.txt
 set wr_singlescale
 set wr_vecnames
-save nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
-+ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
-+ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
+save nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xk0.vbi xk1.vbi
++ xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
++ xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2 xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
 tran 20u 822m 0 100u
-wrdata inject.dat nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xcol.xk0.vbi xcol.xk1.vbi
-+ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
-+ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2 xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
+wrdata inject.dat nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xk0.vbi xk1.vbi
++ xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
++ xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2 xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
 echo "inject.dat written"
 .endc

@@ -41,25 +41,25 @@ set num_threads=1
 echo "$&vdd_set" > stim.txt
 set wr_singlescale
 set wr_vecnames
-save line flag a0 xcol.xk0.xch0.xc.d nz0
+save line flag a0 xk0.xch0.xc.d nz0
 tran 20u 70m 0 50u
-wrdata quiet1.dat line flag a0 xcol.xk0.xch0.xc.d nz0
+wrdata quiet1.dat line flag a0 xk0.xch0.xc.d nz0
 alterparam ilev=1n
 reset
 tran 20u 70m 0 50u
-wrdata quiet2.dat line flag a0 xcol.xk0.xch0.xc.d nz0
+wrdata quiet2.dat line flag a0 xk0.xch0.xc.d nz0
 alterparam ilev=10n
 reset
 tran 20u 70m 0 50u
-wrdata quiet3.dat line flag a0 xcol.xk0.xch0.xc.d nz0
+wrdata quiet3.dat line flag a0 xk0.xch0.xc.d nz0
 alterparam ilev=100p
 alterparam ramp=1
 reset
 tran 20u 70m 0 50u
-wrdata quiet4.dat line flag a0 xcol.xk0.xch0.xc.d nz0
+wrdata quiet4.dat line flag a0 xk0.xch0.xc.d nz0
 alterparam ilev=5n
 reset
 tran 20u 70m 0 50u
-wrdata quiet5.dat line flag a0 xcol.xk0.xch0.xc.d nz0
+wrdata quiet5.dat line flag a0 xk0.xch0.xc.d nz0
 echo "quiet1.dat to quiet5.dat written"
 .endc

@@ -38,19 +38,19 @@ CN2 n2d 0 10p
 set num_threads=1
 echo "$&i0 $&istep $&vdd_set" > stim.txt
 save a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d
-+ xcol.xk0.xch0.xd.g xcol.xk0.xch1.xd.g xcol.xk0.xch2.xd.g xcol.xk0.xch3.xd.g xcol.xk1.xch0.xd.g xcol.xk1.xch1.xd.g xcol.xk1.xch2.xd.g xcol.xk1.xch3.xd.g
-+ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d
-+ xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
-+ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2
-+ xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
++ xk0.xch0.xd.g xk0.xch1.xd.g xk0.xch2.xd.g xk0.xch3.xd.g xk1.xch0.xd.g xk1.xch1.xd.g xk1.xch2.xd.g xk1.xch3.xd.g
++ xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d
++ xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
++ xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2
++ xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
 tran 10u 220m 0 20u
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d
-+ xcol.xk0.xch0.xd.g xcol.xk0.xch1.xd.g xcol.xk0.xch2.xd.g xcol.xk0.xch3.xd.g xcol.xk1.xch0.xd.g xcol.xk1.xch1.xd.g xcol.xk1.xch2.xd.g xcol.xk1.xch3.xd.g
-+ xcol.xk0.xch0.xc.d xcol.xk0.xch1.xc.d xcol.xk0.xch2.xc.d xcol.xk0.xch3.xc.d
-+ xcol.xk1.xch0.xc.d xcol.xk1.xch1.xc.d xcol.xk1.xch2.xc.d xcol.xk1.xch3.xc.d
-+ xcol.xk0.xch0.xc.o2 xcol.xk0.xch1.xc.o2 xcol.xk0.xch2.xc.o2 xcol.xk0.xch3.xc.o2
-+ xcol.xk1.xch0.xc.o2 xcol.xk1.xch1.xc.o2 xcol.xk1.xch2.xc.o2 xcol.xk1.xch3.xc.o2
++ xk0.xch0.xd.g xk0.xch1.xd.g xk0.xch2.xd.g xk0.xch3.xd.g xk1.xch0.xd.g xk1.xch1.xd.g xk1.xch2.xd.g xk1.xch3.xd.g
++ xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d
++ xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
++ xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2
++ xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
 echo "steps.dat and stim.txt written"
 .endc

@@ -18,7 +18,7 @@ CHANNELS = 8
 
 def channel_path(k):
     """Instance path of channel k inside the column bench's XCOL."""
-    return f"xcol.xk{k // 4}.xch{k % 4}"
+    return f"xk{k // 4}.xch{k % 4}"
 
 
 def run_dir():

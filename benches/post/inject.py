@@ -49,7 +49,7 @@ def main():
         raise SystemExit(f"inject.dat ends at {t[-1]:.6g} s, before the last window")
     misses = 0
     for k in range(CHANNELS):
-        vbi = w[f"xcol.xk{k // 4}.vbi"]
+        vbi = w[f"xk{k // 4}.vbi"]
         va = w[f"a{k}"]
         devs_a = []
         for n, code in enumerate(CODES):
