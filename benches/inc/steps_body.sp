@@ -26,7 +26,7 @@ IPH6 a6 0 PWL(0 {i0} 170m {i0} 170.001m {i0+istep} 190m {i0+istep} 190.001m {i0}
 IPH7 a7 0 PWL(0 {i0} 195m {i0} 195.001m {i0+istep} 215m {i0+istep} 215.001m {i0})
 * Block bench of MP2: the device (pfet_01v8 W=4 L=2, as XMP2 in lecto_cmdiff), its forced current,
 * and the servo of its gate n2g that holds its drain n2d at V(a0).
-XN2 n2d n2g vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2 n2d n2g vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 IN2 n2d 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep})
 BN2 n2g 0 V = V(vdd) - max(0, min(1.2, 100 * (V(a0) - V(n2d))))
 CN2 n2d 0 10p
