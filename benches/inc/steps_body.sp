@@ -24,7 +24,7 @@ IPH4 a4 0 PWL(0 {i0} 120m {i0} 120.001m {i0+istep} 140m {i0+istep} 140.001m {i0}
 IPH5 a5 0 PWL(0 {i0} 145m {i0} 145.001m {i0+istep} 165m {i0+istep} 165.001m {i0})
 IPH6 a6 0 PWL(0 {i0} 170m {i0} 170.001m {i0+istep} 190m {i0+istep} 190.001m {i0})
 IPH7 a7 0 PWL(0 {i0} 195m {i0} 195.001m {i0+istep} 215m {i0+istep} 215.001m {i0})
-* Block bench of MP2: the device (pfet_01v8 W=4 L=2, as XMP2 in lecto_cmdiff), its forced current,
+* Block bench of MP2: the device (pfet_01v8 W=8 L=0.5, as XMP2 in lecto_cmdiff), its forced current,
 * and the servo of its gate n2g that holds its drain n2d at V(a0).
 XN2 n2d n2g vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 IN2 n2d 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep})
