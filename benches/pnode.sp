@@ -24,8 +24,8 @@ IPH6 a6 0 100p
 IPH7 a7 0 100p
 * Replica of MPP's diode (MPP W=6 L=10 over MPPC W=1 L=1, gates on P) on a copy of V(P) of channel 0.
 EREP prep 0 xcol.xk0.xch0.p 0 1
-XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Charge packets drawn from P of channel 1: 20 us pulses, amplitude q / 20 us.
 IPK xcol.xk0.xch1.p 0 PWL(0 0
 + 20m 0 20.0001m 250p 20.0199m 250p 20.02m 0

@@ -23,17 +23,20 @@
 * (trip 0.39 to 0.50 V, no static current while D rests), an inverter, and the pull-down MND on LINE.
 *
 .subckt lecto_comp P VBN VBC LINE VDD VSS
-* MPP, upper device of the diode on P: 60 um2 (W=6 L=10) for about 2% sigma against MPM; its gate
-* area is most of C_P (twice the area cost 10 degrees of phase margin at 10 nA: 62 to 52).
-XMPP Q P VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* MPPC, lower device of the diode (self-cascode, gate on P): W/L = 1 against MPP's 0.6 and a lower
-* threshold at L = 1, so MPP keeps V_SD = 86 to 100 mV (near saturation) and MPPC takes the rest.
-XMPPC P P Q VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPP, upper device of the diode on P: 60 um2 for about 2% sigma against MPM; its gate area is most
+* of C_P (twice the area cost 10 degrees of phase margin at 10 nA: 62 to 52). W=20 L=3, not W=6
+* L=10: same area (Pelgrom), but the diode's slope factor n_p falls from 1.56 to 1.32 (tt, with MPPC),
+* and the copy gain x = r^(alpha n2/n_p) - 1 of a 50 pA step rises from 0.37 to 0.40 (pnode, tt).
+XMPP Q P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* MPPC, lower device of the diode (self-cascode, gate on P): W/L = 8 against MPP's 6.7 and a lower
+* threshold at L = 0.5, so MPP keeps V_SD = 56 to 85 mV over the corners and MPPC takes the rest;
+* at L = 1 it added its own slope to the diode's (n_p 1.38 against 1.32).
+XMPPC P P Q VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPM, 1:1 copy of MPP, same size and orientation.
-XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=10 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MPC, twin of MPPC (gate on P): holds M at Q's level, so MPM copies MPP at the same V_SD, and D's
-* swing does not reach M or P. Small (1 um2): its drain is on D, its gate on P.
-XMPC D P M VDD sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* swing does not reach M or P. Its drain is on D, its gate on P: 2 um2, kept small.
+XMPC D P M VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MNC, nMOS cascode of MNT (gate on VBC): at rest it is in triode (V_DS 18 to 23 mV; N rests at
 * 0.20 to 0.24 V, 20 mV under D); as D rises in an event it saturates and holds N near VBC - V_GS.
 XMNC D VBC N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -64,11 +67,11 @@ XMCL VDD VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=
 * 4 to 10 nA at V_GS of 0.39 to 0.50 V (O1 at VDD/2, P at rest), the trip of D, 0.14 to 0.26 V above
 * D's rest level.
 XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MPS, the starving source: a copy of MPP (gate on P), W/L = 8 against MPP's 0.6 and a lower threshold
-* at L = 0.5: saturated, it supplies 53 to 125 x I_p (6.7 nA at tt). It tracks I_p, so the trip point
-* moves only n U_T ln(x) (about 11 mV) as P falls in an event; current flows only while D is high.
-* Its 2 um2 gate adds a few fF to C_P.
-XMPS O1 P VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* MPS, the starving source: a copy of MPP (gate on P), W/L = 32 against MPP's 6.7 and a lower
+* threshold at L = 0.5: saturated, it supplies 21 to 40 x I_p (30 at tt; device bench, P's diode at
+* 80 pA). It tracks I_p, so the trip point moves only n U_T ln(x) (about 11 mV) as P falls in an
+* event; current flows only while D is high. Its 8 um2 gate adds a few fF to C_P.
+XMPS O1 P VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * Second inverter: restores a full swing for MND's gate; it conducts only during O1's slow edges.
 XMPI O2 O1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNO O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
