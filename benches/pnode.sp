@@ -22,7 +22,7 @@ IPH4 a4 0 100p
 IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
-* Replica of MPP's diode (MPP W=6 L=10 over MPPC W=1 L=1, gates on P) on a copy of V(P) of channel 0.
+* Replica of MPP's diode (MPP W=20 L=3 over MPPC W=4 L=0.5, gates on P) on a copy of V(P) of channel 0.
 EREP prep 0 xcol.xk0.xch0.p 0 1
 XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -13,7 +13,7 @@
 * Threshold by unit counts (design review R11): each side of each pair sits at the same drain
 * voltage. MNP's units sit under the cascode MNPC on VBC, as MNT's sit under MNC, so both groups see
 * VBC - V_GS (NP 0.23 to 0.28 V, N 0.20 to 0.24 V). MPP and MPM are self-cascoded the same way:
-* MPP over MPPC and MPM over MPC, all four gates on P, so M sits where Q does (VDD - 86 to 100 mV)
+* MPP over MPPC and MPM over MPC, all four gates on P, so M sits where Q does (VDD - 56 to 85 mV)
 * whatever D does. The real theta, MCL's current over MPM's at rest, is 0.243 to 0.245 over the
 * five corners (scratch operating points); it was 0.10 to 0.20 with MNP at V_DS = V_P and MPM's
 * drain held by a cascode on VBC.
