@@ -64,8 +64,10 @@ XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 * W=0.5 L=20: a weak device, so D rests well under the trip; W at least 0.44 for the kit's ss section.
 XMCL VDD VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MNI, input of the current-starved inverter: small gate (C_D under 3 fF); W/L = 0.42 sinks MPS's
-* 4 to 10 nA at V_GS of 0.39 to 0.50 V (O1 at VDD/2, P at rest), the trip of D, 0.14 to 0.26 V above
-* D's rest level.
+* current (O1 at VDD/2, P at rest) at the trip of D. At 53 to 125 I_p from MPS the trip was 0.39 to
+* 0.50 V; MPS now gives 21 to 40 I_p, which lowers it by about n U_T ln 2.9 (about 40 mV, estimated,
+* not yet re-measured on the column), nearer D's rest level (less charge per flag). MNI's current
+* at D's rest level (0.88 nA at ff_hot) stays under MPS's 3 nA there.
 XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MPS, the starving source: a copy of MPP (gate on P), W/L = 32 against MPP's 6.7 and a lower
 * threshold at L = 0.5: saturated, it supplies 21 to 40 x I_p (30 at tt; device bench, P's diode at

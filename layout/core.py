@@ -1190,7 +1190,7 @@ def build_core(nl):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
         return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p'),
-                chains([c + 'XMPS*2', d + 'XMP2*2'], 'p', ring='VDD'),
+                chains([c + 'XMPS*4', d + 'XMP2*2'], 'p', ring='VDD'),
                 chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
 
     R = []
