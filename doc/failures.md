@@ -120,3 +120,57 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     free neighbour tracks.
 23. **With MP1 in the pMOS row the VDD well left slivers** (nwell.1, nwell.2a, tap.10). Fix: a hole in
     the VDD well the full height of MP1's band, with the n-tap strips clipped to the well.
+24. **The extracted bias moved when devices were split into fingers** (VBP by 38 mV, VBC by 29 mV,
+    scratch extraction). Cause: MP0, the tails, MPP/MPM and MPS/MP2 were drawn as two fingers of
+    W/2, which the kit's models bin as other devices. Fix: each of these drawn as one strip of the
+    schematic's W (MPS, at W=16, as four fingers of 4 um, as MP2's W=8 once was).
+25. **D carried 10 to 14 fF on the second pass** (extraction). Cause: D's and P's side lanes ran side
+    by side in the twin stacks (5 to 7 fF between them), 15 um lanes rose from small blocks at the
+    floor of a tall row, and MNI/MNO's O1 jumper passed D's gate. Fix: separate blocks, MPC in the
+    nMOS row in its own well, blocks against their channel, MNI on its own: D 4.4 fF.
+26. **Full-width dummies loaded P** (W=6 L=10 dummies on P's gate sheet cost 0.05 V of D's peak).
+    Fix: W=0.5 dummies.
+27. **A coupled 2.2 fF to cb_ped** (neighbouring spines 0.54 um apart). Fix: rail wires as shields
+    beside the spines of A, P and M: A's largest coupling to a switching net 0.11 to 0.17 fF.
+28. **VDD shorted to VSS** where a free track shared by two quiet trunks got shields tied to different
+    rails. Fix: each free track is drawn once, on one rail.
+29. **A layout-only fault patch did not run**: signoff extracts only a layout that matches its
+    schematic, so a patch to layout/core.py alone stops at LVS, which is no catch. Fix: the planted
+    patch gives channel 0 a copy of lecto_comp with one MNT unit's drain on VSS and signoff redraws
+    the core (`build = "make layout"`); LVS matches and the extraction holds the bug.
+30. **The signoff probes of the drawn core's inner nets failed in the column benches** ("no such
+    vector xcol.xk0.xch0.xc.d"). Cause: signoff renames the probes of a drawn cell's inner nets only
+    where the cell is instantiated in the deck itself, and the benches reached the cores through
+    lecto_column. Fix: benches/inc/column_dut.sp instantiates the two cores, the pull-up and the
+    Schmitt trigger itself (a pytest holds them equal to lecto_column's body), and the waveform
+    reader finds a column written under the flat name (xk0.xch0_xc_d) by its schematic path.
+
+### The comparator (design review R11) and its margin
+
+31. **The real threshold moved from 0.10 to 0.20 over the corners** (design review R11). Cause: MNP's
+    units sat at V_DS = V_P while MNT's sat under their cascode, and MPP (a diode) and MPM (under a
+    cascode on VBC) at different V_SD. Fix: MNP under its own cascode MNPC on VBC, and MPP/MPM
+    self-cascoded alike (MPP over MPPC, MPM over MPC, all gates on P), so that M sits where Q does:
+    the real θ 0.243 to 0.245 at the five corners (scratch operating points).
+32. **The P-node bench misread the copy gain** as 0.69; it was 0.37, for the first issue's cell too.
+    Cause: the VCVS's current held the replica's 60 um2 gate displacement current (about 30 pA at
+    the edge). Fix: the replica's own channel current is read.
+33. **With θ at its unit-count value the injector's code 1 missed** (schematic, tt: 3 misses at seed 1,
+    5 at seed 2). Cause: the copy gain of a 50 pA step (0.37) left x - θ near the charge packet's
+    need; the first issue's design passed only because its real θ was 0.14. Attempts, each recorded:
+    (a) the pair at W=20 L=3 (same area, slope factor 1.56 to 1.32): copy gain 0.40, 2 and 1 misses;
+    (b) with C at 3 pF: copy gain 0.43, 1 and 0 misses (seeds 1 and 2 only; scratch runs);
+    (c) more threshold units (MNP 9, MNT 11): the real θ fell to 0.209, near the row's 0.2, with no
+    smaller spread, and was not kept. The drawn pair is W=12 L=5 (item 35).
+34. **The block-bench servo of R12 locked up**: its operating point settled with the gate at 8 V,
+    where the drain's gate-induced leakage carried the forced current. Fix: V_SG limited to 0 to
+    1.2 V with a 10 pF drain capacitor. An equal split of the self-cascode left MPM 1.5% above MPP
+    (θ 0.225): the lower device is short and strong (W/L 8).
+35. **The drawn core did not flag a 50 pA step at any corner** (second pass: D peaked 0.39 to 0.41 V
+    against a trip of 0.39 to 0.50 V). Cause: the comparator's charge need with D's wiring (about
+    30 mV of peak per fF). Fix: the margin work of item 33 (copy gain, C = 3 pF, the starving source
+    MPS at W=16 for a lower trip). Its W=20 pair broke the latch-up rule LU.3 when drawn (the pair's
+    middle over 15 um from the ring's n-tap), so the pair is W=12 L=5 (the same area); the 39 um MIMs
+    of channels 1 and 3 sit over the MPP/MPM row so that neighbours do not overlap. The extracted
+    core then flagged at tt in 0.33 to 0.41 ms (D 0.69 to 0.86 V) and at sf_cold in 0.34 to 0.42 ms
+    (scratch `signoff sim` runs of commit d20e5e0).
