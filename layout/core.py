@@ -1311,9 +1311,11 @@ def main():
     rows = build_core(nl)
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
     # the integrating capacitors (3 pF, 39 um) are wider than a channel's column: channels 0 and 2 over
-    # the comparator rows, channels 1 and 3 over the MPP/MPM row, so neighbours never overlap
+    # the injector rows, channels 1 and 3 over the MPP/MPM row, so neighbours never overlap. None lies
+    # over the comparator rows: there P's plate coupled to D's wiring, and those channels' D peaked
+    # 0.1 V lower (no flag at ss_cold)
     for k in range(4):
-        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 3 if k % 2 == 0 else 6, 1.2, 0.5)
+        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 0 if k % 2 == 0 else 6, 1.2, 0.5)
     # the photodiode nodes and the comparator's D keep a free track and a free spine column on
     # each side (an event's full-swing nodes and the code lines couple into them otherwise)
     core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'} | {f'XCH{k}/P' for k in range(4)}

@@ -174,3 +174,9 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     of channels 1 and 3 sit over the MPP/MPM row so that neighbours do not overlap. The extracted
     core then flagged at tt in 0.33 to 0.41 ms (D 0.69 to 0.86 V) and at sf_cold in 0.34 to 0.42 ms
     (scratch `signoff sim` runs of commit d20e5e0).
+36. **Channels 0 and 2 of the drawn core missed the flag at ss_cold** (signoff run of the core at commit
+    cacb67b: D peaked 0.496 V against 0.59 to 0.60 V in channels 1 and 3). Cause: their 3 pF MIMs lay
+    over the comparator rows, so P's bottom plate (met3) sat over D's wiring, while channels 1 and 3
+    had theirs over the MPP/MPM row. Fix: channels 0 and 2 put their MIM over the injector rows: all
+    four channels flagged at ss_cold in 0.49 to 0.56 ms, D 0.56 to 0.64 V (scratch `signoff sim` of
+    the core bench).
