@@ -1,10 +1,13 @@
 # Design review table
 
-The findings of the design review of the LECTO plan (R1 to R10), each with the run or test that
-closes it and its state. "Run 3" is signoff run 3 of the first issue (commit e8255c4), the run the
-README's results table names; "pytest" is `make pytest` (tests/). The second review's cases are in
-doc/design_review.rst (case 1 is row S1 here). The core is not drawn yet, so every simulated state
-below is on the schematic; the rows marked extracted are re-run on the drawn core in the next issue.
+The findings of the design reviews of LECTO (R1 to R10 on the plan, R11 to R15 on the first landed
+column), each with the run or test that closes it and its state. Runs are named by date and commit:
+"the first issue's run" is the first issue's signoff run of 2026-12-20 at commit e8255c4 (schematic);
+"the drawn-core run" is `signoff run signoff/lecto.toml` and `signoff run signoff/lecto_core.toml` of
+2026-12-21 at commit {RUN_COMMIT}, on the extracted core, whose figures the README's results table
+gives; "pytest" is `make pytest` (tests/). The second review's cases are in doc/design_review.rst
+(case 1 is row S1 here). Rows R1 to R10 keep their first-issue state where the drawn-core run did not
+judge them again, and say so.
 
 | id | finding | run or test that closes it | state |
 |---|---|---|---|
