@@ -140,6 +140,10 @@ def main():
     folder.mkdir(parents=True)
     out = []
     for line in deck_lines(ROOT / "benches" / "step.sp", core):
+        if core is not None:
+            # the extraction is flat: a probe of a core's inner net xk0.xch0.xd.g is xk0.xch0_xd_g there
+            # (the names signoff gives the same probes)
+            line = re.sub(r"\b(xk[01])\.([\w.]+)", lambda m: m.group(1) + "." + m.group(2).replace(".", "_"), line)
         if line.startswith(".lib "):
             out += header(args.corner, temp, vdd)
         elif line.startswith(".param vdd="):

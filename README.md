@@ -8,10 +8,11 @@ channel pulls one wired-OR line low, which a Schmitt trigger makes the column's 
 50 pA step on a 100 pA pedestal, and a production tester checks it in the dark through a built-in
 test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 
-This is the first issue's state: the whole column as first-cut transistors, working at the typical
-corner, with a bench for every transistor row of the specification. Corners, mismatch closure and
-the drawn core come next; the model, the self-test sequencer and the datasheet after that
-(signoff/pending lists every row, cell and fault not met or not built yet).
+This is the second issue's state: corners, mismatch and noise closed on the schematic, then the
+four-channel core drawn (layout/core.py, klayout.db), DRC and LVS clean, extracted in Magic, and every
+row of the column simulated with both cores extracted (the pull-up and the Schmitt trigger stay
+schematics). The model, the self-test sequencer and the datasheet come next (signoff/pending lists
+every row, cell and fault not met or not built yet).
 
 ## Block diagram
 
@@ -20,13 +21,13 @@ the drawn core come next; the model, the self-test sequencer and the datasheet a
 
   Iph_k (bench photodiode, 50 fF)
     |  A_k
-    +-- lecto_cmdiff ----------------------+      +-- lecto_comp -------------------------------+
-    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP diode on P; MNP 4 units sink I_p       |
-    |   MP1  lvt follower A -> G, own well |------|  MPM copy of MPP -> D <- MNT 5 units         |  D
-    |   MPB  tail, I_bias into G           |      |  cascodes on MPM and MNT, gates on VBC      |--> starved inverter
-    |   C    2 pF MIM, G -> P              |      |  MCL rest clamp of D, gate on VBC           |    -> inverter -> MND
-    |                                      |      +---------------------------------------------+
-    |
+    +-- lecto_cmdiff ----------------------+      +-- lecto_comp ------------------------------------------+
+    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P; MNP 4 units        |
+    |   MP1  lvt follower A -> G, own well |------|     under their cascode MNPC sink I_p                  |  D
+    |   MPB  tail, I_bias into G           |      |  MPM/MPC its twin copy -> D <- MNC <- MNT 5 units      |--> starved inverter
+    |   C    3 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
+    |                                      |      |  MCL rest clamp of D, gate on VBC                      |
+    |                                      |      +--------------------------------------------------------+
     +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
 
   lecto_bias (IREF from the bench): VBP (tails), VBN (comparator units), VBC (cascodes, clamp), VBI (injector)
@@ -35,9 +36,26 @@ the drawn core come next; the model, the self-test sequencer and the datasheet a
 ```
 
 Cells (cells/, one subcircuit a file): lecto_cmdiff, lecto_comp, lecto_inj, lecto_bias,
-lecto_pullup, lecto_schmitt (leaf blocks); lecto_channel (cmdiff + comp + inj, with the wire load at
-A and P as explicit capacitors until the core is drawn), lecto_core (four channels and a bias),
-lecto_column (two cores, pull-up, Schmitt trigger).
+lecto_pullup, lecto_schmitt (leaf blocks); lecto_channel (cmdiff + comp + inj), lecto_core (four
+channels and a bias; the file includes its children), lecto_column (two cores, pull-up, Schmitt
+trigger).
+
+## Layout of the core
+
+![lecto_core, drawn by layout/core.py](doc/lecto_core_layout.png)
+
+lecto_core (four channels and their bias) is drawn by one klayout.db script, layout/core.py, which
+reads every device's size and nets from the schematic (cells/lecto_core.spice and what it includes)
+and places them by name: rows of blocks with a routing channel between each two, one column per
+channel and the bias in the middle. The four tails and the bias diode MP0 share one common-centroid
+stack; each channel's MPP/MPM pair and its MNP/MNT units are interdigitated with dummies; the 36
+injector units of the four channels and the 16 VBI reference units form one mirror-symmetric array;
+the 3 pF MIMs (39 um) lie over the devices with their bottom plate on P (channels 0 and 2 over the
+injector rows, 1 and 3 over the MPP/MPM row); MP1 sits in its own n-well on G; rings guard A and P;
+every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
+deck and Magic's full rules), lvs (netgen) and pex checks pass ({CORE_RUN}). Its bounding box is
+37,283 um2 against the plan's 10,000 um2: the project row core_area is missed and pending. The GDS is
+built by `make layout` (also in CI) and never committed.
 
 ## Results
 
@@ -88,48 +106,63 @@ pnode 71 s, line and line_leak 1 s, injcur 20 s.
 
 ## Where the design departs from the plan
 
-Each change has its failure note in docs/failures.md (what failed, its cause, its fix):
+Each change has its note in the design failures (doc/failures.md: what failed, its cause, its fix):
 
-- C is 2 pF (32 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small (item 1).
-- MP2 is W=4 L=2 (same W/L as planned, a quarter of the gate on G): 45 degrees of phase margin at
-  10 nA with W=8 L=4 (item 3).
-- The comparator's threshold is theta = 1/4 with MNP 4 and MNT 5 units of W=1 L=20 (20 pA each), not
-  1/8 with 8 and 9 units: the rest balance's sigma is near 4 to 5%, so 1/8 left one channel in 80
-  flagging at rest (item 7).
-- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V, so MNT rests
-  saturated and a weak step's packet reaches the trip (item 8). The starved inverter's source is a
-  copy of MPP on P, since the comparator has no pMOS bias port (item 2).
+- C is 3 pF (39 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at 1 pF
+  (first issue, item 1), and at 2 pF on the drawn core (this issue, items 33 and 35).
+- MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
+  W=8 L=4 had cost phase margin (item 3).
+- The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 (item 7), and
+  since design review R11 it is set by unit counts alone: MNP sits under its own cascode MNPC as MNT
+  does under MNC, and the MPP/MPM pair is self-cascoded (MPP over MPPC, MPM over MPC, all gates on P),
+  so both sides of each pair see the same drain voltage (item 31). The pair is W=12 L=5, not W=6 L=10:
+  the same area, a lower slope factor and so more copy gain (items 33, 35).
+- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V (item 8). The
+  starved inverter's source MPS is a copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS
+  bias port (item 2).
 - The injector steers its units' drain currents between A and VDD; the units stay on with their
-  gates on VBI and their sources at VSS (source switching kicked A by 54 to 151 mV, item 4). Its
-  units are W=0.5 L=20 (item 5).
+  gates on VBI and their sources at VSS (item 4). Its units are W=0.5 L=20 (item 5).
 - lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
+- The channel has no wire stand-ins at A and P any more: the extraction carries the wiring, and the
+  loop and settle benches add 0 or 20 fF of pixel wire at A themselves.
+- The column benches instantiate the two cores, the pull-up and the Schmitt trigger themselves
+  (lecto_column's body, held equal to it by tests/test_column_dut.py), so that signoff can rename
+  the probes of the drawn core's inner nets (item 30).
 
 ## Use
 
-Needs the tools of this machine kind: ngspice 45, the sky130A kit under $PDK_ROOT, make and
-Python 3 (numpy, scipy, pytest; `.ci/run` makes a venv with them), and **signoff**, the project's
-sign-off tool. signoff's last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
-means that all that failed is on the pending list (signoff/pending), which `make test` prints.
+Needs the tools of this machine kind: ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT,
+make and Python 3, and **signoff**, the project's sign-off tool. Both commands below build a Python
+venv in build/venv with the packages the project imports (numpy, scipy, pytest, matplotlib, klayout)
+on their first run. signoff's last line is its verdict: only **SIGNOFF PASS** is signed off; SIGNOFF
+OPEN means that all that failed is on the pending list (signoff/pending), which `make test` prints.
 
     make sim                                  # the main job: the column's step bench at tt, 27 C, 1.8 V
     make sim CORNER=ss TEMP=70 VDD=1.62       # any kit process (tt ss ff sf fs), 0 to 70 C, 1.62 to 1.98 V
-    make test                                 # pytest, then signoff run signoff/lecto.toml, then signoff/pending
+    make test                                 # pytest, the layout, signoff of the core and of the column, the pending list
+    make layout                               # draws the core: build/gds/lecto_core.gds and doc/lecto_core_layout.png
+    make lvs                                  # signoff's DRC and LVS of the drawn core
+    make pex                                  # extracts the core (capacitance) and re-runs make sim's bench on it
 
 `make sim` runs benches/step.sp in plain ngspice with the process's models and, as the sign-off
-corners do, high R and C for ss and sf, low for ff and fs; it prints the MIM density it used and a
-table of each channel's T_R, O_R (for that 50 pA step, n of MP2 from the same run) and flag time.
-`make testmode`, `make model`, `make layout lvs pex` and `make datasheet` stop with a message until
-their issues are built.
+corners do, high R and C for ss and sf, low for ff and fs, on the schematic core; it prints the MIM
+density it used and a table of each channel's T_R, O_R (for that 50 pA step, n of MP2 from the
+block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with the allowed range.
+`make pex` prints the same table with both cores extracted. `make testmode`, `make model` and
+`make datasheet` stop with a message until their issue is built.
 
 ## Files
 
 - cells/: the subcircuits, sizes and their reasons beside each device.
+- layout/core.py: the drawing of lecto_core (klayout.db); doc/lecto_core_layout.png, its picture.
 - benches/: plain ngspice decks (one a bench, common parts in benches/inc/), their Python post
-  scripts in benches/post/, and the loop bench benches/loop.py (a command bench: it breaks the loop
-  at MP2's gate in a copy of lecto_cmdiff).
+  scripts in benches/post/, and the loop bench benches/loop.py (a command bench: it breaks MP2's gate
+  of channel 0 inside the core's netlist, extracted or schematic).
 - meas/: the measurement code (numpy, scipy); tests/: pytest on synthetic waveforms in tests/cases/,
-  the lint of cells/, and the planted fault of tests/faults/.
-- signoff/lecto.toml: cells, benches, the project's rows and faults; signoff/lecto.limits.toml: the
-  specification's locked rows and corners; signoff/pending: what is not met or not built.
-- docs/review.md: the design review's findings and what closes each; docs/failures.md: each design
+  the lint of cells/, the column bench's equality with lecto_column, and the planted faults of
+  tests/faults/ (each with its generator where it is generated).
+- signoff/lecto.toml: the column's cells, benches, project rows and faults; signoff/lecto_core.toml:
+  the drawn core's checks and its bench core_step; signoff/*.limits.toml: the specification's locked
+  rows and corners; signoff/pending: what is not met or not built.
+- doc/review.md: the design reviews' findings and what closes each; doc/failures.md: each design
   failure, its cause and fix; doc/design_review.rst: the second review's cases.

@@ -180,3 +180,15 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     had theirs over the MPP/MPM row. Fix: channels 0 and 2 put their MIM over the injector rows: all
     four channels flagged at ss_cold in 0.49 to 0.56 ms, D 0.56 to 0.64 V (scratch `signoff sim` of
     the core bench).
+
+### Bench failures of this issue
+
+37. **The step, weak and ratio benches timed out on the extracted core** (`minutes = 10`; the column
+    signoff run of commit 50f69f7 at 8 runs at once). Cause: the extracted cores' 2,400 elements
+    and parasitic capacitors made a 220 ms transient take over 10 minutes under load (4 min 50 s alone
+    at tt, scratch run). Fix: their limits raised to 30 minutes (and 20 for the short benches).
+    KLU in place of SPARSE did not speed the extracted transient up (16 s against 18 s for 8 ms of the
+    quiet bench, scratch runs), so it was not adopted.
+38. **`make pex` could not probe the extracted cores' inner nets** in plain ngspice (no signoff to
+    rename them). Fix: tools/sim.py renames xk0.xch0.xd.g to xk0.xch0_xd_g, as signoff does, when it
+    simulates an extraction.
