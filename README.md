@@ -59,50 +59,36 @@ built by `make layout` (also in CI) and never committed.
 
 ## Results
 
-All figures are from **signoff run 3** of the first issue (`signoff run signoff/lecto.toml` at commit
-e8255c4, 16 minutes on 8 cores): every row at the five locked corners (tt 1.8 V 27 C; ss_cold and
-sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C), on the
-schematic (the core is not drawn yet, so rows marked "extracted" are met on the schematic only).
-Its verdict was SIGNOFF FAIL: model_tr (not built) and the plan's two headroom rows at the cold and
-hot corners failed, and only model_tr was on signoff/pending then. The headroom rows are now listed
-there too, with their best figures, for the corners issue. The CI run on a fresh clone of commit 48f16d0 (`.ci/run`, 17 minutes) ended SIGNOFF OPEN with the
-same figures.
+Runs of 2026-12-21, on the extracted core (both cores of the column extracted by Magic, capacitance
+only; the pull-up and the Schmitt trigger schematic), at the five locked corners (tt 1.8 V 27 C;
+ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C):
 
-| row (locked unless marked project) | limit | at tt | worst over the corners | state |
-|---|---|---|---|---|
-| flag_50p: 50 pA step on 100 pA, flag time, every channel | at most 20 ms | 0.115 ms | 0.183 ms (ss_cold) | met (schematic) |
-| quiet: false flags, static 100 pA to 10 nA and ramps | 0 | 0 | 0 | met (schematic) |
-| o_r: O_R, 80 to 160 pA | at least 0.7 | 1.020 | 1.018 (fs_hot) | met (schematic) |
-| phase_margin: loop, 100 pA and 10 nA, wire 0 and 20 fF | at least 50 deg | 61.0 deg | 60.0 deg (fs_hot) | met (schematic) |
-| undershoot: 100 pA to 1.3 nA step | at most 1 | 0 | 0 | met (schematic) |
-| injector: misses over 10 mismatch seeds, untrimmed (tt) | 0 | 0 | (tt only) | met (schematic) |
-| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | (tt only) | met |
-| model_tr: model T_R against the transistors (tt) | at most 20% | not built | | pending |
-| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.015% | 0.032% (fs_hot) | met (schematic) |
-| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000) | (tt only) | missed (stretch) |
-| project flag_50p_tt: 50 pA step at tt | at most 20 ms | 0.115 ms | (tt only) | met |
-| project flag_width: FLAG pulse of a 50 pA step (R2) | at least 50 us | 1.72 ms | 1.0 ms (ss_cold) | met |
-| project headroom_va: least V_A, 80 pA to 10 nA (R4) | at least 0.25 V | 0.60 V | 0.116 V (sf_cold) | pending (corners) |
-| project headroom_vsg1: least V_SG1 (R4) | at least 0.2 V | 0.356 V | 0.118 V (fs_hot) | pending (corners) |
-| project follower_gain: dV_G/dV_A (R4) | at least 0.97 | 0.973 | 0.971 (ff_hot) | met |
-| project copy_gain: peak dI(MPP)/I_p, 50 pA step (R1) | at least 0.3 | 0.69 | 0.67 (ff_hot) | met |
-| project hysteresis: Schmitt trigger | at least 0.3 V | 0.576 V | 0.538 V (ss_cold) | met |
-| project line_margin: LINE under the Schmitt's low threshold (R2) | at least 0.1 V | 0.527 V | 0.419 V (sf_cold) | met |
-| project line_leak: 8 idle pull-downs move LINE | at most 50 mV | 0.0006 mV | 0.012 mV (ff_hot) | met |
-| project vbi_kick: VBI at a code edge (R9, tt) | at most 360 uV | 17 uV | (tt only) | met |
-| project a_kick: node A at a code edge (R9, tt) | at most 2 mV | 1.0 mV | (tt only) | met |
-| project inj_current: 100/50/100/200 pA, worst error (second review) | at most 25% | 2.95% | 4.85% (ff_hot) | met |
-| project inj_current_mm: the same over 10 seeds (tt) | at most 25% | | 14.9% (seed 5) | met |
+- **the core run**: `signoff run signoff/lecto_core.toml` at commit 50f69f7: DRC (KLayout and Magic),
+  LVS, pex and the core bench at the five corners, verdict SIGNOFF OPEN (core_area on the pending
+  list);
+- **the targeted runs**: `signoff sim signoff/lecto.toml BENCH --corner C` at commit e11df37 (the
+  same design; later commits changed benches' time limits and documents only), one bench and corner
+  each, named in the table.
 
-Planted faults (design review R6): one MNT unit removed in channel 0 fails both the quiet row and
-the 50 pA step row (signoff run 3, check faults: 2 of 2 caught).
+A whole `signoff run signoff/lecto.toml` of this design was started twice and stopped: at the first
+attempt the step, weak and ratio benches ran past their 10-minute limits on the extracted core
+(the limits are now 30 minutes), and a second whole run (about an hour on 8 cores, an inject seed
+with noise taking about 16 minutes alone) did not fit in the session. So the rows below marked "not
+run" have no figure of this design yet; CI's `make test` runs them all. The schematic column holds
+figures of the schematic at this design where a run exists; the design changed after the
+helpers' schematic runs (C 2 to 3 pF, the pair W=6 L=10 to W=12 L=5, MP2 W=4 L=2 to W=8 L=0.5), so
+their figures are in the failure notes, not here.
 
-Other figures of run 3 at tt: T_R of the 50 pA step 43.1 us (44.7 us in the tolerance bench, one
-channel stepping); n of MP2 1.40; flag pulse 1.72 ms;
-least charge packet at P for a full pulse 20 fC (P-node bench); 1.3 nA step T_R 9.1 us; VBC 0.60 V.
-Bench times at tt in that run (8 runs at once on 8 cores): step 149 s, weak 94 s, ratio 106 s,
-quiet 59 s, settle 49 s, idle 7 s, tol 198 s, inject 177 s a seed, loop 2 s, headroom 13 s,
-pnode 71 s, line and line_leak 1 s, injcur 20 s.
+| row (locked unless marked project) | limit | extracted, at tt | extracted, worst over the corners | schematic | state |
+|---|---|---|---|---|---|
+{ROWS}
+
+Planted faults: {FAULTS}
+
+Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
+50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
+4.9 to 5.2 fF, P 177 to 180 fF (88 fF of it G to P beside the MIM). The core bench's D peaks at 0.56
+to 0.81 V (core run). pytest: 130 passed.
 
 ## Where the design departs from the plan
 

@@ -192,3 +192,21 @@ Runs named "scratch" were development runs in a helper's work folder; their file
 38. **`make pex` could not probe the extracted cores' inner nets** in plain ngspice (no signoff to
     rename them). Fix: tools/sim.py renames xk0.xch0.xd.g to xk0.xch0_xd_g, as signoff does, when it
     simulates an extraction.
+
+### Noise at A (design review R10) and the headroom (R4)
+
+39. **A current source's TRRANDOM with a delay never started** (the quiet bench's noise read zero;
+    the noise helper's scratch run). Fix: the noise is a voltage TRRANDOM driving a VCCS at each node
+    A, and the quiet and inject posts check that a unit source runs (rows noise_on_quiet,
+    noise_on_inject).
+40. **The seeded noise went stale when MP2 changed**: with MP2 at W=8 L=0.5 the comparator's noise
+    referred to A grew to 277 times 2qI at 10 nA, and the rows noise_cover_quiet and
+    noise_cover_inject (the benches' noise constants against the noise bench's .noise runs) failed.
+    Fix: the constants re-sized (benches/inc/noise_a.sp). After the comparator's last change (C 3 pF,
+    pair W=12 L=5) they still cover: 1.08 at worst (ff_hot, targeted runs of commit e11df37).
+41. **V_A fell to 0.116 V at sf_cold and V_SG1 to 0.118 V at fs_hot** (design review R4). Cause:
+    V_A = VDD - V_SG2 - V_SG1, and the lvt MP1's V_SG1 spreads 0.44 V from sf_cold to fs_hot. Three
+    attempts in lecto_cmdiff were recorded by the noise helper; the kept one, MP2 at W=8 L=0.5 (W/L
+    16, half the gate area), raised V_A at sf_cold to 0.255 V with a phase margin of 61.6 degrees at
+    worst (schematic); V_SG1 at fs_hot stayed at 0.116 V, and with V_A at least 0.25 V at sf_cold no
+    sizing leaves 0.2 V at fs_hot: headroom_vsg1 stays pending with that figure.
