@@ -53,7 +53,7 @@ injector units of the four channels and the 16 VBI reference units form one mirr
 the 3 pF MIMs (39 um) lie over the devices with their bottom plate on P (channels 0 and 2 over the
 injector rows, 1 and 3 over the MPP/MPM row); MP1 sits in its own n-well on G; rings guard A and P;
 every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
-deck and Magic's full rules), lvs (netgen) and pex checks pass ({CORE_RUN}). Its bounding box is
+deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding box is
 37,283 um2 against the plan's 10,000 um2: the project row core_area is missed and pending. The GDS is
 built by `make layout` (also in CI) and never committed.
 
@@ -81,9 +81,28 @@ their figures are in the failure notes, not here.
 
 | row (locked unless marked project) | limit | extracted, at tt | extracted, worst over the corners | schematic | state |
 |---|---|---|---|---|---|
-{ROWS}
+| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | 0.33 to 0.36 ms | 0.564 ms (ss_cold) | 0.106 ms (first schematic core, tt) | met (core run) |
+| flag_50p: 50 pA step on 100 pA, flag time, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.33 to 0.41 ms (scratch run of commit d20e5e0, before channels 0 and 2 moved their MIM) | not run | | not run on this design |
+| quiet: false flags, static 100 pA to 10 nA and ramps, with seeded noise at A | 0 | not run | 0 at ff_hot (the one corner run) | | met at ff_hot (targeted run); the other corners not run |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.074 to 1.084 (channels 1 to 7), n = 1.313 | 1.061 (ff_hot, channel 5) | | met in channels 1 to 7 at every corner (the leak fault's targeted runs, channel 0 leaking) |
+| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot); 59.6 ff_hot, 61.2 ss_cold, 61.3 sf_cold | | met (targeted runs) |
+| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | not run | not run | | not run on this design |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | {INJ} | (tt only) | | {INJ_STATE} |
+| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | not run | (tt only) | 1.28 uA (schematic, start of this issue) | not run on this design |
+| model_tr: model T_R against the transistors (tt) | at most 20% | not built | | | pending |
+| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | not run | not run | | not run on this design |
+| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | not run | (tt only) | no flag | missed at the start of this issue (stretch) |
+| project core_area: the drawn core's bounding box | at most 10,000 um2 | 37,283 um2 | | | missed, pending (core run) |
+| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | 1.20, 1.29, 0.937 | 1.078 (ff_hot), 1.278 (sf_cold), 0.931 (sf_cold) | (the noise bench's .noise runs are of the schematic channel) | met (targeted runs) |
+| project theta_mean, theta_sigma (R11), 10 seeds | 0.2 to 0.3; at most 0.04 | not run on this design | not run | 0.2436 and 0.0252 at tt with the W=20 L=3 pair (comp helper's run); θ 0.250 to 0.252 mean at tt, ss_cold and ff_hot with the W=6 L=10 pair | not run on this design (the pair is now W=12 L=5) |
+| project headroom_vsg1 (R4) | at least 0.2 V | | 0.116 V (fs_hot, schematic) | | missed after three attempts, pending |
 
-Planted faults: {FAULTS}
+Planted faults: the 60 pA leak at A of channel 0 (design review R12, tests/faults/leak_a0_60p.patch)
+is **not caught** on this design: with it channel 0's O_R is 0.726 to 0.744 over the five corners,
+above the 0.7 limit, because the extracted channels' O_R rose to 1.06 to 1.09 (targeted ratio runs
+with the patch applied by hand, commit e11df37); the fault stays on the pending list. The R6 fault
+(one MNT unit's drain on VSS in channel 0, a redrawn core) was shown by hand on the second pass's
+core (quiet: 5 false flags with it, none without); on this design it was not run.
 
 Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
 50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
