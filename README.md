@@ -104,6 +104,14 @@ with the patch applied by hand, commit e11df37); the fault stays on the pending 
 (one MNT unit's drain on VSS in channel 0, a redrawn core) was shown by hand on the second pass's
 core (quiet: 5 false flags with it, none without); on this design it was not run.
 
+CI in this session: `.ci/run` on a fresh clone of commit b15d3fd (the same design), with a read-only
+copy of shared/ beside it and an empty HOME, built its venv, passed pytest (130 passed), drew the
+core, and signed the core off (SIGNOFF OPEN: core_flag_50p met at the five corners, core_area
+pending); its column sign-off was still running when the session ended, so no CI time is recorded.
+Bench times on the extracted core: the step bench 4 min 50 s alone at tt; under a full load of 8
+runs the step, weak and ratio benches pass 10 minutes, an inject seed with noise passes 36 minutes of
+CPU.
+
 Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
 50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
 4.9 to 5.2 fF, P 177 to 180 fF (88 fF of it G to P beside the MIM). The core bench's D peaks at 0.56
