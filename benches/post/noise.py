@@ -55,6 +55,20 @@ def case(folder, n, t_step):
     return edges, s_eq, s_eq_a, d_rms, held_share(f, h, t_step, within)
 
 
+def emit_case(folder, n, i, t_step, k_name):
+    """Print one .noise case's figures (its noise over 2qI of current i under k_name); return its
+    upper band edge, that ratio and the held source's share."""
+    edges, s_eq, s_eq_a, d_rms, share = case(folder, n, t_step)
+    k = s_eq / shot(i)
+    emit("f_hi_khz", edges.f_hi / 1e3)
+    emit("f_lo_hz", edges.f_lo)
+    emit(k_name, k)
+    emit("k_a", s_eq_a / shot(i))
+    emit("d_rms_mv", d_rms * 1e3)
+    emit("held_share", share)
+    return edges.f_hi, k, share
+
+
 def main():
     folder = run_dir()
     c = read_params(CONSTANTS, ("nz_step", "nz_k1", "nz_x", "nz_kinj"))
@@ -62,29 +76,15 @@ def main():
     shares = []
     cover_quiet, cover_inject = math.inf, math.inf
     for n, i in enumerate(QUIET, start=1):
-        edges, s_eq, s_eq_a, d_rms, share = case(folder, n, c["nz_step"])
-        k = s_eq / shot(i)
-        emit("f_hi_khz", edges.f_hi / 1e3)
-        emit("f_lo_hz", edges.f_lo)
-        emit("k_ch", k)
-        emit("k_a", s_eq_a / shot(i))
-        emit("d_rms_mv", d_rms * 1e3)
-        emit("held_share", share)
+        f_hi, k, share = emit_case(folder, n, i, c["nz_step"], "k_ch")
         shares.append(share)
-        f_top = max(f_top, edges.f_hi)
+        f_top = max(f_top, f_hi)
         k_deck = c["nz_k1"] * (i / 100e-12) ** c["nz_x"]
         cover_quiet = min(cover_quiet, share * (1 + k_deck) / (1 + k))
     for n, i in enumerate(INJECT, start=len(QUIET) + 1):
-        edges, s_eq, s_eq_a, d_rms, share = case(folder, n, c["nz_step"])
-        k = s_eq / shot(i)
-        emit("f_hi_khz", edges.f_hi / 1e3)
-        emit("f_lo_hz", edges.f_lo)
-        emit("k_inj", k)
-        emit("k_a", s_eq_a / shot(i))
-        emit("d_rms_mv", d_rms * 1e3)
-        emit("held_share", share)
+        f_hi, k, share = emit_case(folder, n, i, c["nz_step"], "k_inj")
         shares.append(share)
-        f_top = max(f_top, edges.f_hi)
+        f_top = max(f_top, f_hi)
         cover_inject = min(cover_inject, share * c["nz_kinj"] / k)
     t_step = step_for_band(f_top)
     emit("t_step_us", t_step * 1e6)
