@@ -205,8 +205,17 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     Fix: the constants re-sized (benches/inc/noise_a.sp). After the comparator's last change (C 3 pF,
     pair W=12 L=5) they still cover: 1.08 at worst (ff_hot, targeted runs of commit e11df37).
 41. **V_A fell to 0.116 V at sf_cold and V_SG1 to 0.118 V at fs_hot** (design review R4). Cause:
-    V_A = VDD - V_SG2 - V_SG1, and the lvt MP1's V_SG1 spreads 0.44 V from sf_cold to fs_hot. Three
-    attempts in lecto_cmdiff were recorded by the noise helper; the kept one, MP2 at W=8 L=0.5 (W/L
-    16, half the gate area), raised V_A at sf_cold to 0.255 V with a phase margin of 61.6 degrees at
-    worst (schematic); V_SG1 at fs_hot stayed at 0.116 V, and with V_A at least 0.25 V at sf_cold no
-    sizing leaves 0.2 V at fs_hot: headroom_vsg1 stays pending with that figure.
+    V_A = VDD - V_SG2 - V_SG1, and the lvt MP1's V_SG1 spreads 0.44 V from sf_cold (0.56 V) to fs_hot
+    (0.12 V) at 100 nA; MP1's W/L, L, well and I_bias move both corners together, a regular-Vt MP1
+    leaves no V_A, and an lvt MP2 would leak at A. So V_A(sf_cold) + V_SG1(fs_hot) is at most about
+    0.39 V against the 0.45 V the two rows need. Three attempts (noise helper's schematic runs,
+    tt/ss_cold/ff_hot/sf_cold/fs_hot): A1, MP2 W=8 L=1: V_A 0.191 V at sf_cold, phase margin down
+    1.5 degrees; A2, MP2 W=8 L=0.5: V_A 0.255 V at sf_cold, phase margin 61.6 degrees at worst, kept;
+    A3, MP2 W=16 L=0.5 and MP1 L=1.5: V_A 0.248 V, V_SG1 0.160 V at fs_hot, both rows missed and 3
+    degrees of margin lost. headroom_vsg1 stays pending at 0.116 V (fs_hot).
+42. **A 20 us noise hold timed out** (the quiet bench over 10 minutes at tt): each hold costs about
+    four time points. Fix: 50 us holds (design review R10's longest), with a row that asks a held
+    source to deliver at least 90% of its density over the comparator's band (0.928 at worst).
+43. **The whole-band equivalence of the noise was wrong**: at 10 nA a 25 us hold delivered only 52%
+    of the all-frequency noise power. Fix: the densities are integrated over the comparator's band
+    (f_lo to f_hi of the transfer from A to D) only.
