@@ -87,7 +87,7 @@ their figures are in the failure notes, not here.
 | o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.074 to 1.084 (channels 1 to 7), n = 1.313 | 1.061 (ff_hot, channel 5) | | met in channels 1 to 7 at every corner (the leak fault's targeted runs, channel 0 leaking) |
 | phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot); 59.6 ff_hot, 61.2 ss_cold, 61.3 sf_cold | | met (targeted runs) |
 | undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | not run | not run | | not run on this design |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | not finished: a targeted run of the nominal and seeds 1 to 6 ran over 36 minutes of CPU each without ending in the session | (tt only) | 1 miss at seed 1, 0 at seed 2 with the W=20 L=3 pair and 3 pF (comp helper's run) | not judged on this design |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | not measured: a targeted run of the nominal and seeds 1 to 6 (12 simulations sharing 8 cores) passed the bench's then 60-minute limit; the limit is now 120 minutes | (tt only) | 1 miss at seed 1, 0 at seed 2 with the W=20 L=3 pair and 3 pF (comp helper's run) | not judged on this design |
 | quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | not run | (tt only) | 1.28 uA (schematic, start of this issue) | not run on this design |
 | model_tr: model T_R against the transistors (tt) | at most 20% | not built | | | pending |
 | tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | not run | not run | | not run on this design |
