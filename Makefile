@@ -60,7 +60,11 @@ pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"
 	@cat signoff/pending
 
-test: pytest signoff pending
+# pytest and the two sign-offs run side by side (the column's takes the longest; signoff shares out
+# the cores within each run); a failure in any of them fails make test.
+test:
+	$(MAKE) -j3 pytest signoff-core signoff-column
+	@$(MAKE) --no-print-directory pending
 	@echo "---- verdicts ----"
 	@echo "lecto_core: $$(tail -n 1 build/signoff_core.log)"
 	@echo "lecto:      $$(tail -n 1 build/signoff.log)"

@@ -12,13 +12,14 @@ LECTO inject bench: the test-mode code waveform, one channel at a time, in the d
 * no photon noise: the injected currents are transistor currents, and their noise is the units' own
 * channel noise, which the noise bench's .noise runs hold together with the channel's (nz_kinj, from
 * the pedestal alone and with code 4). Each unit group (pedestal 2 units, C0 1, C1 2, C2 4 units of
-* 50 pA) gets its own unit Gaussian source held for nz_t (trrandom, seeded by the run's seed), scaled
+* 50 pA) gets its own unit source (Gaussian knots nz_t apart, raised-cosine joins, seeded by the
+* run's seed; the time step stays at or under nz_t), scaled
 * to the one-sided density S = 2q I_group nz_kinj (sigma = sqrt(S / (2 nz_t))) and switched with
 * its line, as the group's current is: where a group's current goes to VDD, so does its noise.
 * Code line k, bit b rises at 21 ms + k x 100 ms + window x 25 ms + 10 ms (1 ns edges) for 15 ms.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-* the seeded noise's hold time is nz_step / nz_div (benches/inc/noise_a.sp)
+* the seeded noise's knot spacing is nz_step / nz_div (benches/inc/noise_a.sp)
 .param nz_div=1
 .include inc/inject_body.sp
 .end

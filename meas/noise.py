@@ -10,10 +10,14 @@ S * B_H at the comparator's node, with the noise bandwidth B_H = integral |H|^2 
 density at A that gives the output power P of the channel's own sources is S_eq = P / B_H; the
 same weighting of a density S_A(f) at A gives S_eq = integral S_A |H|^2 df / B_H.
 
-A seeded source that holds a Gaussian value of variance sigma^2 for each step T (ngspice's
-trrandom, type 2) has the two-sided density sigma^2 T sinc^2(f T), so the one-sided density
-2 sigma^2 T near DC: sigma = sqrt(S / (2 T)). Its density is within 0.4 dB of S up to
-f = 1 / (2 pi T), which is why the step is taken as 1 / (2 pi f_hi), f_hi the band's top edge.
+The benches' seeded source (benches/inc/noise_a.sp) joins Gaussian knots of variance sigma^2, T
+apart, with raised-cosine steps: it is the knots through the kernel g(t) = (1 + cos(pi t / T)) / 2
+for |t| < T, whose transform is T sinc(2 f T) / (1 - 4 f^2 T^2). Its mean two-sided density is
+sigma^2 T K(f T) with K(x) = (sinc(2x) / (1 - 4x^2))^2 and K(0) = 1, so the one-sided density near
+DC is 2 sigma^2 T: sigma = sqrt(S / (2 T)). K is 0.72 at f = 1 / (4 T). Its mean power is 3/4 of
+sigma^2 (1 at a knot, 1/2 midway), so an rms read off the curve is referred to the knots by
+dividing by sqrt(3/4). A held source (trrandom) would have sinc^2(f T) in place of K, which is
+flatter, but each held step costs the simulator about four time points.
 
 No function returns NaN: data that cannot give a figure raise ValueError.
 """
@@ -130,41 +134,50 @@ def shot(i):
 
 
 def step_for_band(f_hi):
-    """Hold time of the seeded source for a band reaching f_hi: T = 1 / (2 pi f_hi)."""
+    """The time 1 / (2 pi f_hi) of a band reaching f_hi, for the record beside the knot spacing."""
     if not f_hi > 0:
         raise ValueError(f"the band's top edge must be positive, got {f_hi}")
     return 1 / (2 * math.pi * f_hi)
 
 
-def held_share(f, h, t_step, within=None):
-    """Share of a white density that a held source (step t_step, sized by sigma_for) delivers
-    through the band |H|: int sinc^2(f T) |H|^2 df / int |H|^2 df (at most 1), over the data or
+def kernel_power(x):
+    """K(x) = (sinc(2x) / (1 - 4x^2))^2 at x = f T: the seeded source's density over its DC value."""
+    x = np.asarray(x, dtype=float)
+    u = 2 * x
+    near = np.abs(1 - u * u) < 1e-9
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = np.where(near, 0.5, np.sinc(u) / np.where(near, 1.0, 1 - u * u))
+    return k**2
+
+
+def source_share(f, h, t_step, within=None):
+    """Share of a white density that the seeded source (knots t_step apart, sized by sigma_for)
+    delivers through the band |H|: int K(f T) |H|^2 df / int |H|^2 df (at most 1), over the data or
     over within = (lo, hi)."""
     if not t_step > 0:
-        raise ValueError(f"the step must be positive, got {t_step}")
+        raise ValueError(f"the knot spacing must be positive, got {t_step}")
     f, (h,) = _spectrum(f, np.abs(h))
     b = _integral(f, h**2, within)
     if not b > 0:
         raise ValueError("the band has no noise bandwidth")
-    return _integral(f, np.sinc(f * t_step) ** 2 * h**2, within) / b
+    return _integral(f, kernel_power(f * t_step) * h**2, within) / b
 
 
 def sigma_for(density, t_step):
-    """Standard deviation of a held Gaussian source with one-sided density S: sqrt(S / (2 T))."""
+    """Standard deviation of the seeded source's knots for the one-sided density S: sqrt(S / (2 T))."""
     if density < 0 or not t_step > 0:
         raise ValueError(f"need a density of at least 0 and a positive step, got {density}, {t_step}")
     return math.sqrt(density / (2 * t_step))
 
 
-class Held(NamedTuple):
-    rms: float  # rms of the held values over the window
-    hold: float  # s, mean time between changes of value
+# Mean power of the raised-cosine join over an interval, for unit knots: int (1-w)^2 + w^2 du, w = (1 - cos pi u) / 2.
+JOIN_POWER = 0.75
 
 
-def held_source(t, v, t0, t1):
-    """What a held random source did between t0 and t1: the rms of its values (each hold counted
-    once, at its first sample) and the mean time between changes. A source that never changes
-    raises ValueError: a silent noise source must not pass as a quiet run."""
+def source_rms(t, v, t0, t1):
+    """The rms of the seeded source's knots from its curve between t0 and t1: the time-weighted
+    rms of the curve over sqrt(3/4). A source that never moves raises ValueError: a silent noise
+    source must not pass as a quiet run."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape or t.ndim != 1 or not np.isfinite(v).all():
@@ -172,12 +185,11 @@ def held_source(t, v, t0, t1):
     if not (t[0] <= t0 < t1 <= t[-1]):
         raise ValueError(f"the window {t0:.6g} to {t1:.6g} s is not inside the data")
     inside = (t >= t0) & (t <= t1)
-    w = v[inside]
-    starts = np.concatenate(([True], np.diff(w) != 0))
-    changes = int(np.count_nonzero(starts)) - 1
-    if changes < 1:
+    ts, w = t[inside], v[inside]
+    if len(w) < 3 or np.ptp(w) == 0:
         raise ValueError(f"the source holds {w[0]:.4g} from {t0:.6g} to {t1:.6g} s: no noise")
-    return Held(float(np.sqrt(np.mean(w[starts] ** 2))), (t1 - t0) / changes)
+    power = float(np.sum((w[1:] ** 2 + w[:-1] ** 2) * np.diff(ts)) / 2 / (ts[-1] - ts[0]))
+    return math.sqrt(power / JOIN_POWER)
 
 
 # ---------------------------------------------------------------- the benches' constants

@@ -1,4 +1,4 @@
-"""Noise figures (meas/noise.py) on synthetic spectra and held Gaussian sequences with known answers."""
+"""Noise figures (meas/noise.py) on synthetic spectra and seeded Gaussian curves with known answers."""
 
 import math
 
@@ -9,12 +9,13 @@ from scipy import signal
 from meas.noise import (
     CHARGE,
     band,
-    held_share,
-    held_source,
+    kernel_power,
     noise_bandwidth,
     read_params,
     shot,
     sigma_for,
+    source_rms,
+    source_share,
     spice_number,
     step_for_band,
     white_equivalent,
@@ -120,40 +121,53 @@ def test_step_for_band():
         step_for_band(0.0)
 
 
-def test_held_gaussian_sequence_has_the_density_it_was_sized_for():
-    # A Gaussian value held for T with sigma = sqrt(S / (2 T)): its one-sided density below
-    # 1 / (2 pi T) is S (sinc^2 of f T is above 0.9 there). Estimated with Welch's method on a
-    # sequence of 2^20 held values sampled 8 times each, fixed seed.
+def raised_cosine(knots, per):
+    """The benches' seeded curve (benches/inc/noise_a.sp): knots joined by (1 - cos pi u) / 2 steps,
+    per samples a knot interval."""
+    u = np.arange(per) / per
+    w = 0.5 - 0.5 * np.cos(np.pi * u)
+    return ((1 - w)[None, :] * knots[:-1, None] + w[None, :] * knots[1:, None]).ravel()
+
+
+def test_kernel_power():
+    assert kernel_power(0.0) == pytest.approx(1.0)
+    assert kernel_power(0.5) == pytest.approx(0.25)  # the removable point 1 - 4x^2 = 0
+    assert kernel_power(0.25) == pytest.approx((np.sinc(0.5) / 0.75) ** 2)
+    x = np.linspace(0, 0.5, 51)
+    assert np.all(np.diff(kernel_power(x)) < 0)
+
+
+def test_seeded_curve_has_the_density_it_was_sized_for():
+    # Gaussian knots T apart with sigma = sqrt(S / (2 T)), joined as the benches join them: the
+    # one-sided density is S near DC and S K(1/4) at f = 1 / (4 T). Welch's method on 2^17 knots
+    # sampled 8 times each, fixed seed.
     s = 2 * CHARGE * 100e-12 * 9
-    t_step = 20e-6
+    t_step = 40e-6
     sig = sigma_for(s, t_step)
     assert sig == pytest.approx(math.sqrt(s / (2 * t_step)))
     rng = np.random.default_rng(12345)
-    held = np.repeat(rng.normal(0.0, sig, 2**17), 8)
-    fs = 8 / t_step
-    f, p = signal.welch(held, fs=fs, nperseg=2**14)
+    curve = raised_cosine(rng.normal(0.0, sig, 2**17), 8)
+    f, p = signal.welch(curve, fs=8 / t_step, nperseg=2**14)
     low = (f > 0) & (f < 0.05 / t_step)
     assert np.mean(p[low]) == pytest.approx(s, rel=0.05)
-    near_top = (f > 0.9 / (2 * math.pi * t_step)) & (f < 1.1 / (2 * math.pi * t_step))
-    assert np.mean(p[near_top]) == pytest.approx(s * np.sinc(1 / (2 * math.pi)) ** 2, rel=0.05)
+    near = (f > 0.24 / t_step) & (f < 0.26 / t_step)
+    assert np.mean(p[near]) == pytest.approx(s * float(kernel_power(0.25)), rel=0.05)
 
 
-def test_held_share():
-    # A band far below 1 / T loses nothing; the share falls as the step grows; a one-pole band
-    # at fc held for T = 1 / (2 pi fc) keeps more than 90%.
+def test_source_share():
+    # A band far below 1 / T loses nothing; the share falls as the knots part; over the band's own
+    # -3 dB edges a spacing of 1 / (2 pi f_hi) keeps more than 90%, over all frequencies less.
     h = bandpass(F)
-    assert held_share(F, h, 1e-9) == pytest.approx(1.0, abs=1e-6)
-    shares = [held_share(F, h, t) for t in (10e-6, 25e-6, 50e-6, 200e-6)]
+    assert source_share(F, h, 1e-9) == pytest.approx(1.0, abs=1e-6)
+    shares = [source_share(F, h, t) for t in (10e-6, 25e-6, 40e-6, 200e-6)]
     assert all(a > b for a, b in zip(shares, shares[1:]))
-    # Over the band's own -3 dB edges, a step of 1 / (2 pi f_hi) keeps more than 90%; over all
-    # frequencies less, since the one-pole tail above f_hi holds much of the power.
     b = band(F, h)
     t_step = 1 / (2 * math.pi * b.f_hi)
-    inside = held_share(F, h, t_step, within=(b.f_lo, b.f_hi))
+    inside = source_share(F, h, t_step, within=(b.f_lo, b.f_hi))
     assert 0.9 < inside < 1.0
-    assert held_share(F, h, t_step) < inside
+    assert source_share(F, h, t_step) < inside
     with pytest.raises(ValueError):
-        held_share(F, h, 0.0)
+        source_share(F, h, 0.0)
 
 
 def test_sigma_for_refuses_bad_input():
@@ -185,20 +199,19 @@ def test_read_params_refuses_missing_names_and_expressions(cases_dir):
         read_params(cases_dir / "noise_params.sp", ("nz_t",))
 
 
-def test_held_source_reads_rms_and_hold():
-    # A unit Gaussian held for 25 us, sampled four times a hold as the simulator does.
+def test_source_rms_refers_the_curve_to_its_knots():
+    # Unit Gaussian knots 40 us apart, the curve sampled 8 times a knot as the simulator does (at
+    # most the spacing): the rms read off the curve, over sqrt(3/4), is the knots' rms.
     rng = np.random.default_rng(7)
-    values = rng.normal(0.0, 1.0, 2000)
-    t = np.arange(8000) * 6.25e-6
-    v = np.repeat(values, 4)
-    h = held_source(t, v, 1e-3, 49e-3)
-    assert h.rms == pytest.approx(1.0, rel=0.05)
-    assert h.hold == pytest.approx(25e-6, rel=0.01)
+    knots = rng.normal(0.0, 1.0, 2001)
+    curve = raised_cosine(knots, 8)
+    t = np.arange(len(curve)) * 5e-6
+    assert source_rms(t, curve, 1e-3, 79e-3) == pytest.approx(1.0, rel=0.05)
 
 
-def test_held_source_refuses_a_silent_source():
+def test_source_rms_refuses_a_silent_source():
     t = np.linspace(0, 0.07, 1000)
     with pytest.raises(ValueError, match="no noise"):
-        held_source(t, np.zeros_like(t), 0.02, 0.07)
+        source_rms(t, np.zeros_like(t), 0.02, 0.07)
     with pytest.raises(ValueError, match="not inside"):
-        held_source(t, np.zeros_like(t), 0.02, 0.08)
+        source_rms(t, np.zeros_like(t), 0.02, 0.08)

@@ -14,40 +14,106 @@ IPH4 a4 0 0
 IPH5 a5 0 0
 IPH6 a6 0 0
 IPH7 a7 0 0
-* Unit Gaussian sources, four a channel (pedestal, C0, C1, C2 groups), and each channel's noise
-* current at A: sum of group sigma x unit source x its line / VDD.
-VNZp0 nzp0 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ00 nz00 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ10 nz10 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ20 nz20 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp1 nzp1 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ01 nz01 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ11 nz11 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ21 nz21 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp2 nzp2 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ02 nz02 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ12 nz12 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ22 nz22 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp3 nzp3 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ03 nz03 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ13 nz13 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ23 nz23 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp4 nzp4 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ04 nz04 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ14 nz14 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ24 nz24 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp5 nzp5 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ05 nz05 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ15 nz15 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ25 nz25 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp6 nzp6 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ06 nz06 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ16 nz16 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ26 nz26 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZp7 nzp7 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ07 nz07 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ17 nz17 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
-VNZ27 nz27 0 DC 0 TRRANDOM(2 {nz_t} {nz_td} 1 0)
+* Unit seeded sources, four a channel (pedestal, C0, C1, C2 groups; inc/noise_a.sp: Gaussian knots
+* nz_t apart, raised-cosine joins), and each channel's noise current at A: sum of group sigma x unit
+* source x its line / VDD. Each source draws its two hash constants from the run's seed; the second
+* .param line holds each draw (a random .param is drawn anew at each use in an expression).
+.param nz_rap0=aunif(15, 5) nz_rbp0=aunif(500, 500)
+.param nz_ap0={nz_rap0} nz_bp0={nz_rbp0}
+BVNZp0 nzp0 0 V = nz_v((time - nz_td)/nz_t, nz_ap0, nz_bp0)
+.param nz_ra00=aunif(15, 5) nz_rb00=aunif(500, 500)
+.param nz_a00={nz_ra00} nz_b00={nz_rb00}
+BVNZ00 nz00 0 V = nz_v((time - nz_td)/nz_t, nz_a00, nz_b00)
+.param nz_ra10=aunif(15, 5) nz_rb10=aunif(500, 500)
+.param nz_a10={nz_ra10} nz_b10={nz_rb10}
+BVNZ10 nz10 0 V = nz_v((time - nz_td)/nz_t, nz_a10, nz_b10)
+.param nz_ra20=aunif(15, 5) nz_rb20=aunif(500, 500)
+.param nz_a20={nz_ra20} nz_b20={nz_rb20}
+BVNZ20 nz20 0 V = nz_v((time - nz_td)/nz_t, nz_a20, nz_b20)
+.param nz_rap1=aunif(15, 5) nz_rbp1=aunif(500, 500)
+.param nz_ap1={nz_rap1} nz_bp1={nz_rbp1}
+BVNZp1 nzp1 0 V = nz_v((time - nz_td)/nz_t, nz_ap1, nz_bp1)
+.param nz_ra01=aunif(15, 5) nz_rb01=aunif(500, 500)
+.param nz_a01={nz_ra01} nz_b01={nz_rb01}
+BVNZ01 nz01 0 V = nz_v((time - nz_td)/nz_t, nz_a01, nz_b01)
+.param nz_ra11=aunif(15, 5) nz_rb11=aunif(500, 500)
+.param nz_a11={nz_ra11} nz_b11={nz_rb11}
+BVNZ11 nz11 0 V = nz_v((time - nz_td)/nz_t, nz_a11, nz_b11)
+.param nz_ra21=aunif(15, 5) nz_rb21=aunif(500, 500)
+.param nz_a21={nz_ra21} nz_b21={nz_rb21}
+BVNZ21 nz21 0 V = nz_v((time - nz_td)/nz_t, nz_a21, nz_b21)
+.param nz_rap2=aunif(15, 5) nz_rbp2=aunif(500, 500)
+.param nz_ap2={nz_rap2} nz_bp2={nz_rbp2}
+BVNZp2 nzp2 0 V = nz_v((time - nz_td)/nz_t, nz_ap2, nz_bp2)
+.param nz_ra02=aunif(15, 5) nz_rb02=aunif(500, 500)
+.param nz_a02={nz_ra02} nz_b02={nz_rb02}
+BVNZ02 nz02 0 V = nz_v((time - nz_td)/nz_t, nz_a02, nz_b02)
+.param nz_ra12=aunif(15, 5) nz_rb12=aunif(500, 500)
+.param nz_a12={nz_ra12} nz_b12={nz_rb12}
+BVNZ12 nz12 0 V = nz_v((time - nz_td)/nz_t, nz_a12, nz_b12)
+.param nz_ra22=aunif(15, 5) nz_rb22=aunif(500, 500)
+.param nz_a22={nz_ra22} nz_b22={nz_rb22}
+BVNZ22 nz22 0 V = nz_v((time - nz_td)/nz_t, nz_a22, nz_b22)
+.param nz_rap3=aunif(15, 5) nz_rbp3=aunif(500, 500)
+.param nz_ap3={nz_rap3} nz_bp3={nz_rbp3}
+BVNZp3 nzp3 0 V = nz_v((time - nz_td)/nz_t, nz_ap3, nz_bp3)
+.param nz_ra03=aunif(15, 5) nz_rb03=aunif(500, 500)
+.param nz_a03={nz_ra03} nz_b03={nz_rb03}
+BVNZ03 nz03 0 V = nz_v((time - nz_td)/nz_t, nz_a03, nz_b03)
+.param nz_ra13=aunif(15, 5) nz_rb13=aunif(500, 500)
+.param nz_a13={nz_ra13} nz_b13={nz_rb13}
+BVNZ13 nz13 0 V = nz_v((time - nz_td)/nz_t, nz_a13, nz_b13)
+.param nz_ra23=aunif(15, 5) nz_rb23=aunif(500, 500)
+.param nz_a23={nz_ra23} nz_b23={nz_rb23}
+BVNZ23 nz23 0 V = nz_v((time - nz_td)/nz_t, nz_a23, nz_b23)
+.param nz_rap4=aunif(15, 5) nz_rbp4=aunif(500, 500)
+.param nz_ap4={nz_rap4} nz_bp4={nz_rbp4}
+BVNZp4 nzp4 0 V = nz_v((time - nz_td)/nz_t, nz_ap4, nz_bp4)
+.param nz_ra04=aunif(15, 5) nz_rb04=aunif(500, 500)
+.param nz_a04={nz_ra04} nz_b04={nz_rb04}
+BVNZ04 nz04 0 V = nz_v((time - nz_td)/nz_t, nz_a04, nz_b04)
+.param nz_ra14=aunif(15, 5) nz_rb14=aunif(500, 500)
+.param nz_a14={nz_ra14} nz_b14={nz_rb14}
+BVNZ14 nz14 0 V = nz_v((time - nz_td)/nz_t, nz_a14, nz_b14)
+.param nz_ra24=aunif(15, 5) nz_rb24=aunif(500, 500)
+.param nz_a24={nz_ra24} nz_b24={nz_rb24}
+BVNZ24 nz24 0 V = nz_v((time - nz_td)/nz_t, nz_a24, nz_b24)
+.param nz_rap5=aunif(15, 5) nz_rbp5=aunif(500, 500)
+.param nz_ap5={nz_rap5} nz_bp5={nz_rbp5}
+BVNZp5 nzp5 0 V = nz_v((time - nz_td)/nz_t, nz_ap5, nz_bp5)
+.param nz_ra05=aunif(15, 5) nz_rb05=aunif(500, 500)
+.param nz_a05={nz_ra05} nz_b05={nz_rb05}
+BVNZ05 nz05 0 V = nz_v((time - nz_td)/nz_t, nz_a05, nz_b05)
+.param nz_ra15=aunif(15, 5) nz_rb15=aunif(500, 500)
+.param nz_a15={nz_ra15} nz_b15={nz_rb15}
+BVNZ15 nz15 0 V = nz_v((time - nz_td)/nz_t, nz_a15, nz_b15)
+.param nz_ra25=aunif(15, 5) nz_rb25=aunif(500, 500)
+.param nz_a25={nz_ra25} nz_b25={nz_rb25}
+BVNZ25 nz25 0 V = nz_v((time - nz_td)/nz_t, nz_a25, nz_b25)
+.param nz_rap6=aunif(15, 5) nz_rbp6=aunif(500, 500)
+.param nz_ap6={nz_rap6} nz_bp6={nz_rbp6}
+BVNZp6 nzp6 0 V = nz_v((time - nz_td)/nz_t, nz_ap6, nz_bp6)
+.param nz_ra06=aunif(15, 5) nz_rb06=aunif(500, 500)
+.param nz_a06={nz_ra06} nz_b06={nz_rb06}
+BVNZ06 nz06 0 V = nz_v((time - nz_td)/nz_t, nz_a06, nz_b06)
+.param nz_ra16=aunif(15, 5) nz_rb16=aunif(500, 500)
+.param nz_a16={nz_ra16} nz_b16={nz_rb16}
+BVNZ16 nz16 0 V = nz_v((time - nz_td)/nz_t, nz_a16, nz_b16)
+.param nz_ra26=aunif(15, 5) nz_rb26=aunif(500, 500)
+.param nz_a26={nz_ra26} nz_b26={nz_rb26}
+BVNZ26 nz26 0 V = nz_v((time - nz_td)/nz_t, nz_a26, nz_b26)
+.param nz_rap7=aunif(15, 5) nz_rbp7=aunif(500, 500)
+.param nz_ap7={nz_rap7} nz_bp7={nz_rbp7}
+BVNZp7 nzp7 0 V = nz_v((time - nz_td)/nz_t, nz_ap7, nz_bp7)
+.param nz_ra07=aunif(15, 5) nz_rb07=aunif(500, 500)
+.param nz_a07={nz_ra07} nz_b07={nz_rb07}
+BVNZ07 nz07 0 V = nz_v((time - nz_td)/nz_t, nz_a07, nz_b07)
+.param nz_ra17=aunif(15, 5) nz_rb17=aunif(500, 500)
+.param nz_a17={nz_ra17} nz_b17={nz_rb17}
+BVNZ17 nz17 0 V = nz_v((time - nz_td)/nz_t, nz_a17, nz_b17)
+.param nz_ra27=aunif(15, 5) nz_rb27=aunif(500, 500)
+.param nz_a27={nz_ra27} nz_b27={nz_rb27}
+BVNZ27 nz27 0 V = nz_v((time - nz_td)/nz_t, nz_a27, nz_b27)
 BNZ0 a0 0 I = {nz_s1/vdd}*(1.41421356*v(nzp0)*v(ped) + v(nz00)*v(c0_0) + 1.41421356*v(nz10)*v(c1_0) + 2*v(nz20)*v(c2_0))
 BNZ1 a1 0 I = {nz_s1/vdd}*(1.41421356*v(nzp1)*v(ped) + v(nz01)*v(c0_1) + 1.41421356*v(nz11)*v(c1_1) + 2*v(nz21)*v(c2_1))
 BNZ2 a2 0 I = {nz_s1/vdd}*(1.41421356*v(nzp2)*v(ped) + v(nz02)*v(c0_2) + 1.41421356*v(nz12)*v(c1_2) + 2*v(nz22)*v(c2_2))
@@ -91,7 +157,7 @@ set wr_vecnames
 save nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xk0.vbi xk1.vbi
 + xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
 + xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2 xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
-tran 20u 822m 0 100u
+tran 20u 822m 0 $&nz_tmax
 wrdata inject.dat nzp0 flag line a0 a1 a2 a3 a4 a5 a6 a7 xk0.vbi xk1.vbi
 + xk0.xch0.xc.d xk0.xch1.xc.d xk0.xch2.xc.d xk0.xch3.xc.d xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
 + xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2 xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2

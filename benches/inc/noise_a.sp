@@ -1,20 +1,30 @@
-* Seeded noise at node A: the constants the quiet and inject benches share (design review R10).
-* They come from the noise bench (benches/noise.sp) at the five corners, and that bench checks at
-* each corner that they cover what it measures (rows noise_cover_quiet, noise_cover_inject,
-* noise_step). Densities are one-sided; a source holds a Gaussian value for nz_step (trrandom type 2)
-* with sigma = sqrt(S / (2 nz_step)), whose density is S from DC to near 1 / (2 pi nz_step).
+* Seeded noise at node A: the constants and the source that the quiet and inject benches share
+* (design review R10). The constants come from the noise bench (benches/noise.sp) at the five corners,
+* and that bench checks at each corner that they cover what it measures (rows noise_cover_quiet,
+* noise_cover_inject, noise_step). Densities are one-sided.
 *
-* nz_step: the hold time, from the comparator's band (the transfer |H| from a current at A to V(D),
-*   -3 dB edges f_lo = 130 to 160 Hz and f_hi = 3.0 to 5.7 kHz over the corners and levels). A source
-*   held for T has the density S sinc^2(f T); over the band it delivers the share
-*   int sinc^2(f T) |H|^2 df / int |H|^2 df of S, which the noise bench prints and its row noise_step
-*   keeps at 0.9 or more. At 50 us (design review R10's longest step) the least share is 0.928
-*   (sf_cold, 1 to 10 nA); 1 / (2 pi f_hi) would be 27.7 us. The cover rows count the share in.
+* The source: Gaussian values at knots nz_t apart, joined by raised-cosine steps (the weight of the
+*   next knot rises as (1 - cos(pi u)) / 2 over the interval), a smooth seeded curve. The knots come
+*   from a hash of the knot's count and two constants a source draws from the run's seed (aunif), so
+*   each seed has its own noise and the same seed repeats it. Two uniform draws through a two-stage
+*   sine hash, then Box-Muller, make each knot's unit Gaussian value (tests/test_noise_source.py runs
+*   the sources in ngspice and checks their moments, whiteness and independence).
+*   Why not trrandom: a held source is a breakpoint at every step, where ngspice cuts its time step
+*   to a tenth and climbs back: about four time points a step, twice the run time of the same bench
+*   with this smooth source at a step of nz_t (failure notes: the column sign-off that timed out CI).
+*   Its density: the knots' sigma^2 through the kernel g(t) = (1 + cos(pi t / nz_t)) / 2, |t| < nz_t,
+*   is S(f) = 2 sigma^2 nz_t K(f nz_t), K(x) = (sinc(2x) / (1 - 4x^2))^2, K(0) = 1: sigma =
+*   sqrt(S / (2 nz_t)) gives the one-sided density S at low frequency. Its mean power over an interval
+*   is 3/4 of sigma^2 (at a knot 1, midway 1/2); the benches' posts refer the rms to the knots.
+*   A bench's time step must stay at or under nz_t (tran's maximum step), so that every knot is seen.
+* nz_step: the knot spacing, from the comparator's band (the transfer |H| from a current at A to V(D),
+*   -3 dB edges f_lo = 100 to 160 Hz and f_hi = 3.0 to 5.7 kHz over the corners and levels). The
+*   source delivers the share int K(f T) |H|^2 df / int |H|^2 df of S over the band, which the noise
+*   bench prints and its row noise_step keeps at 0.9 or more. At 40 us the least share is near 0.93
+*   (the held source of 50 us had 0.928 at sf_cold; this kernel at 50 us would give about 0.89).
 *   The deck that includes this sets nz_div: 1 in every row, 4 for the quarter-step check (R10).
-*   Each held step costs the simulator about four time points (it cuts its step to a tenth at every
-*   breakpoint), so the run time grows as 1 / nz_t.
 * nz_td: the sources start at 15 ms, 5 ms before the quiet bench judges FLAG (the band's lower edge,
-*   130 to 160 Hz, settles in about 1 ms) and 6 ms before the inject bench's first window.
+*   100 to 160 Hz, settles in about 1 ms) and 6 ms before the inject bench's first window.
 * The channel's own noise is the .noise runs' output density at D (the comparator's decision node)
 *   of all the channel's sources, referred to A through the band's transfer |H| and averaged over the
 *   band (its -3 dB edges f_lo to f_hi): S_own = int S_D df / int |H|^2 df.
@@ -28,11 +38,21 @@
 * Inject (dark; the injector's pedestal and code units carry I): S = 2qI nz_kinj for each unit group,
 *   switched with its current; no photon noise. nz_kinj holds the units' own noise and the channel's:
 *   measured 7.8 (pedestal) and 16.2 (pedestal and code 4) at tt, at most 18.1 over the corners.
-* The noise bench checks that these cover its figures through the held sources' share of the band.
-.param nz_step=50u
+* The noise bench checks that these cover its figures through the sources' share of the band.
+.param nz_step=40u
 .param nz_td=15m
 .param nz_k1=8
 .param nz_x=0.8
 .param nz_kinj=21
 .param nz_q=1.602176634e-19
 .param nz_t={nz_step/nz_div}
+* The source's functions. nz_v(x, a, b): the unit source at x = (time - nz_td) / nz_t knots, 0 before
+* the first knot and rising from 0 to the first value over the first interval; a, b: the source's
+* two seeded constants (a in 10 to 20, b in 0 to 1000). Arguments are bracketed in the bodies:
+* ngspice puts a .func's arguments and its body in as text.
+.func nz_fr(x) = ((x) - floor(x))
+.func nz_u(k, a, b, c) = (nz_fr(43758.5453*sin(6283.1853*nz_fr(43758.5453*sin((a)*(k) + (b))) + (c))))
+.func nz_g(k, a, b) = (sqrt(-2*ln(1e-12 + nz_u(k, a, b, 0.3)))*cos(6.283185307*nz_u(k, 1.61803*(a), 0.7071*(b) + 1.3, 2.1)))
+.func nz_w(x) = (0.5 - 0.5*cos(3.141592654*nz_fr(x)))
+.func nz_v(x, a, b) = ((x) < 0 ? 0 : (1 - nz_w(x))*((x) < 1 ? 0 : nz_g(floor(x), a, b)) + nz_w(x)*nz_g(floor(x) + 1, a, b))
+.csparam nz_tmax={nz_t}

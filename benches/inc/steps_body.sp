@@ -43,7 +43,9 @@ save a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d
 + xk1.xch0.xc.d xk1.xch1.xc.d xk1.xch2.xc.d xk1.xch3.xc.d
 + xk0.xch0.xc.o2 xk0.xch1.xc.o2 xk0.xch2.xc.o2 xk0.xch3.xc.o2
 + xk1.xch0.xc.o2 xk1.xch1.xc.o2 xk1.xch2.xc.o2 xk1.xch3.xc.o2
-tran 10u 220m 0 20u
+* at most 50 us between points: the flag comes 0.3 ms or more after a step and its pulse lasts about
+* 1 ms, and the error control cuts the steps finer at every edge (20 us cost twice the run time)
+tran 10u 220m 0 50u
 set wr_singlescale
 set wr_vecnames
 wrdata steps.dat a0 a1 a2 a3 a4 a5 a6 a7 line flag n2g n2d

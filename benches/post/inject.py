@@ -16,10 +16,10 @@
   d_peak_v, o2_peak_v, line_min_v, flag_width_ms
                 per channel, in its code-1 window (the weakest code): the peak of V(D), the peak of
                 the second inverter's output, the least LINE and the FLAG width (design review R2)
-  noise_unit_rms, noise_hold_us
-                the rms and hold time of channel 0's pedestal noise source (v(nzp0)) from the first
-                window to the end (design review R10: the seeded noise is there; rms 0.9 to 1.1); a
-                source that never changes stops the script
+  noise_unit_rms
+                the rms of channel 0's pedestal noise source (v(nzp0)) from the first window to the
+                end, referred to its knots (design review R10: the seeded noise is there; 0.9 to
+                1.1); a source that never moves stops the script
 Usage: python3 benches/post/inject.py   (reads inject.dat and stim.txt in $SIGNOFF_DIR)
 """
 
@@ -27,7 +27,7 @@ import numpy as np
 
 from common import CHANNELS, channel_path, emit, read_numbers, read_wrdata, run_dir
 from meas.figures import flag_width
-from meas.noise import held_source
+from meas.noise import source_rms
 
 T0 = 21e-3  # s, first window
 PITCH = 100e-3  # s, four windows a channel
@@ -78,11 +78,10 @@ def main():
         emit("flag_width_ms", flag_width(t[span], flag[span], vdd, code1 + REST).value * 1e3)
     emit("misses", misses)
     try:
-        held = held_source(t, w["nzp0"], T0, T0 + CHANNELS * PITCH)
+        rms = source_rms(t, w["nzp0"], T0, T0 + CHANNELS * PITCH)
     except ValueError as err:
         raise SystemExit(f"inject.dat: {err}") from None
-    emit("noise_unit_rms", held.rms)
-    emit("noise_hold_us", held.hold * 1e6)
+    emit("noise_unit_rms", rms)
 
 
 if __name__ == "__main__":

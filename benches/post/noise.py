@@ -14,15 +14,15 @@ gives their density at A, S_A = inoise^2 (the output noise at A referred back).
   k_inj         per inject case (dark; pedestal 100 pA, code 4 300 pA): S_eq / 2qI_inj, where the
                 injector's units carry the current and their noise is part of S_D
   d_rms_mv      per case: V(D)'s rms noise from the channel's own sources, 1 Hz to 10 MHz
-  held_share    per case: the share of its density that a source held for nz_step delivers through the
-                band, int sinc^2(f nz_step) |H|^2 df / B_H
+  source_share  per case: the share of its density that the benches' seeded source (knots nz_step
+                apart, raised-cosine joins) delivers through the band, int K(f nz_step) |H|^2 df / B_H
   t_step_us     for the record: 1 / (2 pi f_hi) at the widest case of this corner
 The constants that benches/quiet.sp and benches/inject.sp use (benches/inc/noise_a.sp) are checked
 against these: the benches must inject at least what was measured, through the band, with a step
 that keeps most of the band:
-  cover_quiet   least held_share (1 + nz_k1 (I / 100 pA)^nz_x) / (1 + k_ch) over the quiet cases (at least 1)
-  cover_inject  least held_share nz_kinj / k_inj over the inject cases (at least 1)
-  held_share_min  the least held_share over the cases (at least 0.9)
+  cover_quiet   least source_share (1 + nz_k1 (I / 100 pA)^nz_x) / (1 + k_ch) over the quiet cases (at least 1)
+  cover_inject  least source_share nz_kinj / k_inj over the inject cases (at least 1)
+  source_share_min  the least source_share over the cases (at least 0.9)
 Usage: python3 benches/post/noise.py   (reads noise_d1.dat .. noise_a6.dat in $SIGNOFF_DIR)
 """
 
@@ -31,7 +31,7 @@ import math
 import numpy as np
 
 from common import ROOT, emit, read_wrdata, run_dir
-from meas.noise import band, held_share, read_params, shot, step_for_band, white_equivalent
+from meas.noise import band, read_params, shot, source_share, step_for_band, white_equivalent
 
 QUIET = (100e-12, 1e-9, 5e-9, 10e-9)  # A, photocurrent of cases 1 to 4
 INJECT = (100e-12, 300e-12)  # A, injected current of cases 5 and 6 (pedestal; pedestal + code 4)
@@ -52,12 +52,12 @@ def case(folder, n, t_step):
     s_eq = white_equivalent(f, h, s_out=s_d, within=within)
     s_eq_a = white_equivalent(f, h, s_in=s_a, within=within)
     d_rms = math.sqrt(float(np.sum((s_d[1:] + s_d[:-1]) * np.diff(f)) / 2))
-    return edges, s_eq, s_eq_a, d_rms, held_share(f, h, t_step, within)
+    return edges, s_eq, s_eq_a, d_rms, source_share(f, h, t_step, within)
 
 
 def emit_case(folder, n, i, t_step, k_name):
     """Print one .noise case's figures (its noise over 2qI of current i under k_name); return its
-    upper band edge, that ratio and the held source's share."""
+    upper band edge, that ratio and the seeded source's share."""
     edges, s_eq, s_eq_a, d_rms, share = case(folder, n, t_step)
     k = s_eq / shot(i)
     emit("f_hi_khz", edges.f_hi / 1e3)
@@ -65,7 +65,7 @@ def emit_case(folder, n, i, t_step, k_name):
     emit(k_name, k)
     emit("k_a", s_eq_a / shot(i))
     emit("d_rms_mv", d_rms * 1e3)
-    emit("held_share", share)
+    emit("source_share", share)
     return edges.f_hi, k, share
 
 
@@ -90,7 +90,7 @@ def main():
     emit("t_step_us", t_step * 1e6)
     emit("cover_quiet", cover_quiet)
     emit("cover_inject", cover_inject)
-    emit("held_share_min", min(shares))
+    emit("source_share_min", min(shares))
 
 
 if __name__ == "__main__":

@@ -2,16 +2,16 @@
 
   false_flags   runs (of five) with FLAG above VDD/2 at any sample from 20 ms to 70 ms (row quiet)
   line_min_v    least LINE in that window, per run (how close a run came to a flag)
-  noise_unit_rms, noise_hold_us
-                per run: the rms and hold time of channel 0's unit noise source (v(nz0)) in that
-                window (design review R10: the seeded noise is there; rms 0.9 to 1.1); a source that
-                never changes stops the script
+  noise_unit_rms
+                per run: the rms of channel 0's unit noise source (v(nz0)) in that window, referred
+                to its knots (design review R10: the seeded noise is there; 0.9 to 1.1); a source
+                that never moves stops the script
 Usage: python3 benches/post/quiet.py   (reads quiet1.dat .. quiet5.dat and stim.txt in $SIGNOFF_DIR)
 """
 
 from common import emit, read_numbers, read_wrdata, run_dir
 from meas.figures import false_flag
-from meas.noise import held_source
+from meas.noise import source_rms
 
 RUNS = ("100 pA", "1 nA", "10 nA", "ramp from 100 pA", "ramp from 5 nA")
 T0, T1 = 20e-3, 70e-3
@@ -28,11 +28,10 @@ def main():
         window = (t >= T0) & (t <= T1)
         emit("line_min_v", float(line[window].min()))
         try:
-            held = held_source(t, w["nz0"], T0, T1)
+            rms = source_rms(t, w["nz0"], T0, T1)
         except ValueError as err:
             raise SystemExit(f"quiet{n}.dat: {err}") from None
-        emit("noise_unit_rms", held.rms)
-        emit("noise_hold_us", held.hold * 1e6)
+        emit("noise_unit_rms", rms)
     emit("false_flags", count)
 
 

@@ -219,3 +219,21 @@ Runs named "scratch" were development runs in a helper's work folder; their file
 43. **The whole-band equivalence of the noise was wrong**: at 10 nA a 25 us hold delivered only 52%
     of the all-frequency noise power. Fix: the densities are integrated over the comparator's band
     (f_lo to f_hi of the transfer from A to D) only.
+
+### CI time (issue 6)
+
+44. **CI timed out in the column sign-off** (the last landing attempt of issue 6: the core sign-off
+    passed, the column's had not ended at 120 minutes). Cause: the extracted column costs about
+    25 ms a time point (850 transistors, about four Newton iterations a point), and the held noise
+    sources made a breakpoint every 50 us, where ngspice cuts its step to a tenth: about four points
+    a hold. The inject bench took 356 s for its first 222 ms (about 22 minutes a seed of 822 ms, one
+    of 11 runs), where the same span with no noise took 158 s and with a smooth source 188 s (tt,
+    one core each, this machine, scratch runs). Fix: the seeded source is a smooth curve through
+    Gaussian knots (raised-cosine joins, knots 40 us apart, so its share of the comparator's band
+    stays above 0.9: 0.932 at sf_cold, the noise bench's targeted run), with no breakpoints; the
+    step, weak and ratio benches step at most 50 us (20 us before). The quiet bench at tt then took
+    6 minutes on a loaded machine, against 23 at ff_hot before.
+45. **A random .param is drawn anew at every use.** `.param a=aunif(15, 5)` used twice in one
+    B-source expression gave two values, and the hash's `x - floor(x)` went negative. Fix: a second
+    .param holds the draw (`.param nz_a0={nz_ra0}`). Also, a .func's arguments and body go in as
+    text: every argument and body is bracketed.
