@@ -39,7 +39,8 @@ VC22 c2_2 0 0
 VC03 c0_3 0 0
 VC13 c1_3 0 0
 VC23 c2_3 0 0
-.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+* KLU: the sparse solver that factors this column about twice as fast as ngspice's default
+.option klu gmin=1e-14 abstol=1e-14 reltol=1e-4
 .csparam vdd_set={vdd}
 .control
 set num_threads=1

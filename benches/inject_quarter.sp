@@ -11,11 +11,11 @@ LECTO inject bench: the test-mode code waveform, one channel at a time, in the d
 * Seeded noise at every node A (design review R10, constants in inc/noise_a.sp). In the dark there is
 * no photon noise: the injected currents are transistor currents, and their noise is the units' own
 * channel noise, which the noise bench's .noise runs hold together with the channel's (nz_kinj, from
-* the pedestal alone and with code 4). Each unit group (pedestal 2 units, C0 1, C1 2, C2 4 units of
-* 50 pA) gets its own unit source (Gaussian knots nz_t apart, raised-cosine joins, seeded by the
-* run's seed; the time step stays at or under nz_t), scaled
-* to the one-sided density S = 2q I_group nz_kinj (sigma = sqrt(S / (2 nz_t))) and switched with
-* its line, as the group's current is: where a group's current goes to VDD, so does its noise.
+* the pedestal alone and with code 4). Each channel gets one unit source (Gaussian knots nz_t apart,
+* Catmull-Rom joins, seeded by the run's seed; the time step stays at or under nz_t), scaled to the
+* one-sided density S = 2q I_on nz_kinj of the current I_on its injector steers to A (sigma =
+* sqrt(S / (2 nz_t))): the unit groups' independent noises add to one Gaussian, and where a group's
+* current goes to VDD, so does its noise.
 * Code line k, bit b rises at 21 ms + k x 100 ms + window x 25 ms + 10 ms (1 ns edges) for 15 ms.
 * Design review R10's quarter-step check, run once: the same bench with the seeded noise's knots a
 * quarter as far apart (nz_div = 4), which must give the same verdict. Run it with

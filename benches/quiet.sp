@@ -4,7 +4,7 @@ LECTO quiet bench: static pedestals and slow ramps raise no flag
 * (doubling over 1 s). A run counts as a false flag if FLAG is above VDD/2 at any sample from
 * 20 ms (settling) to 70 ms. benches/post/quiet.py counts the runs.
 * Seeded noise at every node A (design review R10, constants and source in inc/noise_a.sp): a current
-* from A through Gaussian knots nz_t apart with raised-cosine joins, from 15 ms on (seeded by the
+* from A through Gaussian knots nz_t apart with Catmull-Rom joins, from 15 ms on (seeded by the
 * run's seed; the time step stays at or under nz_t), of one-sided
 * density S = 2qI (1 + nz_k1 (I / 100 pA)^nz_x): the photon shot noise of the run's photocurrent I (its
 * largest value, at the end of a ramp) and the channel's own noise from the noise bench;

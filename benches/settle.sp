@@ -27,7 +27,8 @@ CWA4 a4 0 {cwire}
 CWA5 a5 0 {cwire}
 CWA6 a6 0 {cwire}
 CWA7 a7 0 {cwire}
-.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+* KLU: the sparse solver that factors this column about twice as fast as ngspice's default
+.option klu gmin=1e-14 abstol=1e-14 reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale

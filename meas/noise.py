@@ -11,13 +11,13 @@ density at A that gives the output power P of the channel's own sources is S_eq 
 same weighting of a density S_A(f) at A gives S_eq = integral S_A |H|^2 df / B_H.
 
 The benches' seeded source (benches/inc/noise_a.sp) joins Gaussian knots of variance sigma^2, T
-apart, with raised-cosine steps: it is the knots through the kernel g(t) = (1 + cos(pi t / T)) / 2
-for |t| < T, whose transform is T sinc(2 f T) / (1 - 4 f^2 T^2). Its mean two-sided density is
-sigma^2 T K(f T) with K(x) = (sinc(2x) / (1 - 4x^2))^2 and K(0) = 1, so the one-sided density near
-DC is 2 sigma^2 T: sigma = sqrt(S / (2 T)). K is 0.72 at f = 1 / (4 T). Its mean power is 3/4 of
-sigma^2 (1 at a knot, 1/2 midway), so an rms read off the curve is referred to the knots by
-dividing by sqrt(3/4). A held source (trrandom) would have sinc^2(f T) in place of K, which is
-flatter, but each held step costs the simulator about four time points.
+apart, with a Catmull-Rom cubic: it is the knots through the Catmull-Rom kernel (four knots wide),
+whose transform over T is G(x) = sinc^2(x) (3 sinc^2(x) - 2 sinc(2x)) at x = f T. Its mean
+two-sided density is sigma^2 T K(f T) with K = G^2 and K(0) = 1, so the one-sided density near DC
+is 2 sigma^2 T: sigma = sqrt(S / (2 T)). K is 0.88 at f = 1 / (4 T). Its mean power is 57/70 of
+sigma^2 (1 at a knot, less between), so an rms read off the curve is referred to the knots by
+dividing by sqrt(57/70). A held source (trrandom) would have sinc^2(f T) in place of K, but each
+held step costs the simulator about four time points.
 
 No function returns NaN: data that cannot give a figure raise ValueError.
 """
@@ -141,13 +141,11 @@ def step_for_band(f_hi):
 
 
 def kernel_power(x):
-    """K(x) = (sinc(2x) / (1 - 4x^2))^2 at x = f T: the seeded source's density over its DC value."""
+    """K(x) = G(x)^2, G(x) = sinc^2(x) (3 sinc^2(x) - 2 sinc(2x)) at x = f T: the seeded source's
+    density over its DC value (the Catmull-Rom kernel's transform)."""
     x = np.asarray(x, dtype=float)
-    u = 2 * x
-    near = np.abs(1 - u * u) < 1e-9
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = np.where(near, 0.5, np.sinc(u) / np.where(near, 1.0, 1 - u * u))
-    return k**2
+    s = np.sinc(x)
+    return (s * s * (3 * s * s - 2 * np.sinc(2 * x))) ** 2
 
 
 def source_share(f, h, t_step, within=None):
@@ -170,13 +168,14 @@ def sigma_for(density, t_step):
     return math.sqrt(density / (2 * t_step))
 
 
-# Mean power of the raised-cosine join over an interval, for unit knots: int (1-w)^2 + w^2 du, w = (1 - cos pi u) / 2.
-JOIN_POWER = 0.75
+# Mean power of the Catmull-Rom curve for unit knots: the mean over an interval of the sum of its four
+# weights squared.
+JOIN_POWER = 57 / 70
 
 
 def source_rms(t, v, t0, t1):
     """The rms of the seeded source's knots from its curve between t0 and t1: the time-weighted
-    rms of the curve over sqrt(3/4). A source that never moves raises ValueError: a silent noise
+    rms of the curve over sqrt(57/70). A source that never moves raises ValueError: a silent noise
     source must not pass as a quiet run."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)

@@ -121,20 +121,30 @@ def test_step_for_band():
         step_for_band(0.0)
 
 
-def raised_cosine(knots, per):
-    """The benches' seeded curve (benches/inc/noise_a.sp): knots joined by (1 - cos pi u) / 2 steps,
-    per samples a knot interval."""
-    u = np.arange(per) / per
-    w = 0.5 - 0.5 * np.cos(np.pi * u)
-    return ((1 - w)[None, :] * knots[:-1, None] + w[None, :] * knots[1:, None]).ravel()
+def catmull_rom(knots, per):
+    """The benches' seeded curve (benches/inc/noise_a.sp): knots joined by a Catmull-Rom cubic, per
+    samples a knot interval (between the second and the last but one knot)."""
+    f = np.arange(per) / per
+    w = 0.5 * np.array([-f**3 + 2 * f**2 - f, 3 * f**3 - 5 * f**2 + 2, -3 * f**3 + 4 * f**2 + f, f**3 - f**2])
+    n = len(knots) - 3
+    stack = np.stack([knots[j : j + n] for j in range(4)])  # knots k-1, k, k+1, k+2 of interval k
+    return np.einsum("jk,jf->kf", stack, w).ravel()
 
 
 def test_kernel_power():
     assert kernel_power(0.0) == pytest.approx(1.0)
-    assert kernel_power(0.5) == pytest.approx(0.25)  # the removable point 1 - 4x^2 = 0
-    assert kernel_power(0.25) == pytest.approx((np.sinc(0.5) / 0.75) ** 2)
-    x = np.linspace(0, 0.5, 51)
+    assert kernel_power(1.0) == pytest.approx(0.0, abs=1e-12)
+    s = np.sinc(0.25)
+    assert kernel_power(0.25) == pytest.approx((s * s * (3 * s * s - 2 * np.sinc(0.5))) ** 2)
+    x = np.linspace(0, 0.9, 91)
     assert np.all(np.diff(kernel_power(x)) < 0)
+    # the transform of the kernel itself, summed numerically
+    u = np.linspace(-2, 2, 40001)
+    a = np.abs(u)
+    k = np.where(a <= 1, 1.5 * a**3 - 2.5 * a**2 + 1, np.where(a < 2, -0.5 * a**3 + 2.5 * a**2 - 4 * a + 2, 0.0))
+    for x in (0.1, 0.25, 0.4):
+        g = np.sum(k * np.cos(2 * np.pi * x * u)) * (u[1] - u[0])
+        assert kernel_power(x) == pytest.approx(g * g, rel=1e-4)
 
 
 def test_seeded_curve_has_the_density_it_was_sized_for():
@@ -142,11 +152,11 @@ def test_seeded_curve_has_the_density_it_was_sized_for():
     # one-sided density is S near DC and S K(1/4) at f = 1 / (4 T). Welch's method on 2^17 knots
     # sampled 8 times each, fixed seed.
     s = 2 * CHARGE * 100e-12 * 9
-    t_step = 40e-6
+    t_step = 60e-6
     sig = sigma_for(s, t_step)
     assert sig == pytest.approx(math.sqrt(s / (2 * t_step)))
     rng = np.random.default_rng(12345)
-    curve = raised_cosine(rng.normal(0.0, sig, 2**17), 8)
+    curve = catmull_rom(rng.normal(0.0, sig, 2**17), 8)
     f, p = signal.welch(curve, fs=8 / t_step, nperseg=2**14)
     low = (f > 0) & (f < 0.05 / t_step)
     assert np.mean(p[low]) == pytest.approx(s, rel=0.05)
@@ -200,13 +210,13 @@ def test_read_params_refuses_missing_names_and_expressions(cases_dir):
 
 
 def test_source_rms_refers_the_curve_to_its_knots():
-    # Unit Gaussian knots 40 us apart, the curve sampled 8 times a knot as the simulator does (at
-    # most the spacing): the rms read off the curve, over sqrt(3/4), is the knots' rms.
+    # Unit Gaussian knots 60 us apart, the curve sampled 8 times a knot as the simulator does (at
+    # most the spacing): the rms read off the curve, over sqrt(57/70), is the knots' rms.
     rng = np.random.default_rng(7)
     knots = rng.normal(0.0, 1.0, 2001)
-    curve = raised_cosine(knots, 8)
-    t = np.arange(len(curve)) * 5e-6
-    assert source_rms(t, curve, 1e-3, 79e-3) == pytest.approx(1.0, rel=0.05)
+    curve = catmull_rom(knots, 8)
+    t = np.arange(len(curve)) * 7.5e-6
+    assert source_rms(t, curve, 1e-3, 119e-3) == pytest.approx(1.0, rel=0.05)
 
 
 def test_source_rms_refuses_a_silent_source():

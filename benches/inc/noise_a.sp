@@ -3,25 +3,28 @@
 * and that bench checks at each corner that they cover what it measures (rows noise_cover_quiet,
 * noise_cover_inject, noise_step). Densities are one-sided.
 *
-* The source: Gaussian values at knots nz_t apart, joined by raised-cosine steps (the weight of the
-*   next knot rises as (1 - cos(pi u)) / 2 over the interval), a smooth seeded curve. The knots come
+* The source: Gaussian values at knots nz_t apart, joined by a Catmull-Rom cubic (each point weighs
+*   the four nearest knots; the curve passes through every knot with a continuous slope), a smooth
+*   seeded curve. The knots come
 *   from a hash of the knot's count and two constants a source draws from the run's seed (aunif), so
-*   each seed has its own noise and the same seed repeats it. Two uniform draws through a two-stage
-*   sine hash, then Box-Muller, make each knot's unit Gaussian value (tests/test_noise_source.py runs
+*   each seed has its own noise and the same seed repeats it. A two-stage sine hash of the knot's
+*   count gives two phases; acos(cos(2 pi y)) / pi turns one into a uniform draw (no floor, so no
+*   term is written twice), and Box-Muller makes the knot's unit Gaussian value from the pair (tests/test_noise_source.py runs
 *   the sources in ngspice and checks their moments, whiteness and independence).
 *   Why not trrandom: a held source is a breakpoint at every step, where ngspice cuts its time step
 *   to a tenth and climbs back: about four time points a step, twice the run time of the same bench
 *   with this smooth source at a step of nz_t (failure notes: the column sign-off that timed out CI).
-*   Its density: the knots' sigma^2 through the kernel g(t) = (1 + cos(pi t / nz_t)) / 2, |t| < nz_t,
-*   is S(f) = 2 sigma^2 nz_t K(f nz_t), K(x) = (sinc(2x) / (1 - 4x^2))^2, K(0) = 1: sigma =
-*   sqrt(S / (2 nz_t)) gives the one-sided density S at low frequency. Its mean power over an interval
-*   is 3/4 of sigma^2 (at a knot 1, midway 1/2); the benches' posts refer the rms to the knots.
+*   Its density: the knots' sigma^2 through the Catmull-Rom kernel, whose transform over nz_t is
+*   G(x) = sinc^2(x) (3 sinc^2(x) - 2 sinc(2x)) at x = f nz_t, is S(f) = 2 sigma^2 nz_t K(f nz_t) with
+*   K = G^2, K(0) = 1: sigma = sqrt(S / (2 nz_t)) gives the one-sided density S at low frequency. Its
+*   mean power is 57/70 of sigma^2 (1 at a knot, less between); the posts refer the rms to the knots.
 *   A bench's time step must stay at or under nz_t (tran's maximum step), so that every knot is seen.
 * nz_step: the knot spacing, from the comparator's band (the transfer |H| from a current at A to V(D),
 *   -3 dB edges f_lo = 100 to 160 Hz and f_hi = 3.0 to 5.7 kHz over the corners and levels). The
 *   source delivers the share int K(f T) |H|^2 df / int |H|^2 df of S over the band, which the noise
-*   bench prints and its row noise_step keeps at 0.9 or more. At 40 us the least share is near 0.93
-*   (the held source of 50 us had 0.928 at sf_cold; this kernel at 50 us would give about 0.89).
+*   bench prints and its row noise_step keeps at 0.9 or more. At 60 us the least share is 0.944 at
+*   sf_cold (the noise bench's spectra of that corner; 0.908 at 70 us). Raised-cosine joins needed
+*   40 us for 0.93 (0.897 at 50 us), and every knot costs the simulator a time point or more.
 *   The deck that includes this sets nz_div: 1 in every row, 4 for the quarter-step check (R10).
 * nz_td: the sources start at 15 ms, 5 ms before the quiet bench judges FLAG (the band's lower edge,
 *   100 to 160 Hz, settles in about 1 ms) and 6 ms before the inject bench's first window.
@@ -39,20 +42,20 @@
 *   switched with its current; no photon noise. nz_kinj holds the units' own noise and the channel's:
 *   measured 7.8 (pedestal) and 16.2 (pedestal and code 4) at tt, at most 18.1 over the corners.
 * The noise bench checks that these cover its figures through the sources' share of the band.
-.param nz_step=40u
+.param nz_step=60u
 .param nz_td=15m
 .param nz_k1=8
 .param nz_x=0.8
 .param nz_kinj=21
 .param nz_q=1.602176634e-19
 .param nz_t={nz_step/nz_div}
-* The source's functions. nz_v(x, a, b): the unit source at x = (time - nz_td) / nz_t knots, 0 before
-* the first knot and rising from 0 to the first value over the first interval; a, b: the source's
-* two seeded constants (a in 10 to 20, b in 0 to 1000). Arguments are bracketed in the bodies:
-* ngspice puts a .func's arguments and its body in as text.
+* The source's functions. nz_v(x, a, b): the unit source at x = (time - nz_td) / nz_t knots: knots
+* 0 and before hold 0, so it rises from 0 over the first intervals; a, b: the source's two seeded
+* constants (a in 10 to 20, b in 0 to 1000). Arguments are bracketed in the bodies: ngspice puts a
+* .func's arguments and its body in as text.
 .func nz_fr(x) = ((x) - floor(x))
-.func nz_u(k, a, b, c) = (nz_fr(43758.5453*sin(6283.1853*nz_fr(43758.5453*sin((a)*(k) + (b))) + (c))))
-.func nz_g(k, a, b) = (sqrt(-2*ln(1e-12 + nz_u(k, a, b, 0.3)))*cos(6.283185307*nz_u(k, 1.61803*(a), 0.7071*(b) + 1.3, 2.1)))
-.func nz_w(x) = (0.5 - 0.5*cos(3.141592654*nz_fr(x)))
-.func nz_v(x, a, b) = ((x) < 0 ? 0 : (1 - nz_w(x))*((x) < 1 ? 0 : nz_g(floor(x), a, b)) + nz_w(x)*nz_g(floor(x) + 1, a, b))
+.func nz_y(k, a, b) = (43758.5453*sin((a)*(k) + (b)))
+.func nz_g(k, a, b) = ((k) < 1 ? 0 : sqrt(-2*ln(1e-12 + acos(cos(6.283185307*43758.5453*sin(6283.1853*nz_y(k, a, b) + 0.3)))/3.141592654))*cos(6.283185307*43758.5453*sin(6283.1853*1.61803*nz_y(k, a, b) + 2.1)))
+.func nz_cr(f, k, a, b) = (0.5*((f)*(-1 + (f)*(2 - (f)))*nz_g((k) - 1, a, b) + (2 + (f)*(f)*(3*(f) - 5))*nz_g(k, a, b) + (f)*(1 + (f)*(4 - 3*(f)))*nz_g((k) + 1, a, b) + (f)*(f)*((f) - 1)*nz_g((k) + 2, a, b)))
+.func nz_v(x, a, b) = ((x) < 0 ? 0 : nz_cr(nz_fr(x), floor(x), a, b))
 .csparam nz_tmax={nz_t}

@@ -16,7 +16,7 @@ IPH4 a4 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
 IPH5 a5 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
 IPH6 a6 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
 IPH7 a7 0 PWL(0 {ilev} 70m {ilev*(1+0.07*ramp)})
-* Noise: a unit seeded source (inc/noise_a.sp: Gaussian knots nz_t apart, raised-cosine joins) as a
+* Noise: a unit seeded source (inc/noise_a.sp: Gaussian knots nz_t apart, Catmull-Rom joins) as a
 * voltage, turned into sigma x v(nz_k) amperes from A_k. Each source draws its two hash constants
 * from the run's seed; the second .param line holds each draw (a random .param is drawn anew at each
 * use in an expression).
@@ -52,7 +52,8 @@ GNZ6 a6 0 nz6 0 {nz_sig}
 .param nz_a7={nz_ra7} nz_b7={nz_rb7}
 BVNZ7 nz7 0 V = nz_v((time - nz_td)/nz_t, nz_a7, nz_b7)
 GNZ7 a7 0 nz7 0 {nz_sig}
-.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+* KLU: the sparse solver that factors this column about twice as fast as ngspice's default
+.option klu gmin=1e-14 abstol=1e-14 reltol=1e-4
 .csparam vdd_set={vdd}
 .control
 set num_threads=1

@@ -30,7 +30,8 @@ XN2 n2d n2g vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16
 IN2 n2d 0 PWL(0 {i0} 20m {i0} 20.001m {i0+istep})
 BN2 n2g 0 V = V(vdd) - max(0, min(1.2, 100 * (V(a0) - V(n2d))))
 CN2 n2d 0 10p
-.option gmin=1e-14 abstol=1e-14 reltol=1e-4
+* KLU: the sparse solver that factors this column about twice as fast as ngspice's default
+.option klu gmin=1e-14 abstol=1e-14 reltol=1e-4
 .csparam i0={i0}
 .csparam istep={istep}
 .csparam vdd_set={vdd}

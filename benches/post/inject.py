@@ -17,7 +17,7 @@
                 per channel, in its code-1 window (the weakest code): the peak of V(D), the peak of
                 the second inverter's output, the least LINE and the FLAG width (design review R2)
   noise_unit_rms
-                the rms of channel 0's pedestal noise source (v(nzp0)) from the first window to the
+                the rms of channel 0's unit noise source (v(nz0)) from the first window to the
                 end, referred to its knots (design review R10: the seeded noise is there; 0.9 to
                 1.1); a source that never moves stops the script
 Usage: python3 benches/post/inject.py   (reads inject.dat and stim.txt in $SIGNOFF_DIR)
@@ -78,7 +78,7 @@ def main():
         emit("flag_width_ms", flag_width(t[span], flag[span], vdd, code1 + REST).value * 1e3)
     emit("misses", misses)
     try:
-        rms = source_rms(t, w["nzp0"], T0, T0 + CHANNELS * PITCH)
+        rms = source_rms(t, w["nz0"], T0, T0 + CHANNELS * PITCH)
     except ValueError as err:
         raise SystemExit(f"inject.dat: {err}") from None
     emit("noise_unit_rms", rms)

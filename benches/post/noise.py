@@ -15,7 +15,7 @@ gives their density at A, S_A = inoise^2 (the output noise at A referred back).
                 injector's units carry the current and their noise is part of S_D
   d_rms_mv      per case: V(D)'s rms noise from the channel's own sources, 1 Hz to 10 MHz
   source_share  per case: the share of its density that the benches' seeded source (knots nz_step
-                apart, raised-cosine joins) delivers through the band, int K(f nz_step) |H|^2 df / B_H
+                apart, Catmull-Rom joins) delivers through the band, int K(f nz_step) |H|^2 df / B_H
   t_step_us     for the record: 1 / (2 pi f_hi) at the widest case of this corner
 The constants that benches/quiet.sp and benches/inject.sp use (benches/inc/noise_a.sp) are checked
 against these: the benches must inject at least what was measured, through the band, with a step

@@ -8,7 +8,7 @@ Usage: python3 benches/post/tol.py   (reads tol1.dat and tol2.dat in $SIGNOFF_DI
 from common import emit, read_wrdata, run_dir
 from meas.figures import rise_time
 
-T_STEP = 10e-3
+T_STEP = 2e-3
 
 
 def t_r(path):

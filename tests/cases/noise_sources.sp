@@ -25,9 +25,9 @@ R3 n3 0 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* a twentieth of a knot between points, so that the knots can be read off the curve (flat there)
-let tmax = knot / 20
-tran $&tmax 415.04m 0 $&tmax
+* a tenth of a knot between points, so that the knots can be read off the curve
+let tmax = knot / 10
+tran $&tmax 615.1m 0 $&tmax
 wrdata sources.dat n0 n1 n2 n3
 echo "knot = $&knot"
 echo "start = $&start"

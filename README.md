@@ -8,11 +8,13 @@ channel pulls one wired-OR line low, which a Schmitt trigger makes the column's 
 50 pA step on a 100 pA pedestal, and a production tester checks it in the dark through a built-in
 test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 
-This is the second issue's state: corners, mismatch and noise closed on the schematic, then the
-four-channel core drawn (layout/core.py, klayout.db), DRC and LVS clean, extracted in Magic, and every
-row of the column simulated with both cores extracted (the pull-up and the Schmitt trigger stay
-schematics). The model, the self-test sequencer and the datasheet come next (signoff/pending lists
-every row, cell and fault not met or not built yet).
+This is the state of the second issue (the core drawn and extracted, corners, mismatch and noise
+closed), not finished: the four-channel core is drawn (layout/core.py, klayout.db), DRC and LVS clean
+and extracted in Magic, and every row of the column runs with both cores extracted (the pull-up and
+the Schmitt trigger stay schematics). Three locked rows are missed on the extracted core and are on
+the pending list with their figures: the injector's code 1 at the mismatch seeds, the 1.2 nA step's
+undershoots, and (a project row) VBI's kick at code edges. The model, the self-test sequencer and the
+datasheet come next. signoff/pending lists every row, cell and fault not met or not built yet.
 
 ## Block diagram
 
@@ -59,88 +61,94 @@ built by `make layout` (also in CI) and never committed.
 
 ## Results
 
-Runs of 2026-12-21, on the extracted core (both cores of the column extracted by Magic, capacitance
-only; the pull-up and the Schmitt trigger schematic), at the five locked corners (tt 1.8 V 27 C;
-ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C):
+Figures from **CI run 1**: `.ci/run` on a clean clone of commit 0a295a0 (2026-12-21), with a
+read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run signoff/lecto_core.toml`
+(DRC, LVS, pex and the core bench on the drawn core) and `signoff run signoff/lecto.toml` (every row
+of the column with both cores extracted, at the five locked corners: tt 1.8 V 27 C; ss_cold and
+sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C). Its column
+sign-off took 98 minutes for the rows alone, too long for CI, so the commits after it change the
+benches' run time (the seeded noise source, KLU, 50 us steps; Design failures, 'CI timed out in the
+column sign-off') and add the theta rows' seeds at every corner. Those commits change the noise
+rows' figures: the scratch runs of the final noise source are named in the table. The final
+commit's own CI run is named under CI below.
 
-- **the core run**: `signoff run signoff/lecto_core.toml` at commit 50f69f7: DRC (KLayout and Magic),
-  LVS, pex and the core bench at the five corners, verdict SIGNOFF OPEN (core_area on the pending
-  list);
-- **the targeted runs**: `signoff sim signoff/lecto.toml BENCH --corner C` at commit e11df37 (the
-  same design; later commits changed benches' time limits and documents only), one bench and corner
-  each, named in the table.
+| row (locked unless marked project) | limit | at tt | worst over the corners | state |
+|---|---|---|---|---|
+| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | 0.26 to 0.36 ms | 0.564 ms (ss_cold) | met |
+| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.326 to 0.353 ms | 0.549 ms (ss_cold) | met |
+| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | met (0 at ff_hot with the final noise source, scratch run) |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.077 to 1.086 (n = 1.310) | 1.068 (ff_hot) | met |
+| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot) | met |
+| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 2 | 3 (ss_cold, sf_cold) | **missed**, pending |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 1 to 5 misses a seed (0 at the nominal) | (tt only) | **missed**, pending: every miss is code 1 |
+| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | (tt only) | met |
+| model_tr: model T_R against the transistors (tt) | at most 20% | not built | | pending |
+| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.094% | 0.249% (ss_cold) | met |
+| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000 ms printed) | (tt only) | missed (stretch; gates nothing) |
+| project flag_width (R2) | at least 0.05 ms | | 0.549 ms (ss_cold) | met |
+| project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
+| project headroom_vsg1 (R4) | at least 0.2 V | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
+| project copy_gain (R1) | at least 0.3 | | 0.370 (sf_cold) | met |
+| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | | 0.538 V; 0.419 V; 0.012 mV | met |
+| project vbi_kick (R9, tt) | at most 360 uV | 555 uV | (tt only) | **missed**, pending |
+| project a_kick (R9, tt) | at most 2 mV | 1.25 mV | (tt only) | met |
+| project inj_current, inj_current_mm (second review, case 1) | at most 25% | | 4.85% (ff_hot); 14.9% (seed 5) | met |
+| project theta_mean, theta_sigma (R11), 10 seeds | 0.2 to 0.3; at most 0.04 | 0.233; 0.0347 | tt only in CI run 1; every corner since (see the review table) | met at tt |
+| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.078 (ff_hot), 1.278 (sf_cold), 0.932 (sf_cold); with the final source at sf_cold, its worst corner: 1.291, 1.297, 0.944 (scratch run) | met |
+| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.979; 0.997 | 0.929 (fs_hot) | met (0.953 at ff_hot and 0.991 at tt with the final source, scratch runs) |
+| project core_area | at most 10,000 um2 | 37,283 um2 | | missed, pending |
 
-A whole `signoff run signoff/lecto.toml` of this design was started twice and stopped: at the first
-attempt the step, weak and ratio benches ran past their 10-minute limits on the extracted core
-(the limits are now 30 minutes), and a second whole run (about an hour on 8 cores, an inject seed
-with noise taking about 16 minutes alone) did not fit in the session. So the rows below marked "not
-run" have no figure of this design yet; CI's `make test` runs them all. The schematic column holds
-figures of the schematic at this design where a run exists; the design changed after the
-helpers' schematic runs (C 2 to 3 pF, the pair W=6 L=10 to W=12 L=5, MP2 W=4 L=2 to W=8 L=0.5), so
-their figures are in the failure notes, not here.
+The injector's misses: at every seed one to five channels miss code 1 (one 50 pA unit); codes 0, 2
+and 4 never miss. The missed channels' D peaks at 0.29 to 0.46 V, under the starved inverter's trip
+of about 0.4 to 0.5 V; with the final noise source the nominal itself missed one channel (D 0.48 V;
+scratch run), and its code-1 peaks spread 0.48 to 0.79 V over the eight channels, which differ only
+in their noise and their drawn wiring. So on the extracted core the packet of a 50 pA step stands
+too close to the comparator's threshold once the injector's noise and the seeds' spread (theta's
+sigma is about 19% of it) come in; the light steps of flag_50p pass at the nominal corners, and no
+row runs them over seeds. The undershoots: channel 0's loop has 59.4 to 61.3 degrees, a damping
+near 0.6 whose second excursion is about 1% of the step, the row's line. VBI: it dips by up to
+555 uV 10 to 30 us after a code edge on the extracted core, against 17 uV on the schematic in the
+first issue. Each of the three has its pending row with these figures; none is fixed in this issue's
+work so far.
 
-| row (locked unless marked project) | limit | extracted, at tt | extracted, worst over the corners | schematic | state |
-|---|---|---|---|---|---|
-| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | 0.33 to 0.36 ms | 0.564 ms (ss_cold) | 0.106 ms (first schematic core, tt) | met (core run) |
-| flag_50p: 50 pA step on 100 pA, flag time, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.33 to 0.41 ms (scratch run of commit d20e5e0, before channels 0 and 2 moved their MIM) | not run | | not run on this design |
-| quiet: false flags, static 100 pA to 10 nA and ramps, with seeded noise at A | 0 | not run | 0 at ff_hot (the one corner run) | | met at ff_hot (targeted run); the other corners not run |
-| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.074 to 1.084 (channels 1 to 7), n = 1.313 | 1.061 (ff_hot, channel 5) | | met in channels 1 to 7 at every corner (the leak fault's targeted runs, channel 0 leaking) |
-| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot); 59.6 ff_hot, 61.2 ss_cold, 61.3 sf_cold | | met (targeted runs) |
-| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | not run | not run | | not run on this design |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | not measured: a targeted run of the nominal and seeds 1 to 6 (12 simulations sharing 8 cores) passed the bench's then 60-minute limit; the limit is now 120 minutes | (tt only) | 1 miss at seed 1, 0 at seed 2 with the W=20 L=3 pair and 3 pF (comp helper's run) | not judged on this design |
-| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | not run | (tt only) | 1.28 uA (schematic, start of this issue) | not run on this design |
-| model_tr: model T_R against the transistors (tt) | at most 20% | not built | | | pending |
-| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | not run | not run | | not run on this design |
-| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | not run | (tt only) | no flag | missed at the start of this issue (stretch) |
-| project core_area: the drawn core's bounding box | at most 10,000 um2 | 37,283 um2 | | | missed, pending (core run) |
-| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | 1.20, 1.29, 0.937 | 1.078 (ff_hot), 1.278 (sf_cold), 0.931 (sf_cold) | (the noise bench's .noise runs are of the schematic channel) | met (targeted runs) |
-| project theta_mean, theta_sigma (R11), 10 seeds | 0.2 to 0.3; at most 0.04 | not run on this design | not run | 0.2436 and 0.0252 at tt with the W=20 L=3 pair (comp helper's run); θ 0.250 to 0.252 mean at tt, ss_cold and ff_hot with the W=6 L=10 pair | not run on this design (the pair is now W=12 L=5) |
-| project headroom_vsg1 (R4) | at least 0.2 V | | 0.116 V (fs_hot, schematic) | | missed after three attempts, pending |
-
-Planted faults: the 60 pA leak at A of channel 0 (design review R12, tests/faults/leak_a0_60p.patch)
-is **not caught** on this design: with it channel 0's O_R is 0.726 to 0.744 over the five corners,
-above the 0.7 limit, because the extracted channels' O_R rose to 1.06 to 1.09 (targeted ratio runs
-with the patch applied by hand, commit e11df37); the fault stays on the pending list. The R6 fault
-(one MNT unit's drain on VSS in channel 0, a redrawn core) was shown by hand on the second pass's
-core (quiet: 5 false flags with it, none without); on this design it was not run.
-
-CI in this session: `.ci/run` on a fresh clone of commit b15d3fd (the same design), with a read-only
-copy of shared/ beside it and an empty HOME, built its venv, passed pytest (130 passed), drew the
-core, and signed the core off (SIGNOFF OPEN: core_flag_50p met at the five corners, core_area
-pending); its column sign-off was still running when the session ended, so no CI time is recorded.
-Bench times on the extracted core: the step bench 4 min 50 s alone at tt; under a full load of 8
-runs the step, weak and ratio benches pass 10 minutes, an inject seed with noise passes 36 minutes of
-CPU.
+Planted faults (CI run 1): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn core)
+was caught or not as the faults check of that run says (below, once read); the 60 pA leak at A of channel 0 (R12) is **not caught**: channel 0's O_R with
+it is 0.726 to 0.744 over the five corners (targeted runs of commit e11df37), above the 0.7 limit,
+since the clean channels' O_R is 1.07 to 1.09; it stays on the pending list.
 
 Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
 50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
-4.9 to 5.2 fF, P 177 to 180 fF (88 fF of it G to P beside the MIM). The core bench's D peaks at 0.56
-to 0.81 V (core run). pytest: 130 passed.
+4.9 to 5.2 fF, P 177 to 180 fF (88 fF of it G to P beside the MIM).
 
 ## Where the design departs from the plan
 
-Each change has its note in the design failures (doc/failures.md: what failed, its cause, its fix):
+Each change has its note in Design failures (what failed, its cause, its fix), named here by its title:
 
 - C is 3 pF (39 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at 1 pF
-  (first issue, item 1), and at 2 pF on the drawn core (this issue, items 33 and 35).
+  ('The 50 pA step did not flag with C = 1 pF'), and at 2 pF on the drawn core ('The drawn core did
+  not flag a 50 pA step at any corner').
 - MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
-  W=8 L=4 had cost phase margin (item 3).
-- The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 (item 7), and
+  W=8 L=4 had cost phase margin ('Phase margin 45 degrees at 10 nA with no wire load').
+- The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 ('Untrimmed, one channel in 80 flagged at rest'), and
   since design review R11 it is set by unit counts alone: MNP sits under its own cascode MNPC as MNT
   does under MNC, and the MPP/MPM pair is self-cascoded (MPP over MPPC, MPM over MPC, all gates on P),
-  so both sides of each pair see the same drain voltage (item 31). The pair is W=12 L=5, not W=6 L=10:
-  the same area, a lower slope factor and so more copy gain (items 33, 35).
-- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V (item 8). The
+  so both sides of each pair see the same drain voltage ('The real threshold moved from 0.10 to 0.20
+  over the corners'). The pair is W=12 L=5, not W=6 L=10:
+  the same area, a lower slope factor and so more copy gain ('With θ at its unit-count value the
+  injector's code 1 missed').
+- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V ('With theta = 1/4, code 1 missed in channels with a high rest offset'). The
   starved inverter's source MPS is a copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS
-  bias port (item 2).
+  bias port ('The starved inverter had no bias in the comparator's ports').
 - The injector steers its units' drain currents between A and VDD; the units stay on with their
-  gates on VBI and their sources at VSS (item 4). Its units are W=0.5 L=20 (item 5).
+  gates on VBI and their sources at VSS ('The source-switched injector kicked node A by 54 to 151 mV').
+  Its units are W=0.5 L=20 ('The kit's ss section has no solution for a 0.42/20 nfet at small V_DS').
 - lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
 - The channel has no wire stand-ins at A and P any more: the extraction carries the wiring, and the
   loop and settle benches add 0 or 20 fF of pixel wire at A themselves.
 - The column benches instantiate the two cores, the pull-up and the Schmitt trigger themselves
   (lecto_column's body, held equal to it by tests/test_column_dut.py), so that signoff can rename
-  the probes of the drawn core's inner nets (item 30).
+  the probes of the drawn core's inner nets ('The signoff probes of the drawn core's inner nets failed
+  in the column benches').
 
 ## Use
 

@@ -16,7 +16,7 @@ README's results table, from the signoff run named there.
    rises to about 0.87, while the G pole hardly moves because C in series with C_P stays near
    C_P); in the scratch run VBC was also lowered from 0.65 to 0.5 V so that N stopped rising, and D
    left N, earlier; with both the scratch channel flagged in 0.18 ms. The bias cell now gives
-   VBC = 0.60 V at tt, and item 8 below removed the cause itself.
+   VBC = 0.60 V at tt, and the rest clamp (below: 'With theta = 1/4, code 1 missed ...') removed the cause itself.
 2. **The starved inverter had no bias in the comparator's ports.** The plan's lecto_comp ports
    (P VBN VBC LINE VDD VSS) carry no pMOS bias for the starving source. Fix: the starving source
    MPS is a copy of MPP with its gate on P (W/L 8 against 0.6, about 13 I_p). It tracks I_p, and as
@@ -161,14 +161,14 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     (a) the pair at W=20 L=3 (same area, slope factor 1.56 to 1.32): copy gain 0.40, 2 and 1 misses;
     (b) with C at 3 pF: copy gain 0.43, 1 and 0 misses (seeds 1 and 2 only; scratch runs);
     (c) more threshold units (MNP 9, MNT 11): the real θ fell to 0.209, near the row's 0.2, with no
-    smaller spread, and was not kept. The drawn pair is W=12 L=5 (item 35).
+    smaller spread, and was not kept. The drawn pair is W=12 L=5 (below: 'The drawn core did not flag a 50 pA step at any corner').
 34. **The block-bench servo of R12 locked up**: its operating point settled with the gate at 8 V,
     where the drain's gate-induced leakage carried the forced current. Fix: V_SG limited to 0 to
     1.2 V with a 10 pF drain capacitor. An equal split of the self-cascode left MPM 1.5% above MPP
     (θ 0.225): the lower device is short and strong (W/L 8).
 35. **The drawn core did not flag a 50 pA step at any corner** (second pass: D peaked 0.39 to 0.41 V
     against a trip of 0.39 to 0.50 V). Cause: the comparator's charge need with D's wiring (about
-    30 mV of peak per fF). Fix: the margin work of item 33 (copy gain, C = 3 pF, the starving source
+    30 mV of peak per fF). Fix: the margin work of the note above, 'With θ at its unit-count value the injector's code 1 missed' (copy gain, C = 3 pF, the starving source
     MPS at W=16 for a lower trip). Its W=20 pair broke the latch-up rule LU.3 when drawn (the pair's
     middle over 15 um from the ring's n-tap), so the pair is W=12 L=5 (the same area); the 39 um MIMs
     of channels 1 and 3 sit over the MPP/MPM row so that neighbours do not overlap. The extracted
@@ -224,15 +224,17 @@ Runs named "scratch" were development runs in a helper's work folder; their file
 
 44. **CI timed out in the column sign-off** (the last landing attempt of issue 6: the core sign-off
     passed, the column's had not ended at 120 minutes). Cause: the extracted column costs about
-    25 ms a time point (850 transistors, about four Newton iterations a point), and the held noise
+    25 ms a time point alone on a core (850 transistors, about four Newton iterations a point) and
+    two to three times that with eight runs sharing the machine's 8 MB cache; and the held noise
     sources made a breakpoint every 50 us, where ngspice cuts its step to a tenth: about four points
-    a hold. The inject bench took 356 s for its first 222 ms (about 22 minutes a seed of 822 ms, one
-    of 11 runs), where the same span with no noise took 158 s and with a smooth source 188 s (tt,
-    one core each, this machine, scratch runs). Fix: the seeded source is a smooth curve through
-    Gaussian knots (raised-cosine joins, knots 40 us apart, so its share of the comparator's band
-    stays above 0.9: 0.932 at sf_cold, the noise bench's targeted run), with no breakpoints; the
-    step, weak and ratio benches step at most 50 us (20 us before). The quiet bench at tt then took
-    6 minutes on a loaded machine, against 23 at ff_hot before.
+    a hold. The inject bench took 356 s for its first 222 ms, where the same span with no noise
+    took 158 s (tt, scratch runs). A first fix (a smooth source with raised-cosine joins, knots 40 us
+    apart) still left a clean-clone CI run of commit 0a295a0 past 100 minutes: an inject seed took
+    about 30 minutes of a loaded core, and its 32 noise expressions, one for each unit group, cost
+    about a fifth of the run. Fix: Catmull-Rom joins, whose flatter band lets the knots lie 60 us
+    apart (the noise bench's share 0.944 at sf_cold, against 0.9); one source a channel, scaled to
+    the current its injector steers to A; KLU as the solver of the long transient benches (a fifth
+    less time on a loaded machine, scratch runs); the step, weak and ratio benches at 50 us steps.
 45. **A random .param is drawn anew at every use.** `.param a=aunif(15, 5)` used twice in one
     B-source expression gave two values, and the hash's `x - floor(x)` went negative. Fix: a second
     .param holds the draw (`.param nz_a0={nz_ra0}`). Also, a .func's arguments and body go in as
