@@ -11,9 +11,9 @@ test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 This is the state of the second issue (the core drawn and extracted, corners, mismatch and noise
 closed), not finished: the four-channel core is drawn (layout/core.py, klayout.db), DRC and LVS clean
 and extracted in Magic, and every row of the column runs with both cores extracted (the pull-up and
-the Schmitt trigger stay schematics). Three locked rows are missed on the extracted core and are on
-the pending list with their figures: the injector's code 1 at the mismatch seeds, the 1.2 nA step's
-undershoots, and (a project row) VBI's kick at code edges. The model, the self-test sequencer and the
+the Schmitt trigger stay schematics). Two locked rows and one project row are missed on the
+extracted core and are on the pending list with their figures: the injector's code 1 at the
+mismatch seeds, the 1.2 nA step's undershoots, and VBI's kick at code edges. The model, the self-test sequencer and the
 datasheet come next. signoff/pending lists every row, cell and fault not met or not built yet.
 
 ## Block diagram
@@ -61,26 +61,25 @@ built by `make layout` (also in CI) and never committed.
 
 ## Results
 
-Figures from **CI run 1**: `.ci/run` on a clean clone of commit 0a295a0 (2026-12-21), with a
+Figures from **CI run 2**: `.ci/run` on a clean clone of commit 13713be (2026-12-21), with a
 read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run signoff/lecto_core.toml`
 (DRC, LVS, pex and the core bench on the drawn core) and `signoff run signoff/lecto.toml` (every row
 of the column with both cores extracted, at the five locked corners: tt 1.8 V 27 C; ss_cold and
-sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C). Its column
-sign-off took 98 minutes for the rows alone, too long for CI, so the commits after it change the
-benches' run time (the seeded noise source, KLU, 50 us steps; Design failures, 'CI timed out in the
-column sign-off') and add the theta rows' seeds at every corner. Those commits change the noise
-rows' figures: the scratch runs of the final noise source are named in the table. The final
-commit's own CI run is named under CI below.
+sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C). Later commits
+change documents only. CI run 1, of commit 0a295a0 (the same circuits, an earlier noise source and
+bench settings), took 134 minutes and is named where it says more. The table has no schematic
+column: no whole schematic run of this design was made (the helpers' schematic figures of earlier
+sizes are in the failure notes).
 
 | row (locked unless marked project) | limit | at tt | worst over the corners | state |
 |---|---|---|---|---|
 | core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | 0.26 to 0.36 ms | 0.564 ms (ss_cold) | met |
-| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.326 to 0.353 ms | 0.549 ms (ss_cold) | met |
-| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | met (0 at ff_hot with the final noise source, scratch run) |
-| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.077 to 1.086 (n = 1.310) | 1.068 (ff_hot) | met |
+| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.325 to 0.353 ms | 0.549 ms (ss_cold) | met |
+| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | met |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.077 to 1.086 (n = 1.310) | 1.068 (ff_hot); n 1.297 to 1.333 | met |
 | phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot) | met |
 | undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 2 | 3 (ss_cold, sf_cold) | **missed**, pending |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 1 to 5 misses a seed (0 at the nominal) | (tt only) | **missed**, pending: every miss is code 1 |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 1 to 4 misses a seed (1 at the nominal) | (tt only) | **missed**, pending: every miss is code 1 |
 | quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | (tt only) | met |
 | model_tr: model T_R against the transistors (tt) | at most 20% | not built | | pending |
 | tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.094% | 0.249% (ss_cold) | met |
@@ -91,30 +90,43 @@ commit's own CI run is named under CI below.
 | project copy_gain (R1) | at least 0.3 | | 0.370 (sf_cold) | met |
 | project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | | 0.538 V; 0.419 V; 0.012 mV | met |
 | project vbi_kick (R9, tt) | at most 360 uV | 555 uV | (tt only) | **missed**, pending |
-| project a_kick (R9, tt) | at most 2 mV | 1.25 mV | (tt only) | met |
+| project a_kick (R9, tt) | at most 2 mV | 1.26 mV | (tt only) | met |
 | project inj_current, inj_current_mm (second review, case 1) | at most 25% | | 4.85% (ff_hot); 14.9% (seed 5) | met |
-| project theta_mean, theta_sigma (R11), 10 seeds | 0.2 to 0.3; at most 0.04 | 0.233; 0.0347 | tt only in CI run 1; every corner since (see the review table) | met at tt |
-| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.078 (ff_hot), 1.278 (sf_cold), 0.932 (sf_cold); with the final source at sf_cold, its worst corner: 1.291, 1.297, 0.944 (scratch run) | met |
-| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.979; 0.997 | 0.929 (fs_hot) | met (0.953 at ff_hot and 0.991 at tt with the final source, scratch runs) |
+| project theta_mean, theta_sigma (R11), 10 seeds at every corner | 0.2 to 0.3; at most 0.04 | | 0.233 (sf_cold) to 0.258; 0.0245 to 0.0385 (ss_cold) | met |
+| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.097 (ff_hot), 1.297 (sf_cold), 0.944 (sf_cold) | met |
+| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.953; 0.991 | 0.953 (the same seed at every corner) | met |
 | project core_area | at most 10,000 um2 | 37,283 um2 | | missed, pending |
 
-The injector's misses: at every seed one to five channels miss code 1 (one 50 pA unit); codes 0, 2
-and 4 never miss. The missed channels' D peaks at 0.29 to 0.46 V, under the starved inverter's trip
-of about 0.4 to 0.5 V; with the final noise source the nominal itself missed one channel (D 0.48 V;
-scratch run), and its code-1 peaks spread 0.48 to 0.79 V over the eight channels, which differ only
-in their noise and their drawn wiring. So on the extracted core the packet of a 50 pA step stands
-too close to the comparator's threshold once the injector's noise and the seeds' spread (theta's
-sigma is about 19% of it) come in; the light steps of flag_50p pass at the nominal corners, and no
-row runs them over seeds. The undershoots: channel 0's loop has 59.4 to 61.3 degrees, a damping
-near 0.6 whose second excursion is about 1% of the step, the row's line. VBI: it dips by up to
-555 uV 10 to 30 us after a code edge on the extracted core, against 17 uV on the schematic in the
-first issue. Each of the three has its pending row with these figures; none is fixed in this issue's
-work so far.
+The injector's misses: at every seed one to four channels miss code 1 (one 50 pA unit), and one
+at the nominal; codes 0, 2 and 4 never miss. The missed channels' D peaks at 0.29 to 0.48 V, under
+the starved inverter's trip of about 0.4 to 0.5 V. At the nominal the code-1 peaks spread 0.48 to
+0.79 V over eight channels that differ only in their noise and their drawn wiring, and channel 2 of
+each core is the weakest (0.48 and 0.51 V; it misses at the nominal and at six seeds of ten), so its
+wiring costs packet. On the extracted core the packet of a 50 pA step stands too close to the
+comparator's threshold once the injector's noise and the seeds' spread (theta's sigma is about 19%
+of it) come in; the light steps of flag_50p pass at the nominal corners, where no row runs seeds.
+The undershoots: channel 0's loop has 59.4 to 61.3 degrees, a damping near 0.6 whose second
+excursion is about 1% of the step, the row's line. VBI: it dips by up to 555 uV 10 to 30 us after a
+code edge on the extracted core, against 17 uV on the schematic in the first issue. Each of the
+three has its pending row; none is fixed in this issue's work so far.
 
-Planted faults (CI run 1): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn core)
-was caught or not as the faults check of that run says (below, once read); the 60 pA leak at A of channel 0 (R12) is **not caught**: channel 0's O_R with
-it is 0.726 to 0.744 over the five corners (targeted runs of commit e11df37), above the 0.7 limit,
-since the clean channels' O_R is 1.07 to 1.09; it stays on the pending list.
+Planted faults (CI run 2): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn core)
+is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold and sf_cold (0 at the
+hot corners), and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel
+0 (R12) is **not caught**: channel 0's O_R with it is 0.727 to 0.746 over the five corners, above the
+0.7 limit, since the clean channels' O_R is 1.07 to 1.09; it stays on the pending list.
+
+R10's quarter-step check of the final noise source (knots 15 us; scratch runs at tt): the quiet
+bench gives 0 false flags, the same verdict; the inject bench at its nominal misses code 1 in two
+channels (2 and 6) against one (channel 2) at 60 us, the same verdict. Its seeds were not run at
+the quarter step.
+
+**CI.** CI run 2 took 73 minutes on 8 cores (`make test`: 4354 s; pytest 135 passed in 2.4 minutes,
+the core's sign-off SIGNOFF OPEN with core_area pending, the column's SIGNOFF OPEN: its rows 61
+minutes, its planted faults 10), against the plan's aim of 45 minutes; CI run 1 had taken 134. Each
+bench's run at tt in CI run 2, with the machine loaded by the others: inject 17 minutes (a seed as
+long), step 9.2, settle 7.7, ratio 7.2, quiet 6.2, pnode 3.4, tol 3.4, weak 2.8, injcur 1.4, loop,
+headroom, idle and theta under a minute each, noise, line and line_leak a few seconds.
 
 Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
 50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
@@ -142,6 +154,10 @@ Each change has its note in Design failures (what failed, its cause, its fix), n
 - The injector steers its units' drain currents between A and VDD; the units stay on with their
   gates on VBI and their sources at VSS ('The source-switched injector kicked node A by 54 to 151 mV').
   Its units are W=0.5 L=20 ('The kit's ss section has no solution for a 0.42/20 nfet at small V_DS').
+- The seeded noise at A is a smooth curve through seeded Gaussian knots 60 us apart (Catmull-Rom
+  joins), not the plan's held trrandom steps, which cost the simulator about four time points each
+  ('CI timed out in the column sign-off'); the inject bench has one such source a channel, scaled to
+  the current its injector steers to A.
 - lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
 - The channel has no wire stand-ins at A and P any more: the extraction carries the wiring, and the
   loop and settle benches add 0 or 20 fF of pixel wire at A themselves.
@@ -180,8 +196,9 @@ block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with
   scripts in benches/post/, and the loop bench benches/loop.py (a command bench: it breaks MP2's gate
   of channel 0 inside the core's netlist, extracted or schematic).
 - meas/: the measurement code (numpy, scipy); tests/: pytest on synthetic waveforms in tests/cases/,
-  the lint of cells/, the column bench's equality with lecto_column, and the planted faults of
-  tests/faults/ (each with its generator where it is generated).
+  the benches' seeded noise source run in ngspice (tests/cases/noise_sources.sp), the lint of cells/,
+  the column bench's equality with lecto_column, and the planted faults of tests/faults/ (each with
+  its generator where it is generated).
 - signoff/lecto.toml: the column's cells, benches, project rows and faults; signoff/lecto_core.toml:
   the drawn core's checks and its bench core_step; signoff/*.limits.toml: the specification's locked
   rows and corners; signoff/pending: what is not met or not built.

@@ -225,17 +225,46 @@ Runs named "scratch" were development runs in a helper's work folder; their file
 44. **CI timed out in the column sign-off** (the last landing attempt of issue 6: the core sign-off
     passed, the column's had not ended at 120 minutes). Cause: the extracted column costs about
     25 ms a time point alone on a core (850 transistors, about four Newton iterations a point) and
-    two to three times that with eight runs sharing the machine's 8 MB cache; and the held noise
+    two to three times that with eight runs sharing the machine (8 MB of cache for 8 cores); and the held noise
     sources made a breakpoint every 50 us, where ngspice cuts its step to a tenth: about four points
     a hold. The inject bench took 356 s for its first 222 ms, where the same span with no noise
     took 158 s (tt, scratch runs). A first fix (a smooth source with raised-cosine joins, knots 40 us
-    apart) still left a clean-clone CI run of commit 0a295a0 past 100 minutes: an inject seed took
-    about 30 minutes of a loaded core, and its 32 noise expressions, one for each unit group, cost
-    about a fifth of the run. Fix: Catmull-Rom joins, whose flatter band lets the knots lie 60 us
+    apart) still left a clean-clone CI run of commit 0a295a0 at 134 minutes (the column's rows 98, its
+    faults 33): an inject seed took about 32 minutes on the loaded machine and the tol bench 17,
+    and the inject bench's 32 noise expressions, one for each unit group, cost about a fifth of its
+    run (one expression took about 40 us an evaluation on the loaded machine, against about 6 ms
+    for the column's transistors). Fix: Catmull-Rom joins, whose flatter band lets the knots lie 60 us
     apart (the noise bench's share 0.944 at sf_cold, against 0.9); one source a channel, scaled to
     the current its injector steers to A; KLU as the solver of the long transient benches (a fifth
-    less time on a loaded machine, scratch runs); the step, weak and ratio benches at 50 us steps.
+    less time on a loaded machine, scratch runs); the step, weak and ratio benches at 50 us steps;
+    the tol bench's step at 2 ms after the operating point, not 10 ms; pytest and the two sign-offs
+    side by side. CI run 2 (a clean clone of commit 13713be) then took 73 minutes: an inject seed
+    17, the column's rows 61 and its faults 10. The plan's aim of 45 minutes is still missed.
 45. **A random .param is drawn anew at every use.** `.param a=aunif(15, 5)` used twice in one
     B-source expression gave two values, and the hash's `x - floor(x)` went negative. Fix: a second
     .param holds the draw (`.param nz_a0={nz_ra0}`). Also, a .func's arguments and body go in as
     text: every argument and body is bracketed.
+
+### Rows missed on the extracted column (CI runs 1 and 2, commits 0a295a0 and 13713be)
+
+46. **The injector's code 1 missed at every seed** (row injector: 1 to 5 misses a seed in CI run 1,
+    1 to 4 and 1 at the nominal in CI run 2; codes 0, 2 and 4 never missed). The missed channels'
+    D peaked at 0.29 to 0.48 V against the starved inverter's trip of about 0.4 to 0.5 V. Cause: the
+    packet of one 50 pA unit stands close to the comparator's threshold on the extracted core: at
+    the nominal the code-1 peaks spread 0.48 to 0.79 V over eight channels that differ only in their
+    noise (21 times 2qI, the injector's units and the channel) and their wiring, channel 2 of each
+    core the weakest (0.48 and 0.51 V; in CI run 2 it missed at the nominal and at six seeds), and
+    the seeds add theta's spread (sigma about 19% of theta) and the units'. Fix: open (pending). The
+    levers: channel 2's wiring (its MIM lies over the injector rows, as channel 0's does), more
+    packet per pA (C, or copy gain from MPP's slope factor), a trip nearer D's rest (MPS's current;
+    at ff_hot MNI already carries 0.88 nA at rest against MPS's 3 nA), or a larger comparator unit
+    current, which speeds D's charging while rest and trip move together.
+47. **A 1.2 nA step undershot two or three times** (row undershoot, every corner: one to three
+    channels of each core with no wire, channel 0 with 20 fF). Cause: channel 0's loop has 59.4 to
+    61.3 degrees of phase margin on the extracted core (a damping near 0.6), where the second
+    excursion past the final value is about 1% of the step, the row's line; the channels differ by
+    their drawn wiring at A and P. Fix: open (pending): about 65 degrees are needed.
+48. **VBI dipped by up to 555 uV after a code edge** (project row vbi_kick, tt, against 360 uV; 17 uV
+    on the schematic in the first issue). The dip comes 10 to 30 us after the edge and mostly
+    downward, so it is no charge kick through an overlap at the edge but a slow disturbance of the
+    drawn core's VBI (its wiring or the steering switches' bias line). Fix: open (pending).
