@@ -101,8 +101,8 @@ The injector's misses: at every seed one to four channels miss code 1 (one 50 pA
 at the nominal; codes 0, 2 and 4 never miss. The missed channels' D peaks at 0.29 to 0.48 V, under
 the starved inverter's trip of about 0.4 to 0.5 V. At the nominal the code-1 peaks spread 0.48 to
 0.79 V over eight channels that differ only in their noise and their drawn wiring, and channel 2 of
-each core is the weakest (0.48 and 0.51 V; it misses at the nominal and at six seeds of ten), so its
-wiring costs packet. On the extracted core the packet of a 50 pA step stands too close to the
+each core is the weakest (0.48 and 0.51 V; it misses at the nominal and at six seeds of ten); its
+extra capacitance at P explains little of that (a scratch run without it: 0.49 V). On the extracted core the packet of a 50 pA step stands too close to the
 comparator's threshold once the injector's noise and the seeds' spread (theta's sigma is about 19%
 of it) come in; the light steps of flag_50p pass at the nominal corners, where no row runs seeds.
 The undershoots: channel 0's loop has 59.4 to 61.3 degrees, a damping near 0.6 whose second

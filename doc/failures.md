@@ -255,9 +255,12 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     noise (21 times 2qI, the injector's units and the channel) and their wiring, channel 2 of each
     core the weakest (0.48 and 0.51 V; in CI run 2 it missed at the nominal and at six seeds), and
     the seeds add theta's spread (sigma about 19% of theta) and the units'. Fix: open (pending). The
-    levers: channel 2's wiring (its MIM lies over the injector rows, as channel 0's does: in the
-    extraction of CI run 2, P carries 279 and 275 fF in channels 0 and 2 against 226 and 220 fF in
-    channels 1 and 3, so their packet divides against about 25% more C_P), more
+    levers: channel 2's own weakness (in the extraction of CI run 2, P carries 279 and 275 fF in
+    channels 0 and 2, whose MIMs lie over the injector rows, against 226 and 220 fF in channels 1
+    and 3; but taking 25 fF of P's capacitance to VSS and its 4 fF each to PED and vh out of channel
+    2's extracted netlist raised its code-1 D peak only from 0.480 to 0.492 V at the nominal, and
+    channel 0 with as much C_P peaks at 0.72 V: so C_P is not the cause, which is open; scratch
+    runs of 275 ms), more
     packet per pA (C, or copy gain from MPP's slope factor), a trip nearer D's rest (MPS's current;
     at ff_hot MNI already carries 0.88 nA at rest against MPS's 3 nA), or a larger comparator unit
     current, which speeds D's charging while rest and trip move together.
@@ -265,9 +268,10 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     channels of each core with no wire, channel 0 with 20 fF). Cause: channel 0's loop has 59.4 to
     61.3 degrees of phase margin on the extracted core (a damping near 0.6), where the second
     excursion past the final value is about 1% of the step, the row's line; the channels differ by
-    their drawn wiring at A and P (P carries about 55 fF more in channels 0 and 2, whose MIMs lie
-    over the injector rows; C_P costs phase margin, see MPP's sizing note in the comparator cell).
-    Fix: open (pending): about 65 degrees are needed.
+    their drawn wiring at A and P (P carries about 50 fF more in channels 0 and 2, whose MIMs lie
+    over the injector rows, and C_P costs phase margin, see MPP's sizing note in the comparator
+    cell; whether that is the cause was not checked). Fix: open (pending): about 65 degrees are
+    needed.
 48. **VBI dipped by up to 555 uV after a code edge** (project row vbi_kick, tt, against 360 uV; 17 uV
     on the schematic in the first issue). The dip comes 10 to 30 us after the edge and mostly
     downward, so it is no charge kick through an overlap at the edge but a slow disturbance of the
