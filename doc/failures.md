@@ -259,8 +259,10 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     channels 0 and 2, whose MIMs lie over the injector rows, against 226 and 220 fF in channels 1
     and 3; but taking 25 fF of P's capacitance to VSS and its 4 fF each to PED and vh out of channel
     2's extracted netlist raised its code-1 D peak only from 0.480 to 0.492 V at the nominal, and
-    channel 0 with as much C_P peaks at 0.72 V: so C_P is not the cause, which is open; scratch
-    runs of 275 ms), more
+    channel 0 with as much C_P peaks at 0.72 V: so C_P is not the cause; with the noise off the
+    code-1 peaks are 0.70, 0.61 and 0.51 V in channels 0, 1 and 2, so channel 2's weakness lies in
+    its drawn wiring, not in its noise, and which net carries it is open; scratch runs of 275 ms),
+    more
     packet per pA (C, or copy gain from MPP's slope factor), a trip nearer D's rest (MPS's current;
     at ff_hot MNI already carries 0.88 nA at rest against MPS's 3 nA), or a larger comparator unit
     current, which speeds D's charging while rest and trip move together.
