@@ -5,15 +5,15 @@
 *
 * The source: Gaussian values at knots nz_t apart, joined by a Catmull-Rom cubic (each point weighs
 *   the four nearest knots; the curve passes through every knot with a continuous slope), a smooth
-*   seeded curve. The knots come
-*   from a hash of the knot's count and two constants a source draws from the run's seed (aunif), so
-*   each seed has its own noise and the same seed repeats it. A two-stage sine hash of the knot's
-*   count gives two phases; acos(cos(2 pi y)) / pi turns one into a uniform draw (no floor, so no
-*   term is written twice), and Box-Muller makes the knot's unit Gaussian value from the pair (tests/test_noise_source.py runs
-*   the sources in ngspice and checks their moments, whiteness and independence).
+*   seeded curve. The knots come from a hash of the knot's count and two constants a source draws
+*   from the run's seed (aunif), so each seed has its own noise and the same seed repeats it. A
+*   two-stage sine hash of the knot's count gives two phases; acos(cos(2 pi y)) / pi turns one into
+*   a uniform draw (no floor, so no term is written twice), and Box-Muller makes the knot's unit
+*   Gaussian value from the pair (tests/test_noise_source.py runs the sources in ngspice and checks
+*   their moments, whiteness and independence).
 *   Why not trrandom: a held source is a breakpoint at every step, where ngspice cuts its time step
 *   to a tenth and climbs back: about four time points a step, twice the run time of the same bench
-*   with this smooth source at a step of nz_t (failure notes: the column sign-off that timed out CI).
+*   with a smooth source at a step of nz_t (Design failures, 'CI timed out in the column sign-off').
 *   Its density: the knots' sigma^2 through the Catmull-Rom kernel, whose transform over nz_t is
 *   G(x) = sinc^2(x) (3 sinc^2(x) - 2 sinc(2x)) at x = f nz_t, is S(f) = 2 sigma^2 nz_t K(f nz_t) with
 *   K = G^2, K(0) = 1: sigma = sqrt(S / (2 nz_t)) gives the one-sided density S at low frequency. Its
