@@ -190,10 +190,16 @@ class Block:
     side: {net: 'L' or 'R'}: in a block of two gates or more, a strip whose two outer contacts are on
           one net gets a metal-1 bar between them, and leaves on that side only.
     jumpers: nets joined inside a one-strip block by li1 above the gates (no lanes of their own).
+    lone: nets whose side lane keeps an empty lane slot on each side (a bias line beside switched
+          drains).
+    bar_m2: the bars on metal 2 (over a long gate sheet, farther from the poly than metal 1).
+    nobar: nets that get no bar: each outer contact leaves on its own side (a bias line's bar ran
+           beside the steered drains' bars over the whole block).
     """
 
     def __init__(self, name, strips, kind, lvt=False, well=None, ring=None, tap_left=None,
-                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact', top=False):
+                 left=None, side=None, jumpers=(), flip=False, inner=None, jumper_pin='contact', top=False,
+                 lone=(), bar_m2=False, nobar=()):
         self.name, self.strips, self.kind, self.lvt = name, strips, kind, lvt
         self.top = top              # placed against the row's upper channel (its pins go up)
         self.well = well            # None: the row's well (pMOS) or substrate; a net: own n-well
@@ -201,6 +207,9 @@ class Block:
         self.tap_left = tap_left    # own-well tap left of the strip, on this net
         self.left, self.side, self.jumpers, self.inner = left, side or {}, list(jumpers), inner
         self.jumper_pin = jumper_pin
+        self.lone = set(lone)
+        self.bar_m2 = bar_m2
+        self.nobar = set(nobar)
         ncol = len(strips[0])
         for st in strips:
             if len(st) != ncol:
@@ -322,7 +331,8 @@ class Block:
             else:
                 self.pins.append(Pin(g, xc, yt + GH + 85, True))
         # contacts
-        bars = [ncol > 1 and self.cnets[i][0] == self.cnets[i][-1] for i in range(nst)]
+        bars = [ncol > 1 and self.cnets[i][0] == self.cnets[i][-1] and self.cnets[i][0] not in self.nobar
+                for i in range(nst)]
         groups_by_col = {}
         side_nets = {0: [], ncol: []}
         for k in range(ncol + 1):
@@ -362,6 +372,16 @@ class Block:
                 gr.append(not (barred and self.side.get(n, 'L') != sname))
                 if gr[3] and n not in side_nets[k]:
                     side_nets[k].append(n)
+        # lane slots: a lone net's lane has an empty slot on each side
+        slot = {}
+        for k, nets in side_nets.items():
+            i = 0
+            for n in nets:
+                if n in self.lone and i > 0:
+                    i += 1
+                slot[(k, n)] = i
+                i += 1 + (n in self.lone)
+            side_nets[k] = [None] * i if nets else []
         for k, groups in groups_by_col.items():
             xc = cx[k] + LIC // 2
             sgn = -1 if k == 0 else 1
@@ -372,7 +392,7 @@ class Block:
                 sh.box('li', xc - 85, lo, xc + 85, hi)
                 if not leaves:
                     continue
-                xl = edge + sgn * (SIDE0 + side_nets[k].index(n) * LANE_P)
+                xl = edge + sgn * (SIDE0 + slot[(k, n)] * LANE_P)
                 yl = lic[i0][0] + LIC // 2
                 sh.box('li', min(xc, xl) - 85, yl - 85, max(xc, xl) + 85, yl + 85)
                 self.pins.append(Pin(n, xl, yl, False))
@@ -381,7 +401,11 @@ class Block:
                 yb = lic[i][0] + LIC // 2
                 for k in (0, ncol):
                     sh.cbox('mcon', cx[k] + LIC // 2, yb, LIC, LIC)
-                sh.box('m1', cx[0] + LIC // 2 - 145, yb - 145, cx[ncol] + LIC // 2 + 145, yb + 145)
+                    if self.bar_m2:
+                        sh.cbox('m1', cx[k] + LIC // 2, yb, 320, 290)
+                        sh.cbox('via1', cx[k] + LIC // 2, yb, VIA, VIA)
+                bl = 'm2' if self.bar_m2 else 'm1'
+                sh.box(bl, cx[0] + LIC // 2 - 160, yb - 145, cx[ncol] + LIC // 2 + 160, yb + 145)
         for n, xl in jx.items():
             if len(xl) < 2:
                 raise SystemExit(f'layout/core.py: block {self.name}: jumper {n} joins nothing')
@@ -409,7 +433,9 @@ class Block:
             sh.reg['psdm'] = db.Region(db.Box(-135, -125, xr + 125, yt + 125))
         if self.well is not None:
             x0 = -DS - 410 - 180 if self.tap_left is not None else -180
-            sh.box('nwell', x0, -180, xr + 180, yt + 180)
+            # at least 0.84 um tall (nwell.1), for a pMOS as narrow as W=0.42
+            e = max(0, -(-(840 - (yt + 360)) // (2 * GRID)) * GRID)
+            sh.box('nwell', x0, -180 - e, xr + 180, yt + 180 + e)
         # footprint
         bb = db.Region()
         for k in ('diff', 'tap', 'poly', 'li', 'npc', 'nwell', 'm1'):
@@ -1139,7 +1165,10 @@ def build_core(nl):
             for n in [f'{CH[k]}XI/d_{b}' for b in BITS] + [f'{CH[k]}XI/q']:
                 side[n] = 'L' if k < 2 else 'R'
         side['VBI'] = 'L'
-        return Block('vbi_array', strips, 'n', side=side, inner='VSS')
+        # VBI's reference strips get no bar (each of their drains leaves on its own side), VBI's lanes
+        # an empty slot on each side, and the steered drains' bars run on metal 2: VBI took 7 to 11 fF
+        # from each d_c2, and a code edge kicked it by up to 0.55 mV (row vbi_kick); now 3 to 4 fF
+        return Block('vbi_array', strips, 'n', side=side, inner='VSS', lone=['VBI'], bar_m2=True, nobar=['VBI'])
 
     def n1_stack():
         units = [f'XB/XMN2_{i}' for i in range(1, 21)]
@@ -1262,9 +1291,13 @@ def build_core(nl):
         """Row 3b, D's devices with their D terminals down, into the channel MNC's drain rises to:
         MPC (pMOS) in its own n-well on VDD, MNI's gate (flipped), MCL's source on its right end.
         D is one short trunk there, under MNC's drain; MNO and MND (O1, O2) sit beyond MCL, MND flipped
-        so that LINE runs in the channel above, away from D."""
+        so that LINE runs in the channel above, away from D. The second inverter's pMOS MPI sits here
+        in its own n-well too (not in the pMOS row), so that O1 and O2 each stay within one channel:
+        as spine nets their trunks crossed node A's spine, and each flag edge kicked A by about 2 mV
+        (0.11 fF from each; row undershoot)."""
         c = CH[k] + 'XC/'
         return [chains([c + 'XMND'], 'n', flip=True),
+                chains([c + 'XMPI'], 'p', well='VDD', tap_left='VDD'),
                 chains([c + 'XMNO'], 'n'),
                 chains([c + 'XMCL'], 'n', left='VDD'),
                 chains([c + 'XMNI'], 'n', flip=True),
@@ -1276,12 +1309,12 @@ def build_core(nl):
 
     def p_row(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
-        return [chains([c + 'XMPPC'], 'p'),
+        return [chains([d + 'XMP2'], 'p', ring='VDD'),
+                chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True),
+                chains([c + 'XMPPC'], 'p'),
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
-                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'),
-                chains([c + 'XMPS*4'], 'p'), chains([d + 'XMP2'], 'p', ring='VDD'),
-
-                chains([d + 'XMP1'], 'p', lvt=True, well=d + 'G', tap_left=d + 'G', ring='VSS', flip=True)]
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'),
+                chains([c + 'XMPS*4'], 'p')]
 
     R = []
     # row 0: the injectors' vh replica switches of each channel
@@ -1298,7 +1331,9 @@ def build_core(nl):
     # array in row 3a's bias column (its drains meet the switches' d_x in the channel below)
     R.append(Row('n', sum((ch(k, comp_units(k)) for k in range(4)), []) + [('bias', vbi_array())]))
     R.append(Row('n', sum((ch(k, comp_d(k)) for k in range(4)), [])))
-    # row 4: small pMOS, MPS/MP2 in their ring, MP1 in its own well and ring; IREF mirror, VBC's pMOS
+    # row 4: MP2 in its ring and MP1 in its own well and ring first (A's trunk, which comes from the
+    # spine on the column's left, then ends before the other lanes of the row: MPS's O1), then the
+    # small pMOS and MPS; IREF mirror, VBC's pMOS
     R.append(Row('p', sum((ch(k, p_row(k)) for k in range(4)), []) + [('bias', b) for b in iref_m() + [mp5()]]))
     # row 5: MPP/MPM in their ring; the p2 mirror and the tails with the bias diode (G meets MP2, MP1)
     R.append(Row('p', sum((ch(k, [mppm(k)]) for k in range(4)), []) +
@@ -1310,15 +1345,22 @@ def main():
     nl = Netlist(os.path.join(ROOT, 'cells/lecto_core.spice'), 'lecto_core')
     rows = build_core(nl)
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
-    # the integrating capacitors (3 pF, 39 um) are wider than a channel's column: channels 0 and 2 over
-    # the injector rows, channels 1 and 3 over the MPP/MPM row, so neighbours never overlap. None lies
-    # over the comparator rows: there P's plate coupled to D's wiring, and those channels' D peaked
-    # 0.1 V lower (no flag at ss_cold)
+    # the integrating capacitors (3 pF, 39 um) all lie over the MPP/MPM row (the column pitch, 45 um,
+    # takes a MIM and its two vias). None lies over the comparator rows: there P's plate coupled to D's
+    # wiring, and those channels' D peaked 0.1 V lower (no flag at ss_cold). None lies over the
+    # injector rows: there P's plate took the code edges (code lines, switch gates, vh; channel 2's
+    # code-1 packet fell short at the nominal)
     for k in range(4):
-        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 0 if k % 2 == 0 else 6, 1.2, 0.5)
-    # the photodiode nodes and the comparator's D keep a free track and a free spine column on
-    # each side (an event's full-swing nodes and the code lines couple into them otherwise)
-    core.quiet = {f'A{k}' for k in range(4)} | {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DM'} | {f'XCH{k}/P' for k in range(4)}
+        core.add_mim(f'XCH{k}/XD/XC', f'ch{k}', 6, 1.2, 0.5)
+    # quiet nets keep a free track and a free spine column on each side (an event's full-swing nodes
+    # and the code lines couple into them otherwise): the photodiode nodes, the comparator's D, M, P
+    # and Q; the injector's switch-gate level vh and its replica nodes q and r (a code line beside vh
+    # moved it by 50 mV at a code edge, and the steered drain nodes and VBI with it); the bias lines
+    # and their inner nodes n1, p2 (LINE beside n1 moved VBP, hence every tail current, at a flag)
+    core.quiet = ({f'A{k}' for k in range(4)} | {f'XCH{k}/P' for k in range(4)} |
+                  {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DMQ'} |
+                  {f'XCH{k}/XI/{n}' for k in range(4) for n in ('vh', 'q', 'r')} |
+                  {'VBP', 'VBC', 'VBN', 'XB/n1', 'XB/p2'})
     # inner nets the benches probe, labelled in the top cell
     core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
