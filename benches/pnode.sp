@@ -22,9 +22,9 @@ IPH4 a4 0 100p
 IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
-* Replica of MPP's diode (MPP W=12 L=5 over MPPC W=4 L=0.5, gates on P) on a copy of V(P) of channel 0.
+* Replica of MPP's diode (MPP W=20 L=3 over MPPC W=4 L=0.5, gates on P) on a copy of V(P) of channel 0.
 EREP prep 0 xk0.xch0.p 0 1
-XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPPR qrep prep vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMPPCR prep prep qrep vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Charge packets drawn from P of channel 1: 20 us pulses, amplitude q / 20 us.
 IPK xk0.xch1.p 0 PWL(0 0

@@ -38,15 +38,15 @@ XCL5 cl cr dr vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1
 XCL6 cl cr dr vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCL7 cl cr dr vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XCL8 cl cr dr vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MPM replicas: pfet_01v8 W=12 L=5, source VDD (here PM), gate P, drain M, body VDD
-XPM1 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM2 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM3 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM4 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM5 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM6 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM7 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPM8 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MPM replicas: pfet_01v8 W=20 L=3, source VDD (here PM), gate P, drain M, body VDD
+XPM1 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM2 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM3 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM4 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM5 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM6 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM7 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPM8 mr pr pm vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends theta_probe
 VCL0 vdd cl0 0
 VPM0 vdd pm0 0

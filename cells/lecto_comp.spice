@@ -24,17 +24,18 @@
 *
 .subckt lecto_comp P VBN VBC LINE VDD VSS
 * MPP, upper device of the diode on P: 60 um2 for about 2% sigma against MPM; its gate area is most
-* of C_P (twice the area cost 10 degrees of phase margin at 10 nA: 62 to 52). W=12 L=5, not W=6
-* L=10: same area (Pelgrom), but a shorter L lowers the diode's slope factor n_p (1.56 at L=10, 1.32
-* at L=3, tt, with MPPC), and the copy gain x = r^(alpha n2/n_p) - 1 of a 50 pA step rises with it.
-* Not W=20 L=3: the drawn pair's middle then lies over 15 um from its ring's n-tap (latch-up rule LU.3).
-XMPP Q P VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* of C_P (twice the area cost 10 degrees of phase margin at 10 nA: 62 to 52). W=20 L=3, not W=12
+* L=5 or W=6 L=10: same area (Pelgrom), but a shorter L lowers the diode's slope factor n_p (1.56 at
+* L=10, 1.41 at L=5, 1.34 at L=3, tt, with MPPC; scratch operating points), and the copy gain
+* x = r^(alpha n2/n_p) - 1 of a 50 pA step rises with it (code 1 of the injector misses about 2.4
+* times less often over eight seeds than at L=5). The drawn pair's ring carries its n-taps (LU.3).
+XMPP Q P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MPPC, lower device of the diode (self-cascode, gate on P): W/L = 8 against MPP's 2.4 and a lower
 * threshold at L = 0.5, so MPP keeps V_SD = 56 to 85 mV over the corners and MPPC takes the rest;
 * at L = 1 it added its own slope to the diode's (n_p 1.38 against 1.32).
 XMPPC P P Q VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPM, 1:1 copy of MPP, same size and orientation.
-XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * MPC, twin of MPPC (gate on P): holds M at Q's level, so MPM copies MPP at the same V_SD, and D's
 * swing does not reach M or P. Its drain is on D, its gate on P: 2 um2, kept small.
 XMPC D P M VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -1229,7 +1229,7 @@ def build_core(nl):
         strips = [[a[0]], [a[1]], [m0], [a[2]], [a[3]]]
         g = m0.g
         strips = [[dummy(m0, g, g)]] + strips + [[dummy(m0, g, g)]]
-        return Block('tails', strips, 'p', left='VDD')
+        return Block('tails', strips, 'p', left='VDD', ring='VDD')
 
     def iref_stack():
         return stack('iref', ['XB/XMR1', 'XB/XMR2', 'XB/XMRC', 'XB/XMR3', 'XB/XMR4'], 'p', True, left='VDD')
@@ -1244,7 +1244,8 @@ def build_core(nl):
         out = []
         for name, rows in (('p2a', a), ('p2b', b)):
             strips = [[F(x)[0], F(y)[0]] for x, y in rows]
-            out.append(Block(name, strips, 'p', side={'XB/p2': 'L', 'VBI': 'R', 'VBN': 'R'}, inner='VDD'))
+            out.append(Block(name, strips, 'p', side={'XB/p2': 'L', 'VBI': 'R', 'VBN': 'R'}, inner='VDD',
+                             ring='VDD'))
         return out
 
     def mp5():
