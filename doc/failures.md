@@ -161,7 +161,8 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     (a) the pair at W=20 L=3 (same area, slope factor 1.56 to 1.32): copy gain 0.40, 2 and 1 misses;
     (b) with C at 3 pF: copy gain 0.43, 1 and 0 misses (seeds 1 and 2 only; scratch runs);
     (c) more threshold units (MNP 9, MNT 11): the real θ fell to 0.209, near the row's 0.2, with no
-    smaller spread, and was not kept. The drawn pair is W=12 L=5 (below: 'The drawn core did not flag a 50 pA step at any corner').
+    smaller spread, and was not kept. The pair was first drawn at W=12 L=5 (below: 'The drawn core did not
+    flag a 50 pA step at any corner') and is now W=20 L=3 ('The injector's code 1 missed at every seed').
 34. **The block-bench servo of R12 locked up**: its operating point settled with the gate at 8 V,
     where the drain's gate-induced leakage carried the forced current. Fix: V_SG limited to 0 to
     1.2 V with a 10 pF drain capacitor. An equal split of the self-cascode left MPM 1.5% above MPP
@@ -173,13 +174,16 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     middle over 15 um from the ring's n-tap), so the pair is W=12 L=5 (the same area); the 39 um MIMs
     of channels 1 and 3 sit over the MPP/MPM row so that neighbours do not overlap. The extracted
     core then flagged at tt in 0.33 to 0.41 ms (D 0.69 to 0.86 V) and at sf_cold in 0.34 to 0.42 ms
-    (scratch `signoff sim` runs of commit d20e5e0).
+    (scratch `signoff sim` runs of commit d20e5e0). Later (commit 090c667) the pair went back to
+    W=20 L=3, its block's VDD ring giving the n-taps that LU.3 asks for.
 36. **Channels 0 and 2 of the drawn core missed the flag at ss_cold** (signoff run of the core at commit
     cacb67b: D peaked 0.496 V against 0.59 to 0.60 V in channels 1 and 3). Cause: their 3 pF MIMs lay
     over the comparator rows, so P's bottom plate (met3) sat over D's wiring, while channels 1 and 3
     had theirs over the MPP/MPM row. Fix: channels 0 and 2 put their MIM over the injector rows: all
     four channels flagged at ss_cold in 0.49 to 0.56 ms, D 0.56 to 0.64 V (scratch `signoff sim` of
-    the core bench).
+    the core bench). Later undone (commit a1ac0b5): over the injector rows P's plate coupled to the
+    code lines, and all four MIMs now lie over the MPP/MPM row ('The injector's code 1 missed at
+    every seed').
 
 ### Bench failures of this issue
 
@@ -245,40 +249,59 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     .param holds the draw (`.param nz_a0={nz_ra0}`). Also, a .func's arguments and body go in as
     text: every argument and body is bracketed.
 
-### Rows missed on the extracted column (CI runs 1 and 2, commits 0a295a0 and 13713be)
+### Rows missed on the extracted column (CI runs of commits 0a295a0 and 13713be)
 
-46. **The injector's code 1 missed at every seed** (row injector: 1 to 5 misses a seed in CI run 1,
-    1 to 4 and 1 at the nominal in CI run 2; codes 0, 2 and 4 never missed). The missed channels'
-    D peaked at 0.29 to 0.48 V against the starved inverter's trip of about 0.4 to 0.5 V. Cause: the
-    packet of one 50 pA unit stands close to the comparator's threshold on the extracted core: at
-    the nominal the code-1 peaks spread 0.48 to 0.79 V over eight channels that differ only in their
-    noise (21 times 2qI, the injector's units and the channel) and their wiring, channel 2 of each
-    core the weakest (0.48 and 0.51 V; in CI run 2 it missed at the nominal and at six seeds), and
-    the seeds add theta's spread (sigma about 19% of theta) and the units'. Fix: open (pending). The
-    levers: channel 2's own weakness (in the extraction of CI run 2, P carries 279 and 275 fF in
-    channels 0 and 2, whose MIMs lie over the injector rows, against 226 and 220 fF in channels 1
-    and 3; but taking 25 fF of P's capacitance to VSS and its 4 fF each to PED and vh out of channel
-    2's extracted netlist raised its code-1 D peak only from 0.480 to 0.492 V at the nominal, and
-    channel 0 with as much C_P peaks at 0.72 V: so C_P is not the cause; with the noise off the
-    code-1 peaks are 0.70, 0.61 and 0.51 V in channels 0, 1 and 2, so channel 2's weakness lies in
-    its drawn wiring, not in its noise, and which net carries it is open; scratch runs of 275 ms),
-    more
-    packet per pA (C, or copy gain from MPP's slope factor), a trip nearer D's rest (MPS's current;
-    at ff_hot MNI already carries 0.88 nA at rest against MPS's 3 nA), or a larger comparator unit
-    current, which speeds D's charging while rest and trip move together.
+"Scratch runs" below are `signoff sim signoff/lecto.toml BENCH --corner tt` runs of 2026-12-21 on
+the extracted core, at commit a1ac0b5 (the quiet layout) or 090c667 (MPP/MPM at W=20 L=3), and
+plain ngspice runs of the inject deck with the noise off on the same extractions.
+
+46. **The injector's code 1 missed at every seed** (row injector: 1 to 5 misses a seed in the CI run
+    of commit 0a295a0, 1 to 4 and 1 at the nominal in the CI run of commit 13713be; codes 0, 2 and
+    4 never missed). The missed channels' D peaked at 0.29 to 0.48 V against the starved inverter's
+    trip of about 0.4 to 0.5 V. Two causes, found in turn:
+    - **Wiring (channel 2's weak packet).** With the noise off the code-1 peaks were 0.70, 0.61 and
+      0.51 V in channels 0, 1 and 2 (C_P was not the cause: taking channel 2's extra 25 fF out of
+      its netlist raised its peak by 12 mV). A coupling audit of the extraction found P's MIM plate
+      of channels 0 and 2 over the injector rows, coupling to the code lines, the switches' gates
+      and vh; C0's lines coupling 10 fF into vh and the code lines into Q; O1 and O2 crossing A's
+      spine. Fix (commit a1ac0b5): all four MIMs over the MPP/MPM row, MPI in D's row and MP2/MP1
+      first in the pMOS row, and quiet routing (shields and own tracks) for A, P, D, M, Q, vh, the
+      bias lines, n1 and p2. The noise-off code-1 peaks then lie within 0.64 to 0.68 V in all eight
+      channels, but the seeds still missed 25 of 80 channel trials (scratch runs, 10 seeds).
+    - **Mismatch against a small packet.** D's charge from a step is I_p tau x (1 - u + u ln u),
+      u = theta/x, x the copy gain (0.405 at tt for 50 pA on 100 pA, P-node bench), tau = (C + C_P)
+      n_p U_T / I_p (about 1.4 ms). At the nominal u is about 0.62 and D peaks at about twice the
+      charge the trip needs, so a channel misses once its own theta passes about 0.74 x = 0.30:
+      with theta's sigma of 0.034 to 0.043 over the seeds (theta bench) that is about 1.2 sigma, a
+      miss in about one channel of ten, as the seeds show.
+    Attempts, each recorded: (a) to (c) in 'With θ at its unit-count value the injector's code 1
+    missed' (the pair at W=20 L=3 on the schematic, C at 3 pF, more threshold units); (d) the quiet
+    layout above (misses 25 of 80 to start with); (e) MPP/MPM at W=20 L=3 on the drawn core (commit
+    090c667: the slope factor n_p 1.41 to 1.34, x 0.405 at tt, the noise-off code-1 peaks 0.75 to
+    0.78 V, 9 misses in 64 channel trials over 8 seeds in scratch runs; the CI figure is in the
+    pending list); (f) analysis of C at 4 pF: a third more charge, which moves the miss line from
+    u = 0.74 to about 0.77, still within 1.5 sigma. Zero misses in 80 trials needs theta + 3 sigma
+    under the miss line: a copy gain of about 0.47 with theta at 0.25, where a pair of equal
+    mirrors gives at most r - 1 = 0.5 for r = 1.5 and the drawn core 0.405, or theta's sigma
+    halved (four times the pair's and the units' area, whose gate capacitance at P costs phase
+    margin). The levers left: an MPM k times MPP with k (1 + theta) MNT units (k times the charge
+    into the same D), or a trim. Open (pending).
 47. **A 1.2 nA step undershot two or three times** (row undershoot, every corner: one to three
-    channels of each core with no wire, channel 0 with 20 fF). Cause: channel 0's loop has 59.4 to
-    61.3 degrees of phase margin on the extracted core (a damping near 0.6), where the second
-    excursion past the final value is about 1% of the step, the row's line; the channels differ by
-    their drawn wiring at A and P (P carries about 50 fF more in channels 0 and 2, whose MIMs lie
-    over the injector rows, and C_P costs phase margin, see MPP's sizing note in the comparator
-    cell; whether that is the cause was not checked). Fix: open (pending): about 65 degrees are
-    needed.
+    channels of each core with no wire, channel 0 with 20 fF; CI runs of commits 0a295a0 and
+    13713be). Cause: channel 0's loop had 59.4 to 61.3 degrees of phase margin (a damping near 0.6,
+    whose second excursion is about 1% of the step, the row's line), and the channels' drawn wiring
+    at P (channels 0 and 2 carried about 50 fF more, their MIMs over the injector rows) and at A
+    differed. Fix: the quiet layout of commit a1ac0b5 (MIMs over the MPP/MPM row) and the pair at
+    W=20 L=3 (commit 090c667): the loop bench then gives 61.1 to 63.1 degrees over the five corners
+    and the settle bench 0 undershoots at each (scratch runs).
 48. **VBI dipped by up to 555 uV after a code edge** (project row vbi_kick, tt, against 360 uV; 17 uV
-    on the schematic in the first issue). The dip comes 10 to 30 us after the edge and mostly
-    downward, so it is no charge kick through an overlap at the edge but a slow disturbance of the
-    drawn core's VBI. In the extraction of CI run 2, VBI couples 8 to 11 fF to each channel's d_c2
-    (the code-2 group's steered drain node) and 2 to 3 fF to d_ped and d_c1, where the schematic has
-    only the units' gate-drain overlap; a dip of the switches' bias vh at a code edge would move every
-    d_x of that channel together (not yet checked in a run). Fix: open (pending): shield or space
-    VBI from the d_x wires in layout/core.py, or hold vh firmer.
+    on the schematic in the first issue), 10 to 30 us after the edge and mostly downward. Cause: the
+    drawn core's couplings to the injector's nodes: VBI's bars in the injector array ran beside the
+    steered drain nodes (7 to 11 fF to each channel's d_c2, 2 to 3 fF to d_ped and d_c1), and C0's
+    lines coupled 10 fF into the switches' bias vh, which moves every d_x of a channel together.
+    Fix (commit a1ac0b5, with the quiet layout of the note above): VBI's array without VBI bars
+    (the bars on metal 2, VBI from its own lane; d_c2 to VBI 3 to 4 fF) and vh routed as a quiet
+    net: the kick 169 uV at tt (scratch run). The two changes went in together, so which one carried
+    the dip was not run apart. The same audit found the LINE wire crossing the bias's cascode node
+    n1, so that each flag edge kicked VBP, the tails' currents and A (about 1.6 mV); n1 is now a
+    quiet net too.
