@@ -27,12 +27,13 @@
 * of C_P (twice the area cost 10 degrees of phase margin at 10 nA: 62 to 52). W=20 L=3, not W=12
 * L=5 or W=6 L=10: same area (Pelgrom), but a shorter L lowers the diode's slope factor n_p (1.56 at
 * L=10, 1.41 at L=5, 1.34 at L=3, tt, with MPPC; scratch operating points), and the copy gain
-* x = r^(alpha n2/n_p) - 1 of a 50 pA step rises with it (code 1 of the injector misses about 2.4
-* times less often over eight seeds than at L=5). The drawn pair's ring carries its n-taps (LU.3).
+* x = r^(alpha n2/n_p) - 1 of a 50 pA step rises with it: code 1 of the injector missed in 10 of 80
+* channel trials over ten seeds, against 25 at L=5 (CI run of commit 61bc2fa; scratch runs of commit
+* a1ac0b5). The drawn pair's ring carries its n-taps (LU.3).
 XMPP Q P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* MPPC, lower device of the diode (self-cascode, gate on P): W/L = 8 against MPP's 2.4 and a lower
-* threshold at L = 0.5, so MPP keeps V_SD = 56 to 85 mV over the corners and MPPC takes the rest;
-* at L = 1 it added its own slope to the diode's (n_p 1.38 against 1.32).
+* MPPC, lower device of the diode (self-cascode, gate on P): W/L = 8 against MPP's 6.7 and a lower
+* threshold at L = 0.5, so MPP keeps V_SD = 56 to 84 mV over the corners (the diode alone at 80 pA)
+* and MPPC takes the rest; at L = 1 it added its own slope to the diode's (n_p 1.38 against 1.32).
 XMPPC P P Q VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPM, 1:1 copy of MPP, same size and orientation.
 XMPM M P VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=3 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

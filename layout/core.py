@@ -1357,9 +1357,11 @@ def main():
     # and the code lines couple into them otherwise): the photodiode nodes, the comparator's D, M, P
     # and Q; the injector's switch-gate level vh and its replica nodes q and r (a code line beside vh
     # moved it by 50 mV at a code edge, and the steered drain nodes and VBI with it); the bias lines
-    # and their inner nodes n1, p2 (LINE beside n1 moved VBP, hence every tail current, at a flag)
+    # and their inner nodes n1, p2 (LINE beside n1 moved VBP, hence every tail current, at a flag);
+    # the starved inverter's output O1, a nA node (3 fF from LINE closed a loop through MND: at
+    # ff_hot one flag began with a 2.5 us glitch)
     core.quiet = ({f'A{k}' for k in range(4)} | {f'XCH{k}/P' for k in range(4)} |
-                  {f'XCH{k}/XC/{n}' for k in range(4) for n in 'DMQ'} |
+                  {f'XCH{k}/XC/{n}' for k in range(4) for n in ('D', 'M', 'Q', 'O1')} |
                   {f'XCH{k}/XI/{n}' for k in range(4) for n in ('vh', 'q', 'r')} |
                   {'VBP', 'VBC', 'VBN', 'XB/n1', 'XB/p2'})
     # inner nets the benches probe, labelled in the top cell

@@ -11,10 +11,10 @@ test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 This is the state of the second issue (the core drawn and extracted, corners, mismatch and noise
 closed), not finished: the four-channel core is drawn (layout/core.py, klayout.db), DRC and LVS clean
 and extracted in Magic, and every row of the column runs with both cores extracted (the pull-up and
-the Schmitt trigger stay schematics). Two locked rows and one project row are missed on the
-extracted core and are on the pending list with their figures: the injector's code 1 at the
-mismatch seeds, the 1.2 nA step's undershoots, and VBI's kick at code edges. The model, the self-test sequencer and the
-datasheet come next. signoff/pending lists every row, cell and fault not met or not built yet.
+the Schmitt trigger stay schematics). One locked row is missed on the extracted core and is on the
+pending list with its figure and six recorded attempts: the injector's code 1 at the mismatch seeds.
+The model, the self-test sequencer and the datasheet come next. signoff/pending lists every row,
+cell and fault not met or not built yet.
 
 ## Block diagram
 
@@ -52,12 +52,14 @@ and places them by name: rows of blocks with a routing channel between each two,
 channel and the bias in the middle. The four tails and the bias diode MP0 share one common-centroid
 stack; each channel's MPP/MPM pair and its MNP/MNT units are interdigitated with dummies; the 36
 injector units of the four channels and the 16 VBI reference units form one mirror-symmetric array;
-the 3 pF MIMs (39 um) lie over the devices with their bottom plate on P (channels 0 and 2 over the
-injector rows, 1 and 3 over the MPP/MPM row); MP1 sits in its own n-well on G; rings guard A and P;
+the four 3 pF MIMs (39 um) lie over the MPP/MPM row with their bottom plate on P (over the injector
+rows P's plate coupled to the code lines); MP1 sits in its own n-well on G; rings guard A and P; the
+nets that must stay quiet (A, P, D, M, Q, the switches' bias vh, the bias lines and the bias's inner
+nodes) run on their own shielded tracks, away from the code lines, LINE and the inverters' outputs;
 every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
-deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding box is
-37,283 um2 against the plan's 10,000 um2: the project row core_area is missed and pending. The GDS is
-built by `make layout` (also in CI) and never committed.
+deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding
+box is 45,870 um2 (251.9 x 180.5 um) against the plan's 10,000 um2: the project row core_area is
+missed and pending. The GDS is built by `make layout` (also in CI) and never committed.
 
 ## Results
 
@@ -145,9 +147,9 @@ Each change has its note in Design failures (what failed, its cause, its fix), n
   since design review R11 it is set by unit counts alone: MNP sits under its own cascode MNPC as MNT
   does under MNC, and the MPP/MPM pair is self-cascoded (MPP over MPPC, MPM over MPC, all gates on P),
   so both sides of each pair see the same drain voltage ('The real threshold moved from 0.10 to 0.20
-  over the corners'). The pair is W=12 L=5, not W=6 L=10:
-  the same area, a lower slope factor and so more copy gain ('With θ at its unit-count value the
-  injector's code 1 missed').
+  over the corners'). The pair is W=20 L=3, not W=6 L=10: the same area, a lower slope factor and
+  so more copy gain ('With θ at its unit-count value the injector's code 1 missed', 'The injector's
+  code 1 missed at every seed').
 - D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V ('With theta = 1/4, code 1 missed in channels with a high rest offset'). The
   starved inverter's source MPS is a copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS
   bias port ('The starved inverter had no bias in the comparator's ports').

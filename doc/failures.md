@@ -305,3 +305,16 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     the dip was not run apart. The same audit found the LINE wire crossing the bias's cascode node
     n1, so that each flag edge kicked VBP, the tails' currents and A (about 1.6 mV); n1 is now a
     quiet net too.
+49. **A flag at ff_hot began with a 2.5 us glitch** (row flag_width, 0.00245 ms against 0.05 ms:
+    channel 4 of the step bench at ff_hot, CI run of commit 61bc2fa). As D neared the trip, at one
+    time point O2 stood at VDD, LINE at 9 mV and FLAG high, D 4 mV lower; at the next all were back,
+    with LINE above VDD (2.1 V), and the real flag followed 5 us later. Cause: the starved inverter's
+    output O1, a nA node, coupled 3.0 fF to LINE in channels 0 and 2 of each core (and 0.9 to 1.8 fF to
+    code lines in channels 1 and 3), so LINE's fall pushed O1 down through MND: a loop closed by
+    wiring, which the solver crossed in one step and undid in the next. Attempt: hysteresis in the
+    starved inverter (half of MPS switched off by O2, a trip about 25 mV lower once tripped) left the
+    glitch as it was (2.5 us, the same channel) and brought O2 into the pMOS row (0.05 fF to A, one
+    undershoot at tt), so it was taken out again. Fix: O1 is a quiet net in layout/core.py (its own
+    tracks, free neighbours): O1 to LINE 0.1 to 0.2 fF and to the code lines 0.1 fF; the step bench
+    at ff_hot then gives flag widths of 1.17 to 1.20 ms and the settle bench 0 undershoots at tt
+    (scratch runs).
