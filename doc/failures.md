@@ -318,3 +318,19 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     tracks, free neighbours): O1 to LINE 0.1 to 0.2 fF and to the code lines 0.1 fF; the step bench
     at ff_hot then gives flag widths of 1.17 to 1.20 ms and the settle bench 0 undershoots at tt
     (scratch runs).
+50. **Theta's spread sits at the 5 sigma line** (row theta_sigma, the pooled variance of theta over its
+    squared mean at most 1/25: 0.045 at sf_cold and 0.044 at ss_cold in the CI run of commit
+    59a1941; 0.034 at worst in that of commit 61bc2fa, 0.0385 in that of 13713be). The circuits
+    of 61bc2fa and 59a1941 differ only in O1's routing, yet their seeds give other thetas channel by
+    channel: signoff draws each device's mismatch in the order of the extracted netlist, which a
+    layout change reshuffles, so each run is a fresh sample of 80 channels and its figure moves by
+    about 16% (one standard error of a variance from 80 values). Cause: the spread itself is near the
+    row's line: a replica of one comparator (its MNP and MNT units, cascodes, MPP/MPM and MPPC/MPC at
+    the cell's sizes, VBN and VBC from ideal sources, D held at 0.24 V) gives sigma 0.045 on a mean of
+    0.20 over 80 mismatch draws at tt (variance over squared mean 0.050; scratch run). Attempts:
+    (a) more units (MNP 9, MNT 11; 'With θ at its unit-count value the injector's code 1 missed'):
+    no smaller spread; (b) the pair at W=30 L=3 in the replica: sigma 0.040 (variance over squared mean 0.042),
+    too little for half again the pair's gate at P; (c) units of four times the area at the same
+    current (W=2 L=40 or W=1.5 L=30): the kit's nfet_01v8 has no model bin past L = 20 um ("could
+    not find a valid modelname"). Left: each unit as two W=2 L=20 devices in series (four times the
+    area, half the sigma), with the bias's VBN reference units alike. Open (pending).

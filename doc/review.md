@@ -1,32 +1,32 @@
 # Design review table
 
 The findings of the design reviews of LECTO (R1 to R10 on the plan, R11 to R15 on the first landed
-column), each with the run or test that closes it and its state. Runs are named by date and commit:
-"the first issue's run" is the first issue's signoff run of 2026-12-20 at commit e8255c4 (schematic);
-"CI run 2" is `.ci/run` on a clean clone of commit 13713be of 2026-12-21 (shared/ beside it, empty
-HOME): pytest, `signoff run signoff/lecto_core.toml` and `signoff run signoff/lecto.toml`, every row
-on the extracted core at the five corners, 73 minutes; "CI run 1" is the same on commit 0a295a0
-(the same circuits, the earlier noise source, the theta seeds at tt only), 134 minutes; "scratch runs" are `signoff sim signoff/lecto.toml BENCH
---corner C` runs of 2026-12-21 at commit 405d7e3 or later, named with bench and corner; "pytest" is
-`make pytest` (tests/). The second review's cases are in the review cases file (case 1 is row S1
-here).
+column), each with the run or test that closes it and its state. Runs are named by commit and date:
+"the CI run of commit C" is `.ci/run` on a clean clone of commit C (shared/ read-only beside it,
+empty HOME): pytest, `signoff run signoff/lecto_core.toml` and `signoff run signoff/lecto.toml`,
+every row on the extracted core at the five corners. The figures below are from the CI run of commit
+59a1941 (2026-12-21) unless another run is named; earlier ones are those of commits 13713be
+(2026-12-21, 73 minutes) and 0a295a0 (134 minutes). "Scratch runs" are `signoff sim
+signoff/lecto.toml BENCH --corner C` runs of 2026-12-21 on the extracted core, named with bench and
+corner; "pytest" is `make pytest` (tests/). The second review's cases are in the review cases file
+(case 1 is row S1 here).
 
 | id | finding | run or test that closes it | state |
 |---|---|---|---|
-| R1 | copy gain at P too small with matched mirror units | P-node bench `pnode.x_50p`, project row copy_gain (at least 0.3) | closed on the extracted core: 0.370 at worst (sf_cold) to 0.427 (CI runs 1 and 2). The first issue's figure (0.69) was a misreading (Design failures, 'The P-node bench misread the copy gain') |
-| R2 | the pulse is a charge packet; D's capacitance | step bench prints `d_peak_v`, `o2_peak_v`, `line_min_v`, `flag_width_ms` per channel, the inject bench the same in each code-1 window, the core bench D's peak; rows flag_width, line_margin; `pnode.q_min_fc` | on the extracted core: flag_width 0.549 ms at worst (ss_cold), line_margin 0.419 V at worst (sf_cold), every channel flags a 50 pA light step at every corner (CI run 2). The injector's code-1 packet is too small under noise and mismatch: see the injector row and the pending list |
-| R3 | code 2 stepped from code 1 becomes the weakest step | inject bench plays 10 ms at code 0 then 15 ms at the code, flags latched in the last 15 ms | closed for the bench (codes 2 and 4 never miss in CI run 2; code 1 misses, see R2). The d_cosim test mode and its planted C1 patch come with the sequencer (pending: lecto_selftest, selftest_c1_fault) |
-| R4 | MP1's body effect and V_A headroom | headroom bench: project rows headroom_va, headroom_vsg1, follower_gain at every corner | V_A met on the extracted core: 0.255 V at sf_cold; follower gain 0.972 at worst (CI run 2). V_SG1 at fs_hot 0.116 V after three recorded attempts: the lvt MP1 spreads 0.44 V from sf_cold to fs_hot, and no sizing holds both rows (pending headroom_vsg1, with the analysis) |
-| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | phase margin met on the extracted core: 60.3 degrees at tt, 59.4 at worst (fs_hot), the aim of 60 missed by 0.6 at the two hot corners (CI run 2). The locked undershoot row is missed: 2 to 3 undershoots in some channels at every corner (pending undershoot) |
-| R6 | quiet counted edges; flag_50p never checked FLAG low; NaN for a missing flag; O_R with n of V_A | meas/figures.py with pytest; [[fault]] mnt_unit_removed on rows quiet and flag_50p_tt, a redrawn core (channel 0's last MNT unit's drain on VSS, `build = "make layout"`) | closed on the extracted core: with the fault quiet gives 5 false flags at tt, ss_cold and sf_cold, and channel 0 does not flag a 50 pA step at tt (faults check of CI run 2); pytest passes |
+| R1 | copy gain at P too small with matched mirror units | P-node bench `pnode.x_50p`, project row copy_gain (at least 0.3) | closed on the extracted core: 0.403 at worst (fs_hot) to 0.418. The first issue's figure (0.69) was a misreading (Design failures, 'The P-node bench misread the copy gain') |
+| R2 | the pulse is a charge packet; D's capacitance | step bench prints `d_peak_v`, `o2_peak_v`, `line_min_v`, `flag_width_ms` per channel, the inject bench the same in each code-1 window, the core bench D's peak; rows flag_width, line_margin; `pnode.q_min_fc` | on the extracted core: flag_width 0.943 ms at worst (fs_hot), line_margin 0.419 V at worst (sf_cold), every channel flags a 50 pA light step at every corner. In the CI run of commit 61bc2fa one flag at ff_hot began with a 2.5 us glitch (O1 coupled to LINE), fixed by O1's routing (Design failures, 'A flag at ff_hot began with a 2.5 us glitch'). The injector's code-1 packet is too small under mismatch: see the injector row and the pending list |
+| R3 | code 2 stepped from code 1 becomes the weakest step | inject bench plays 10 ms at code 0 then 15 ms at the code, flags latched in the last 15 ms | closed for the bench (codes 2 and 4 never miss; code 1 misses, see R2). The d_cosim test mode and its planted C1 patch come with the sequencer (pending: lecto_selftest, selftest_c1_fault) |
+| R4 | MP1's body effect and V_A headroom | headroom bench: project rows headroom_va, headroom_vsg1, follower_gain at every corner | V_A met on the extracted core: 0.255 V at sf_cold; follower gain 0.972 at worst. V_SG1 at fs_hot 0.116 V after three recorded attempts: the lvt MP1 spreads 0.44 V from sf_cold to fs_hot, and no sizing holds both rows (pending headroom_vsg1, with the analysis) |
+| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | closed on the extracted core: phase margin 62.1 degrees at tt, 61.1 at worst (fs_hot), the aim of 60 met at every corner; undershoot 0 at every corner, with 0 and 20 fF of wire (the CI runs of commits 13713be and 0a295a0 had 2 to 3; Design failures, 'A 1.2 nA step undershot two or three times') |
+| R6 | quiet counted edges; flag_50p never checked FLAG low; NaN for a missing flag; O_R with n of V_A | meas/figures.py with pytest; [[fault]] mnt_unit_removed on rows quiet and flag_50p_tt, a redrawn core (channel 0's last MNT unit's drain on VSS, `build = "make layout"`) | closed on the extracted core: with the fault quiet gives 5 false flags at tt, ss_cold, ff_hot and sf_cold, and the step bench finds no flag of channel 0 at tt (faults check); pytest passes |
 | R7 | mismatch invisible: equal seeds, m copies, zero junction areas | inject bench's `rest_vd_mv` fingerprint per channel and seed; tests/test_lint.py | closed: lint passes on every cell (pytest) |
 | R8 | sf and fs are the pMOS extremes; plain runs load nominal R and C | five locked corners; `make sim` assembles high or low R and C and prints the MIM density and C it used | closed: `make sim` prints the corner's MIM density and C (3.065 pF at tt) |
-| R9 | gate switching of the injector would kick VBI | the unit gates stay on VBI; inject bench prints both kicks at each code edge, rows vbi_kick and a_kick | A's kick met on the extracted core (1.26 mV at worst against 2 mV); VBI's missed: 555 uV against 360 uV, a slow dip 10 to 30 us after an edge (CI runs 1 and 2; 17 uV on the schematic in the first issue's run); pending vbi_kick |
-| R10 | noise run time | seeded noise at every node A in the quiet and inject benches, sized from the noise bench's .noise runs; rows noise_cover_quiet, noise_cover_inject, noise_step, noise_on_quiet, noise_on_inject; the quarter-step decks benches/quiet_quarter.sp and benches/inject_quarter.sp. The source is a smooth seeded curve through Gaussian knots 60 us apart (Catmull-Rom joins, no breakpoints), which replaced held trrandom steps when CI timed out; tests/test_noise_source.py checks it in ngspice | built. CI run 2: the noise rows met at the five corners (noise_cover_quiet 1.097 at ff_hot, noise_cover_inject 1.297 at sf_cold, noise_step 0.944 at sf_cold), quiet 0 false flags at every corner; CI run 1, with raised-cosine joins at 40 us, had given 1.078, 1.278 and 0.932. Quarter-step check of the final source: quiet at tt, knots 15 us, 0 false flags, the same verdict (scratch run); the inject bench's at its nominal, knots 15 us: 2 misses of code 1 against 1 at 60 us, the same verdict (row missed; scratch runs); its seeds were not run at the quarter step. Run times in CI run 2: an inject seed about 17 minutes, the whole CI 73 minutes |
-| R11 | real θ 0.10 to 0.20 over corners, 3.4 sigma at ff_hot | MNP cascoded (MNPC), MPP/MPM self-cascoded alike; theta bench (replicas of MCL and MPM on copies of the nets' voltages), rows theta_mean (0.2 to 0.3) and theta_sigma (pooled variance over squared mean at most 1/25) over 10 seeds at every corner | closed on the extracted core: theta_mean 0.233 to 0.258 and theta_sigma 0.0245 to 0.0385 over the five corners, 10 seeds each (CI run 2; CI run 1 ran the seeds at tt only, since a row with samples and no corners runs at typical; the rows now name every corner) |
-| R12 | O_R with n from the channel's own levels hides leakage at A | n from a block device of MP2's size at MP2's V_SD, forced to I_S and I_F in the same deck; n outside 1 to 2 refused; [[fault]] leak_a0_60p (60 pA at A of channel 0) on row o_r | the bench is built: O_R 1.068 to 1.091 and n = 1.297 to 1.333 (CI run 2). The fault is **not caught** on the extracted core: with 60 pA at A of channel 0 its O_R stays above 0.7 (0.727 to 0.746, faults check of CI run 2), since the clean channels' O_R is 1.07 to 1.09 (pending: lecto:faults:leak_a0_60p) |
+| R9 | gate switching of the injector would kick VBI | the unit gates stay on VBI; inject bench prints both kicks at each code edge, rows vbi_kick and a_kick | closed on the extracted core: VBI's kick 169 uV against 360 uV, A's 1.66 mV against 2 mV (tt). The earlier 555 uV (CI runs of commits 13713be and 0a295a0) came from the drawn core's couplings to the injector's nodes (Design failures, 'VBI dipped by up to 555 uV after a code edge') |
+| R10 | noise run time | seeded noise at every node A in the quiet and inject benches, sized from the noise bench's .noise runs; rows noise_cover_quiet, noise_cover_inject, noise_step, noise_on_quiet, noise_on_inject; the quarter-step decks benches/quiet_quarter.sp and benches/inject_quarter.sp. The source is a smooth seeded curve through Gaussian knots 60 us apart (Catmull-Rom joins, no breakpoints), which replaced held trrandom steps when CI timed out; tests/test_noise_source.py checks it in ngspice | built. The noise rows met at the five corners (noise_cover_quiet 1.136 at ff_hot, noise_cover_inject 1.339 at ff_hot, noise_step 0.948 at sf_cold), quiet 0 false flags at every corner. Quarter-step check of the source (scratch runs at commit 13713be): quiet at tt, knots 15 us, 0 false flags, the same verdict; the inject bench's at its nominal, knots 15 us: 2 misses of code 1 against 1 at 60 us, the same verdict (row missed); its seeds were not run at the quarter step, nor was the check repeated on the later layout. Run times: the CI run of commit 59a1941 took 53 minutes (its column's rows 36, its faults 16) |
+| R11 | real θ 0.10 to 0.20 over corners, 3.4 sigma at ff_hot | MNP cascoded (MNPC), MPP/MPM self-cascoded alike; theta bench (replicas of MCL and MPM on copies of the nets' voltages), rows theta_mean (0.2 to 0.3) and theta_sigma (pooled variance over squared mean at most 1/25) over 10 seeds at every corner | the mean is fixed: theta_mean 0.231 to 0.261 over the five corners. The spread is at the 5 sigma line: theta_sigma 0.025 to 0.045, missed at sf_cold (0.045) and ss_cold (0.044); 0.034 at worst in the CI run of commit 61bc2fa, whose extraction draws the seeds otherwise, 0.0385 in that of commit 13713be (pending theta_sigma, three recorded attempts; Design failures, 'Theta's spread sits at the 5 sigma line') |
+| R12 | O_R with n from the channel's own levels hides leakage at A | n from a block device of MP2's size at MP2's V_SD, forced to I_S and I_F in the same deck; n outside 1 to 2 refused; [[fault]] leak_a0_60p (60 pA at A of channel 0) on row o_r | closed on the extracted core: O_R 1.016 to 1.049; the fault is caught (channel 0 with the leak 0.666 to 0.675 at the five corners; not caught in that of commit 13713be, whose channels read 1.07 to 1.09, more overshoot at A) |
 | R13 | a flag on the darker return edge passed flag_50p | steps held 20 ms; meas.figures.channel_flag_time counts a flag only before the return edge, with the stepped channel's D and second inverter up and no other channel's; pytest on three generated cases (tests/test_channel_flag.py); the post log names the channel | closed: pytest passes (135 tests) |
 | R14 | a fast VDD rise fires every channel | supply-step bench for the datasheet | open: after the specification is built (model, sequencer, datasheet issue) |
 | R15 | the least flagged step lies between 25 and 50 pA | the weak bench (stretch row flag_20p) and a contrast sweep for the datasheet | open: the stretch row stays listed; the sweep comes with the datasheet |
 | lesser | comments the runs contradicted; injcur's units; the VBC string's W; settle at one wire load; the loop bench's schematic channel | comments re-measured (comp helper's scratch runs); injcur's units W=1; VBC pMOS W=0.5; settle at 0 and 20 fF; the loop bench reads the core under test | closed in the cells and benches |
-| S1 | no row checked the injector's absolute currents | injcur bench, rows inj_current (every corner) and inj_current_mm (10 seeds) | closed on the extracted core: 4.85% at worst over the corners, 14.9% over the seeds (CI run 2) |
+| S1 | no row checked the injector's absolute currents | injcur bench, rows inj_current (every corner) and inj_current_mm (10 seeds) | closed on the extracted core: 4.85% at worst over the corners (ff_hot), 14.9% over the seeds |
