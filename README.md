@@ -11,10 +11,11 @@ test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 This is the state of the second issue (the core drawn and extracted, corners, mismatch and noise
 closed), not finished: the four-channel core is drawn (layout/core.py, klayout.db), DRC and LVS clean
 and extracted in Magic, and every row of the column runs with both cores extracted (the pull-up and
-the Schmitt trigger stay schematics). One locked row is missed on the extracted core and is on the
-pending list with its figure and six recorded attempts: the injector's code 1 at the mismatch seeds.
-The model, the self-test sequencer and the datasheet come next. signoff/pending lists every row,
-cell and fault not met or not built yet.
+the Schmitt trigger stay schematics). One locked row is missed on the extracted core: the
+injector's code 1 misses in about one channel in ten over the mismatch seeds. It is on the pending
+list with its figure and six recorded attempts, as are the project rows theta_sigma (theta's spread
+at the 5 sigma line), headroom_vsg1 and core_area. The model, the self-test sequencer and the
+datasheet come next. signoff/pending lists every row, cell and fault not met or not built yet.
 
 ## Block diagram
 
@@ -54,8 +55,9 @@ stack; each channel's MPP/MPM pair and its MNP/MNT units are interdigitated with
 injector units of the four channels and the 16 VBI reference units form one mirror-symmetric array;
 the four 3 pF MIMs (39 um) lie over the MPP/MPM row with their bottom plate on P (over the injector
 rows P's plate coupled to the code lines); MP1 sits in its own n-well on G; rings guard A and P; the
-nets that must stay quiet (A, P, D, M, Q, the switches' bias vh, the bias lines and the bias's inner
-nodes) run on their own shielded tracks, away from the code lines, LINE and the inverters' outputs;
+nets that must stay quiet (A, P, D, M, Q, the starved inverter's nA output O1, the switches' bias vh,
+the bias lines and the bias's inner nodes) keep a free track on each side, away from the code lines,
+LINE and O2;
 every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
 deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding
 box is 45,870 um2 (251.9 x 180.5 um) against the plan's 10,000 um2: the project row core_area is
@@ -63,76 +65,80 @@ missed and pending. The GDS is built by `make layout` (also in CI) and never com
 
 ## Results
 
-Figures from **CI run 2**: `.ci/run` on a clean clone of commit 13713be (2026-12-21), with a
-read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run signoff/lecto_core.toml`
-(DRC, LVS, pex and the core bench on the drawn core) and `signoff run signoff/lecto.toml` (every row
-of the column with both cores extracted, at the five locked corners: tt 1.8 V 27 C; ss_cold and
-sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with low R and C). Later commits
-change documents only. CI run 1, of commit 0a295a0 (the same circuits, an earlier noise source and
-bench settings), took 134 minutes and is named where it says more. The table has no schematic
-column: no whole schematic run of this design was made (the helpers' schematic figures of earlier
-sizes are in the failure notes).
+The extracted column is from the **CI run of commit d07e82f** (2026-12-21): `.ci/run` on a clean
+clone, with a read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run
+signoff/lecto_core.toml` (DRC, LVS, pex and the core bench on the drawn core) and `signoff run
+signoff/lecto.toml` (every row of the column with both cores extracted, at the five locked corners:
+tt 1.8 V 27 C; ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with
+low R and C). Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN (the
+injector, theta_sigma, headroom_vsg1 and model_tr pending; its planted faults caught); pytest 135
+passed; exit 0. The CI run of commit 59a1941 before it, with the same circuits, gave the same
+figures and failed on theta_sigma, then not on the pending list; later commits change documents
+only. The schematic column is from `signoff sim signoff/lecto.toml` with every bench, `--schematic
+--samples 10`, on commit d07e82f (2026-12-21, the same cells; a simulation run, no sign-off), and
+the inject bench's nominal from a second such run with `--samples 0` (the first ran its seeds). A
+blank there means the schematic gave the same figure as the extraction (the Schmitt trigger, the
+pull-up, the injector's currents and the noise bench's rows), or, for core_flag_50p and core_area,
+that the row has no schematic run.
 
-| row (locked unless marked project) | limit | at tt | worst over the corners | state |
-|---|---|---|---|---|
-| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | 0.26 to 0.36 ms | 0.564 ms (ss_cold) | met |
-| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.325 to 0.353 ms | 0.549 ms (ss_cold) | met |
-| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | met |
-| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.077 to 1.086 (n = 1.310) | 1.068 (ff_hot); n 1.297 to 1.333 | met |
-| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 60.3 deg | 59.4 deg (fs_hot) | met |
-| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 2 | 3 (ss_cold, sf_cold) | **missed**, pending |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 1 to 4 misses a seed (1 at the nominal) | (tt only) | **missed**, pending: every miss is code 1 |
-| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | (tt only) | met |
-| model_tr: model T_R against the transistors (tt) | at most 20% | not built | | pending |
-| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.094% | 0.249% (ss_cold) | met |
-| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000 ms printed) | (tt only) | missed (stretch; gates nothing) |
-| project flag_width (R2) | at least 0.05 ms | | 0.549 ms (ss_cold) | met |
-| project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
-| project headroom_vsg1 (R4) | at least 0.2 V | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
-| project copy_gain (R1) | at least 0.3 | | 0.370 (sf_cold) | met |
-| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | | 0.538 V; 0.419 V; 0.012 mV | met |
-| project vbi_kick (R9, tt) | at most 360 uV | 555 uV | (tt only) | **missed**, pending |
-| project a_kick (R9, tt) | at most 2 mV | 1.26 mV | (tt only) | met |
-| project inj_current, inj_current_mm (second review, case 1) | at most 25% | | 4.85% (ff_hot); 14.9% (seed 5) | met |
-| project theta_mean, theta_sigma (R11), 10 seeds at every corner | 0.2 to 0.3; at most 0.04 | | 0.233 (sf_cold) to 0.258; 0.0245 to 0.0385 (ss_cold) | met |
-| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.097 (ff_hot), 1.297 (sf_cold), 0.944 (sf_cold) | met |
-| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.953; 0.991 | 0.953 (the same seed at every corner) | met |
-| project core_area | at most 10,000 um2 | 37,283 um2 | | missed, pending |
+| row (locked unless marked project) | limit | schematic (worst) | extracted, at tt | extracted, worst over the corners | state (extracted) |
+|---|---|---|---|---|---|
+| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | | 0.245 to 0.249 ms | 0.314 ms (ss_cold) | met |
+| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.171 ms (ss_cold) | 0.242 to 0.246 ms | 0.311 ms (ss_cold) | met |
+| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | 0 | met |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.016 (fs_hot) | 1.021 to 1.047 | 1.016 (ff_hot) | met |
+| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 59.4 deg (fs_hot); 60.6 at tt | 62.1 deg | 61.1 deg (fs_hot) | met |
+| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 0 | 0 | 0 | met |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 0 at the nominal; 2 in 80 (seeds 1 and 10) | 0 at the nominal; 0 to 2 a seed, 8 in all | (tt only) | **missed**, pending: every miss is code 1 |
+| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | 1.28 uA | (tt only) | met |
+| model_tr: model T_R against the transistors (tt) | at most 20% | not built | not built | | pending |
+| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.037% (fs_hot) | 0.488% | 0.491% (sf_cold) | met |
+| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000 ms) | no flag (1000 ms printed) | (tt only) | missed (stretch; gates nothing) |
+| project flag_width (R2) | at least 0.05 ms | 1.272 ms (ss_cold) | 1.21 to 1.24 ms | 0.943 ms (fs_hot) | met |
+| project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | 0.255 V (sf_cold); 0.971 (tt) | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
+| project headroom_vsg1 (R4) | at least 0.2 V | 0.116 V (fs_hot) | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
+| project copy_gain (R1) | at least 0.3 | 0.427 (sf_cold) | 0.405 | 0.403 (fs_hot) | met |
+| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | | 0.576 V; 0.527 V; 0.0006 mV | 0.538 V (ss_cold); 0.419 V (sf_cold); 0.012 mV (ff_hot) | met |
+| project vbi_kick (R9, tt) | at most 360 uV | 16.8 uV | 169 uV | (tt only) | met |
+| project a_kick (R9, tt) | at most 2 mV | 1.32 mV | 1.66 mV | (tt only) | met |
+| project inj_current, inj_current_mm (second review, case 1) | at most 25% | | 2.95%; 14.9% (seed 5) | 4.85% (ff_hot) | met |
+| project theta_mean (R11), 10 seeds at every corner | 0.2 to 0.3 | 0.244 (tt) to 0.250 | 0.233 | 0.231 (sf_cold) to 0.261 (fs_hot) | met |
+| project theta_sigma (R11), 10 seeds at every corner | at most 0.04 | 0.031 (sf_cold) | 0.038 | 0.045 (sf_cold), 0.044 (ss_cold) | **missed**, pending |
+| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.309, 1.386, 0.955 | 1.136 (ff_hot), 1.339 (ff_hot), 0.948 (sf_cold) | met |
+| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.910 (quiet, worst corner); 0.982 | 0.941; 0.994 | 0.941 (tt) | met |
+| project core_area | at most 10,000 um2 | | 45,870 um2 | | missed, pending |
 
-The injector's misses: at every seed one to four channels miss code 1 (one 50 pA unit), and one
-at the nominal; codes 0, 2 and 4 never miss. The missed channels' D peaks at 0.29 to 0.48 V, under
-the starved inverter's trip of about 0.4 to 0.5 V. At the nominal the code-1 peaks spread 0.48 to
-0.79 V over eight channels that differ only in their noise and their drawn wiring, and channel 2 of
-each core is the weakest (0.48 and 0.51 V; it misses at the nominal and at six seeds of ten); its
-extra capacitance at P explains little of that (a scratch run without it: 0.49 V). On the extracted core the packet of a 50 pA step stands too close to the
-comparator's threshold once the injector's noise and the seeds' spread (theta's sigma is about 19%
-of it) come in; the light steps of flag_50p pass at the nominal corners, where no row runs seeds.
-The undershoots: channel 0's loop has 59.4 to 61.3 degrees, a damping near 0.6 whose second
-excursion is about 1% of the step, the row's line. VBI: it dips by up to 555 uV 10 to 30 us after a
-code edge on the extracted core, against 17 uV on the schematic in the first issue. Each of the
-three has its pending row; none is fixed in this issue's work so far.
+The injector's misses: eight channel trials of 80 miss code 1 (one 50 pA unit), at most two in one
+seed, spread over five of the eight channels; the nominal and codes 0, 2 and 4 never miss. The
+missed channels' D peaks at 0.35 to 0.44 V, under the starved inverter's trip; at the nominal the
+least code-1 peak is 0.73 V. The schematic misses 2 of 80 (seeds 1 and 10, D at 0.40 and 0.33 V;
+the schematic run above): the drawn wiring at D and P takes part of the margin. The packet of a 50 pA step is I_p tau x (1 - u + u ln u) with
+u = theta/x: with the copy gain x = 0.405 a channel misses once its own theta passes about 0.30,
+and theta's sigma is about 0.04 to 0.045 (row theta_sigma), so about one channel in ten misses.
+The two missed rows share that spread; the levers left (Design failures, 'The injector's code 1
+missed at every seed' and 'Theta's spread sits at the 5 sigma line') are units of four times the
+area as series pairs, an MPM k times MPP with k (1 + theta) MNT units, or a trim. Each CI run draws
+the seeds' mismatch anew when the extraction's device order changes: the run of commit 61bc2fa,
+with the same circuits but O1 routed otherwise, gave 10 misses and theta_sigma 0.034.
 
-Planted faults (CI run 2): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn core)
-is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold and sf_cold (0 at the
-hot corners), and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel
-0 (R12) is **not caught**: channel 0's O_R with it is 0.727 to 0.746 over the five corners, above the
-0.7 limit, since the clean channels' O_R is 1.07 to 1.09; it stays on the pending list.
+Planted faults (the CI run of commit d07e82f): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn
+core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold, ff_hot and
+sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel 0
+(R12) is caught: channel 0's O_R with it is 0.666 to 0.675 over the five corners against the 0.7
+limit (the clean channels read 1.016 to 1.049).
 
-R10's quarter-step check of the final noise source (knots 15 us; scratch runs at tt): the quiet
-bench gives 0 false flags, the same verdict; the inject bench at its nominal misses code 1 in two
-channels (2 and 6) against one (channel 2) at 60 us, the same verdict. Its seeds were not run at
-the quarter step.
+R10's quarter-step check of the noise source (knots 15 us; scratch runs of commit 13713be): the
+quiet bench gives 0 false flags, the same verdict; the inject bench at its nominal misses code 1 in
+two channels against one at 60 us, the same verdict. Its seeds were not run at the quarter step,
+and the check was not repeated on the later layout.
 
-**CI.** CI run 2 took 73 minutes on 8 cores (`make test`: 4354 s; pytest 135 passed in 2.4 minutes,
-the core's sign-off SIGNOFF OPEN with core_area pending, the column's SIGNOFF OPEN: its rows 61
-minutes, its planted faults 10), against the plan's aim of 45 minutes; CI run 1 had taken 134. Each
-bench's run at tt in CI run 2, with the machine loaded by the others: inject 17 minutes (a seed as
-long), step 9.2, settle 7.7, ratio 7.2, quiet 6.2, pnode 3.4, tol 3.4, weak 2.8, injcur 1.4, loop,
-headroom, idle and theta under a minute each, noise, line and line_leak a few seconds.
-
-Other figures: the drawn core's wiring (layout helper's extraction of the second pass, commit
-50b5896): A 30.3 to 30.8 fF with at most 0.17 fF to any switching net, D 4.4 fF, N 7.1 to 7.5 fF, NP
-4.9 to 5.2 fF, P 177 to 180 fF (88 fF of it G to P beside the MIM).
+**CI.** The CI run of commit 59a1941 took 53 minutes on 8 cores (`make test`: 3176 s; the column's
+rows 36 minutes, its planted faults 16), against the plan's aim of 45 minutes; that of commit
+d07e82f took 61 minutes, with the schematic run above sharing the machine. Each bench's
+run at tt in the CI run of commit 59a1941 (from its deck's writing to its post's log, with the machine loaded by the
+others): inject 11.5 minutes (each seed about as long), settle 4.2, step 3.9, ratio 3.7, quiet 3.1,
+tol 2.2, pnode 2.0, weak 1.6, injcur 0.6, headroom and idle 0.3, theta 0.2, noise 0.1, line and
+line_leak a few seconds; loop (a command bench) is not timed there.
 
 ## Where the design departs from the plan
 
