@@ -242,7 +242,7 @@ Runs named "scratch" were development runs in a helper's work folder; their file
     the current its injector steers to A; KLU as the solver of the long transient benches (a fifth
     less time on a loaded machine, scratch runs); the step, weak and ratio benches at 50 us steps;
     the tol bench's step at 2 ms after the operating point, not 10 ms; pytest and the two sign-offs
-    side by side. CI run 2 (a clean clone of commit 13713be) then took 73 minutes: an inject seed
+    side by side. The CI run of commit 13713be (a clean clone) then took 73 minutes: an inject seed
     17, the column's rows 61 and its faults 10. The plan's aim of 45 minutes is still missed.
 45. **A random .param is drawn anew at every use.** `.param a=aunif(15, 5)` used twice in one
     B-source expression gave two values, and the hash's `x - floor(x)` went negative. Fix: a second
