@@ -14,7 +14,8 @@ other on VDD. The fixture: the whole core with IREF = 100 nA, the line pull-up, 
 (50 fF at each A) with 100 pA in channels 1 to 3. Cases: channel 0's photocurrent at 100 pA and 10 nA,
 with 0 and 20 fF of extra wire at A0 on top of the 50 fF photodiode and what the extraction carries
 (design review R5). It prints pm_deg (and fc_khz) for each case; a case with no unity crossing prints
-the failing -1.
+the failing -1. With --currents I1,I2,... (the bench loop_curve, the datasheet's curve) the cases
+are those photocurrents with no extra wire, each printed as iph_pa before its pm_deg.
 
 Run by signoff as a command bench (cell = the core and the pull-up): it reads $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, and exits non-zero when a simulation fails.
@@ -121,9 +122,9 @@ def broken_core(netlist_text):
     return lines, mp2[0], gate
 
 
-def deck(header, netlist, core_loop):
+def deck(header, netlist, core_loop, case_list):
     cases = []
-    for n, (iph, cwa) in enumerate(CASES, start=1):
+    for n, (iph, cwa) in enumerate(case_list, start=1):
         for run, (va, ia) in enumerate(((1, 0), (0, 1)), start=1):
             cases.append(
                 f"alterparam iph={iph:g}\nalterparam cwa={cwa:g}\nalterparam va={va}\nalterparam ia={ia}\n"
@@ -171,19 +172,35 @@ def loop_gain(folder, n):
     return run1["frequency"].real, (t_v * t_i - 1) / (t_v + t_i + 2)
 
 
+def curve_cases(argv):
+    """The cases: the row's four, or with --currents I1,I2,... (amperes) the datasheet's curve of phase
+    margin against the photocurrent, with no wire beyond the 50 fF photodiode and the extraction's."""
+    if not argv:
+        return CASES, False
+    if len(argv) != 2 or argv[0] != "--currents":
+        raise SystemExit("usage: python3 benches/loop.py [--currents I1,I2,...]")
+    currents = [float(x) for x in argv[1].split(",")]
+    if not currents or min(currents) <= 0:
+        raise SystemExit("--currents needs positive photocurrents in amperes")
+    return [(i, 0.0) for i in currents], True
+
+
 def main():
+    case_list, curve = curve_cases(sys.argv[1:])
     folder = Path(os.environ["SIGNOFF_DIR"])
     core_loop, mp2, gate = broken_core(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
     print(f"loop broken at {mp2}'s gate (net {gate}) of the core under test")
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core_loop)
+    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], core_loop, case_list)
     (folder / "loop.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "loop.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise SystemExit(f"ngspice failed on loop.sp (see {folder / 'loop.log'})")
-    for n, (iph, cwa) in enumerate(CASES, start=1):
+    for n, (iph, cwa) in enumerate(case_list, start=1):
         f, t = loop_gain(folder, n)
         pm = phase_margin(np.asarray(f), np.asarray(t))
+        if curve:
+            print(format_figure("iph_pa", iph * 1e12))
         print(format_figure("pm_deg", pm.pm_deg))
         print(format_figure("fc_khz", pm.fc_hz / 1e3))
         if pm.reason:

@@ -6,5 +6,6 @@ LECTO ratio bench: O_R for I_F/I_S = 2 with I_S = 80 pA
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param i0=80p istep=80p
+.include inc/steps_same.sp
 .include inc/steps_body.sp
 .end

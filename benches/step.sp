@@ -9,5 +9,6 @@ LECTO step bench: a 50 pA step on 100 pA in each channel in turn
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param i0=100p istep=50p
+.include inc/steps_same.sp
 .include inc/steps_body.sp
 .end

@@ -4,5 +4,6 @@ LECTO weak bench: a 20 pA step on 100 pA in each channel in turn (stretch row)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param i0=100p istep=20p
+.include inc/steps_same.sp
 .include inc/steps_body.sp
 .end

@@ -8,14 +8,17 @@ channel pulls one wired-OR line low, which a Schmitt trigger makes the column's 
 50 pA step on a 100 pA pedestal, and a production tester checks it in the dark through a built-in
 test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 
-This is the state of the second issue (the core drawn and extracted, corners, mismatch and noise
-closed), not finished: the four-channel core is drawn (layout/core.py, klayout.db), DRC and LVS clean
-and extracted in Magic, and every row of the column runs with both cores extracted (the pull-up and
-the Schmitt trigger stay schematics). One locked row is missed on the extracted core: the
-injector's code 1 misses in about one channel in ten over the mismatch seeds. It is on the pending
-list with its figure and six recorded attempts, as are the project rows theta_sigma (theta's spread
-at the 5 sigma line), headroom_vsg1 and core_area. The model, the self-test sequencer and the
-datasheet come next. signoff/pending lists every row, cell and fault not met or not built yet.
+The whole specification is now built: the column (cells/), its four-channel core drawn, DRC and
+LVS clean and extracted in Magic (every row of the column runs with both cores extracted; the
+pull-up and the Schmitt trigger stay schematics), the Verilog-A model of a channel with its fit
+(model/), the self-test sequencer (rtl/lecto_selftest.sv) with its RTL bench, its run under ngspice's
+d_cosim with the column and its OpenROAD flow on sky130_fd_sc_hd (flow/), and the datasheet
+(doc/datasheet.md, made by `make datasheet`). It is not finished: one locked row is missed on the
+extracted core, the injector's code 1, which misses in about one channel in ten over the mismatch
+seeds (six recorded attempts), and so are the project rows theta_sigma (theta's spread at the 5
+sigma line, four attempts), headroom_vsg1 (three attempts) and core_area; design review R3's planted
+fault with one C1 unit removed is not caught by the specified test sequence. signoff/pending lists
+each with its figure and reason; `make test` prints it.
 
 ## Block diagram
 
@@ -188,13 +191,31 @@ OPEN means that all that failed is on the pending list (signoff/pending), which 
     make layout                               # draws the core: build/gds/lecto_core.gds and doc/lecto_core_layout.png
     make lvs                                  # signoff's DRC and LVS of the drawn core
     make pex                                  # extracts the core (capacitance) and re-runs make sim's bench on it
+    make testmode CORNER=ff                   # the self-test sequencer under d_cosim with the column: the pass map
+    make model                                # fits the Verilog-A model, compares it, plays a 10 s scene through it
+    make datasheet                            # doc/datasheet.md and doc/plots/ from the last sign-off runs
+    make rtl                                  # the sequencer's RTL bench (Icarus) and its lint (Verilator)
+    make flow                                 # the sequencer through OpenROAD-flow-scripts, sky130hd slow and fast
 
 `make sim` runs benches/step.sp in plain ngspice with the process's models and, as the sign-off
 corners do, high R and C for ss and sf, low for ff and fs, on the schematic core; it prints the MIM
 density it used and a table of each channel's T_R, O_R (for that 50 pA step, n of MP2 from the
 block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with the allowed range.
-`make pex` prints the same table with both cores extracted. `make testmode`, `make model` and
-`make datasheet` stop with a message until their issue is built.
+`make pex` prints the same table with both cores extracted.
+
+`make testmode CORNER=..` runs benches/testmode.sp through `signoff sim` at the sign-off corner of
+that process (tt; ss and sf at 0 C and 1.62 V; ff and fs at 70 C and 1.98 V; TEMP and VDD given on
+the command line move it) with both cores extracted from the drawn core (drawn first if missing),
+and prints the scanned pass map (255 when every channel passes); it takes 11 to 12 minutes. `make
+model` (CORNER, TEMP, VDD as for make sim) fits the model to block benches of the core (extracted
+if build/extracted/lecto_core.spice exists, else the schematic; it says which), prints its
+parameters, its T_R against the transistors' and its flag decisions, then plays the seeded 10 s
+scene tests/cases/scene_10s.csv through eight model channels and the scene's first second through
+the transistors (about 9 minutes on one core), with both run times. `make datasheet` reads the last
+`signoff run` of the column and of the core in build/signoff/ (it runs both first if they are
+missing, about an hour) and, if `make schematic` has left a schematic run in build/schematic, its
+figures too. The tools: ngspice 45, Magic, netgen, Icarus Verilog (iverilog), Verilator, OpenVAF,
+Yosys and OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME.
 
 ## Files
 
@@ -210,5 +231,12 @@ block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with
 - signoff/lecto.toml: the column's cells, benches, project rows and faults; signoff/lecto_core.toml:
   the drawn core's checks and its bench core_step; signoff/*.limits.toml: the specification's locked
   rows and corners; signoff/pending: what is not met or not built.
+- model/: the Verilog-A model of one channel (lecto_channel.va, OpenVAF) and its fit, command bench
+  (bench.py, the `model` bench) and scene player (scene.py); tests/cases/scene_10s.csv, the seeded
+  scene, written by tests/cases/make_scene.py.
+- rtl/: the self-test sequencer (lecto_selftest.sv), its d_cosim wrapper (lecto_selftest_cosim.sv)
+  and its RTL bench (rtl/tb/); flow/: its OpenROAD-flow-scripts configuration and constraints;
+  benches/selftest_rtl.py and benches/selftest_flow.py, their command benches.
+- tools/datasheet.py: writes doc/datasheet.md and doc/plots/*.png (both generated, committed).
 - doc/review.md: the design reviews' findings and what closes each; doc/failures.md: each design
   failure, its cause and fix; doc/design_review.rst: the second review's cases.

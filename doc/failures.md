@@ -334,3 +334,70 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     current (W=2 L=40 or W=1.5 L=30): the kit's nfet_01v8 has no model bin past L = 20 um ("could
     not find a valid modelname"). Left: each unit as two W=2 L=20 devices in series (four times the
     area, half the sigma), with the bias's VBN reference units alike. Open (pending).
+
+## Issue: the model, the self-test sequencer with its OpenROAD flow, and the datasheet
+
+51. **The flow's final metrics gave no corner's own slack** (bench selftest_flow, first flow run of
+    flow/run.sh, 2026-12-21). With CORNERS = slow fast, the metrics finish__timing__setup__ws and
+    finish__timing__hold__ws of OpenROAD-flow-scripts hold only the worst of both corners, and a
+    large slack is rounded to 0.01 ns (7996.78 for 7996.7824), so the bench could not print each
+    corner's slack, and its cross-check against the metric at 1e-3 ns refused a clean result. Fix:
+    flow/corner_slack.tcl runs as POST_FINAL_REPORT_TCL in the flow's final session (routed,
+    extracted, clocks propagated) and writes each corner's worst setup and hold slack
+    (`worst_slack -corner`) to 6_corner_slack.rpt; the bench reads that, and its worst of the two
+    must equal the flow's metric within 0.01 ns.
+52. **A pure exponential MP2 missed the transistors by 11% over 80 pA to 10 nA** (the model bench
+    at tt, `signoff sim signoff/lecto.toml model --corner tt`, scratch runs of 2026-12-21). The plan's
+    MP2, I0 exp(V_SG/(n U_T)) fitted from 80 pA to 10 nA on MP2's block bench, gave n = 1.418 and
+    currents up to 10.8% off; too shallow at 100 pA, it made the model's V_A excursion for a 100 pA
+    step on 100 pA 25.8 mV against the transistors' 24.1 mV and its T_R 41.6 against 39.2 us
+    (tr_err_pct 5.9). Cause: toward 10 nA MP2 (W=8 L=0.5) leaves weak inversion; its local slope
+    factor rises from 1.31 at 100 pA to 1.66 at 10 nA. Fix: MP2 in lecto_channel.va is the EKV
+    interpolation i_s ln^2(1 + sqrt(I_w / i_s)) of the exponential I_w (n2 = 1.281, i_s = 26 nA at
+    tt): within 0.3% over the range, tr_err_pct 0.21 (the same command).
+53. **The comparator's fitted threshold fell to 0.17 against 0.236 at rest** (the same runs).
+    Fitting theta with the charge need q_th to the trip times of the forced-P bench (copies x = 0.32
+    to 1.19) gave theta = 0.174: a model that trips, slowly, on copies of 0.17 to 0.24 that leave
+    the transistors at rest. With theta held at its rest value (I(MCL)/I(MPM)) and q_th fitted with
+    the clamp's fade v_cl, a copy near threshold (x = 0.263, 974 us) left the fit 24% off. Cause:
+    the charge a trip takes seems to grow with the excess current (2.1 fC at x = 0.26 and 0.32, 3.8 fC
+    at 1.19): part of each trip time is the inverters' response, not charge on D. Fix: the model's EV
+    follows D's trip through a first-order lag whose delay t_inv is fitted too (18 us at tt), theta
+    stays the rest value: the fitted trip times lie within 13% from x = 0.26 to 1.19.
+54. **The test mode's first runs ended in a time reversal** (bench testmode at tt, `signoff sim
+    signoff/lecto.toml testmode --corner tt`, first runs of 2026-12-21, and the same on a faulted
+    copy). At DONE ngspice printed "Error: time reversal (0.821045->0.8210411268) in Icarus Shim
+    VPI!", which voids a signoff run, though the data were whole (map 255). Cause: with d_cosim's
+    default output delay of 1 ns, an output change inside an analog step makes d_cosim cut that step
+    back to the change; at DONE, 20 us after the last window's return edge, the solver shortened the
+    cut step once more, to 3.9 us before the change, behind the time the Verilog had already reached.
+    Fix: d_cosim's delay is the largest time step (50 us), so no output change cuts a step: every
+    output reaches the column 50 us after the Verilog's change, one shift for all (0.2% of a window).
+    The runs then ended clean (map 255 at tt and ff_hot).
+55. **Design review R3's planted fault is not caught** (fault c1_unit_removed: one of channel 0's two
+    C1 units with its drain on VSS; `signoff sim signoff/lecto.toml testmode --corner tt` on a
+    patched copy, 2026-12-21). The pass map stays 255: the faulted channel's code-2 window, now a
+    50 pA step as code 1's, peaks D at 0.753 V (code 1: 0.756 V; healthy code 2: 1.754 V) and flags.
+    Cause: the self-test judges each code by trip or no trip, and every step of one unit or more trips
+    a healthy channel, so a group that lost units but not all of them passes. The drawn core serves
+    both cores, so a layout fault sits in channels 0 and 4. With both C1 units removed (fault
+    c1_units_removed) code 2 steps nothing and the map is 238: bits 0 and 4 alone cleared. Open: the
+    design and the fault are left as they are; catching a partial group needs a window whose step
+    trips only with the whole group.
+56. **Series units did not halve theta's spread** (row theta_sigma; fourth recorded attempt; schematic
+    scratch runs of 2026-12-21 in a worktree of commit b3a87fb, `signoff sim signoff/lecto.toml theta
+    --schematic --samples 10` at sf_cold and tt, not merged). Each MNP and MNT unit, and each VBN
+    reference unit of the bias, as two nfet_01v8 W=2 L=20 in series (the W/L of one W=1 L=20 unit on
+    four times its gate area) kept the nominal theta (0.237 to 0.246 over the five corners, 0.003 over
+    the cell's) and I_p within 1%, the flag (0.145 against 0.138 ms at tt) and the phase margin, and
+    cut the units' own share of theta's variance over squared mean from 0.0081 to 0.0016 at sf_cold.
+    Cause of the small gain: the share of each group, taken from paired runs with that group's
+    mismatch scaled away (the kit's mismatch goes as 1/sqrt(W L mult), and mult enters nothing else),
+    is at sf_cold: the MPP/MPM pair 0.0155 of the 0.0311, the units 0.0081, the four cascodes and
+    self-cascodes 0.0053, MCL's replica in the bench 0.0017. Over four draws of ten seeds (--seed 1 to
+    4) the cell gives 0.0328 +- 0.0035 and the variant 0.0317 +- 0.0032 at sf_cold; one draw of ten
+    seeds moved from 0.024 to 0.044 on the same cells, about the distance to the row's 0.04, so a
+    single ten-seed figure cannot settle a change of 20%. Cost: 2,760 um2 of gate more per core.
+    Left: the pair (half of the variance; twice its area cost 10 degrees of phase margin at 10 nA), an
+    MPM k times MPP with k (1 + theta) MNT units, and larger self-cascodes (0.8 to 2 um2 each, a
+    sixth of the variance). Open (pending).
