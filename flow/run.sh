@@ -14,6 +14,10 @@ for tool in make yosys openroad flock sha256sum; do
 done
 [ -f "$FLOW_HOME/Makefile" ] || { echo "flow/run.sh: no Makefile in $FLOW_HOME" >&2; exit 1; }
 
+# Run the flow as a make of its own: under `make -j3 test` the parent's MAKEFLAGS (its -j and job
+# server) reached the flow's make through signoff, which then built its steps out of order and
+# stopped ("No rule to make target .../2_1_floorplan.sdc", CI run of commit d5b6e08).
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
 mkdir -p "$ROOT/build"
 exec 9>"$ROOT/build/flow.lock"
 flock 9   # one flow run at a time in build/flow

@@ -401,3 +401,12 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     Left: the pair (half of the variance; twice its area cost 10 degrees of phase margin at 10 nA), an
     MPM k times MPP with k (1 + theta) MNT units, and larger self-cascodes (0.8 to 2 um2 each, a
     sixth of the variance). Open (pending).
+57. **The flow stopped in CI at the floorplan** (bench selftest_flow, CI run of commit d5b6e08, which
+    was stopped once this was seen: its figures were the failing 1e6). OpenROAD-flow-scripts' make
+    said "No rule to make target .../2_1_floorplan.sdc, needed by .../2_floorplan.sdc". Cause: `make
+    test` runs `make -j3`, and its MAKEFLAGS (-j3 and the job server) reached flow/run.sh through
+    signoff's environment, so the flow's make built its steps in parallel, out of the order its
+    rules need; the worker's own runs (signoff sim, no make above it) never saw it. Fix: flow/run.sh
+    unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before the flow's make; under a parent
+    `make -j3` it then closes as before (275 s, setup and hold slack positive, 0 DRC, 498 cells;
+    scratch run of 2026-12-21).
