@@ -8,7 +8,6 @@ SHELL := /bin/bash
 # Both README commands (make sim, make test) set up what they need: a Python venv in build/venv with
 # the packages the project imports. ngspice, Magic, netgen, signoff and the sky130A kit come with the
 # machine; tools/sim.py and .ci/run say which one is missing.
-# Targets of later issues (testmode, model, datasheet) stop with a message.
 
 CORNER ?= tt
 TEMP ?= 27

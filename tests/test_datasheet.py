@@ -52,3 +52,20 @@ def test_a_missing_figure_stops_the_datasheet(tmp_path):
     assert datasheet.bench_figures(tmp_path, "loop_curve", "tt", ["pm_deg"])["pm_deg"][1] == 62.07
     with pytest.raises(SystemExit, match="printed no fc_khz"):
         datasheet.bench_figures(tmp_path, "loop_curve", "tt", ["fc_khz"])
+
+
+def test_schematic_figures_from_bench_logs_skip_statistics_and_other_corners(tmp_path):
+    for corner, value in (("tt", "0.25"), ("ss_cold", "0.31"), ("tt_sample_1", "9")):
+        folder = tmp_path / "spec" / "step" / corner
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"flag_ms = {value}\nflag_ms = 0.2\n")
+    rows = [
+        {"name": "flag_50p", "figure": "step.flag_ms", "max": 20, "config": "lecto"},
+        {"name": "flag_50p_tt", "figure": "step.flag_ms", "max": 20, "config": "lecto", "corners": ["tt"]},
+        {"name": "theta_sigma", "figure": "step.flag_ms", "max": 1, "config": "lecto", "statistic": "mean"},
+        {"name": "core_flag_50p", "figure": "step.flag_ms", "max": 20, "config": "lecto_core"},
+    ]
+    values = datasheet.read_values_from_logs(tmp_path, rows)
+    assert values["flag_50p"] == {"tt": [0.25, 0.2], "ss_cold": [0.31, 0.2]}
+    assert values["flag_50p_tt"] == {"tt": [0.25, 0.2]}
+    assert "theta_sigma" not in values and "core_flag_50p" not in values

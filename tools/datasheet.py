@@ -106,6 +106,25 @@ def read_values_file(path):
     return values
 
 
+def read_values_from_logs(run, rows):
+    """{row: {corner: [values]}} read off the bench logs of a run that left no spec/values.csv (an
+    interrupted `signoff sim`): each corner's nominal run only, and no row judged on a statistic of
+    seeds (its nominal says nothing of the spread). Rows of the core's configuration are left out."""
+    values = defaultdict(lambda: defaultdict(list))
+    for row in rows:
+        if row["config"] != "lecto" or row.get("statistic") or "." not in row["figure"]:
+            continue
+        bench, name = row["figure"].split(".", 1)
+        for corner in row.get("corners", CORNERS):
+            folder = Path(run) / "spec" / bench / corner
+            logs = [folder / n for n in ("post.log", "command.log", "run.log") if (folder / n).exists()]
+            if logs:
+                got = figures_of(logs[0]).get(name)
+                if got:
+                    values[row["name"]][corner].extend(got)
+    return values
+
+
 def read_report(run):
     report = json.loads(need(Path(run) / "report.json", "the run's report.json").read_text())
     items = {}
@@ -208,6 +227,8 @@ def row_table(rows, values, items, core_values, core_items, sch_values):
             flat = [(v, c) for c, vs in sch.items() for v in vs]
             w = worst(row, [v for v, _ in flat])
             sch_text = f"{fmt(w)} ({next(c for v, c in flat if v == w)})"
+        elif row.get("statistic") or row["config"] != "lecto":
+            sch_text = "not in that run"
         else:
             sch_text = "not run"
         item = its.get(name)
@@ -395,7 +416,13 @@ def main():
     core_report, core_items = read_report(core_run)
     values = read_values(run)
     core_values = read_values(core_run)
-    sch_values = read_values(ROOT / args.schematic) if args.schematic else None
+    sch_from_logs = bool(args.schematic) and not (ROOT / args.schematic / "spec" / "values.csv").exists()
+    if not args.schematic:
+        sch_values = None
+    elif sch_from_logs:
+        sch_values = read_values_from_logs(ROOT / args.schematic, rows)
+    else:
+        sch_values = read_values(ROOT / args.schematic)
     area = core_values.get("core_area", {}).get("tt") or [v for vs in core_values.get("core_area", {}).values() for v in vs]
     if not area:
         raise Missing("datasheet: the core run has no core_area figure")
@@ -426,7 +453,11 @@ def main():
                        f"to {fmt(max(tried))} mV). Larger fast rises fire channels: P, MPM's gate, sits on "
                        f"capacitance to ground, so a rising supply raises MPP's and MPM's V_SG for a moment "
                        f"and D charges.")
-    if args.schematic:
+    if args.schematic and sch_from_logs:
+        sch_name = (args.schematic_name or f"`signoff sim signoff/lecto.toml ... --schematic` in {args.schematic}") + (
+            "; that run left no values file, so the schematic column gives each corner's nominal run read"
+            " off its bench logs, and nothing for rows judged on a statistic of seeds")
+    elif args.schematic:
         sch_name = args.schematic_name or (
             f"`signoff sim signoff/lecto.toml ... --schematic --samples 10` in {args.schematic}, finished "
             + dt.datetime.fromtimestamp((ROOT / args.schematic / "spec" / "values.csv").stat().st_mtime,
