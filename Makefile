@@ -40,8 +40,7 @@ layout: venv
 lvs: layout
 	signoff run signoff/lecto_core.toml --only drc,lvs
 
-pex: layout
-	signoff extract signoff/lecto_core.toml lecto_core
+pex: extract
 	$(PY) tools/sim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --core build/extracted/lecto_core.spice
 
 # signoff's exit code is the verdict's (0 for PASS and OPEN); its last line is the verdict.
@@ -70,12 +69,20 @@ test:
 
 # ---- the Verilog-A model (model/) ----
 # make model CORNER=tt TEMP=27 VDD=1.8: fits model/lecto_channel.va (OpenVAF) to block benches of the
-# core (extracted where build/extracted/lecto_core.spice exists, else the schematic; it says which),
+# core as extracted (make extract, below), which it names,
 # compares its T_R and flag decisions with the transistors', then plays tests/cases/scene_10s.csv
 # through eight model channels and its first second through the transistors' column, with both
 # run times (the transistors' second took 7 to 9 minutes on one core in the runs of 2026-12-21).
+# The core is drawn and extracted first (a few seconds; `signoff extract` writes
+# build/extracted/lecto_core.spice), so the fit reads the extracted core's cells on a clean clone too.
 MODEL_RUN = build/model/$(CORNER)_$(TEMP)C_$(VDD)V
-model: venv
+EXTRACTED := build/extracted/lecto_core.spice
+.PHONY: extract
+extract: layout
+	signoff extract signoff/lecto_core.toml lecto_core
+	@test -f $(EXTRACTED) || { echo "make extract: signoff extract wrote no $(EXTRACTED)" >&2; exit 1; }
+
+model: venv extract
 	$(PY) model/bench.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --out $(MODEL_RUN)
 	$(PY) model/scene.py $(MODEL_RUN)
 

@@ -16,8 +16,10 @@ d_cosim with the column and its OpenROAD flow on sky130_fd_sc_hd (flow/), and th
 (doc/datasheet.md, made by `make datasheet`). It is not finished: one locked row is missed on the
 extracted core, the injector's code 1, which misses in about one channel in ten over the mismatch
 seeds (six recorded attempts), and so are the project rows theta_sigma (theta's spread at the 5
-sigma line, four attempts), headroom_vsg1 (three attempts) and core_area; design review R3's planted
-fault with one C1 unit removed is not caught by the specified test sequence. signoff/pending lists
+sigma line, four attempts), headroom_vsg1 (three attempts) and core_area (45,870 um2 against the
+plan's 10,000; a denser layout reached 36,677 um2 but lowered the injector's margin and was not
+merged); design review R3's planted fault with one C1 unit removed is not caught by the specified
+test sequence, which cannot see it (a listed miss). signoff/pending lists
 each with its figure and reason; `make test` prints it.
 
 ## Block diagram
@@ -64,25 +66,34 @@ LINE and O2;
 every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
 deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding
 box is 45,870 um2 (251.9 x 180.5 um) against the plan's 10,000 um2: the project row core_area is
-missed and pending. The GDS is built by `make layout` (also in CI) and never committed.
+missed and pending. A denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the
+bias column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered
+D's peak by up to 19 mV and the injector's code 1 then missed 13 of 80 trials against 8; it was not
+merged. The MIMs alone are 7,336 um2 of plate and the devices' raw footprint about 5,800 um2, so the
+budget needs the MIMs over the comparator and injector rows with a shield under P's plate, which
+measured under one MIM took D's peak from 0.728 to 0.652 V (Design failures, 'A denser core
+reached 36,677 um2'). The GDS is built by `make layout` (also in CI) and never committed.
 
 ## Results
 
-The extracted column is from the **CI run of commit d07e82f** (2026-12-21): `.ci/run` on a clean
+The extracted column is from the **CI run of commit 038c496** (2026-12-21): `.ci/run` on a clean
 clone, with a read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run
-signoff/lecto_core.toml` (DRC, LVS, pex and the core bench on the drawn core) and `signoff run
+signoff/lecto_core.toml` (DRC, LVS, pex and the core bench on the drawn core), `signoff run
 signoff/lecto.toml` (every row of the column with both cores extracted, at the five locked corners:
 tt 1.8 V 27 C; ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with
-low R and C). Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN (the
-injector, theta_sigma, headroom_vsg1 and model_tr pending; its planted faults caught); pytest 135
-passed; exit 0. The CI run of commit 59a1941 before it, with the same circuits, gave the same
-figures and failed on theta_sigma, then not on the pending list; later commits change documents
-only. The schematic column is from `signoff sim signoff/lecto.toml` with every bench, `--schematic
---samples 10`, on commit d07e82f (2026-12-21, the same cells; a simulation run, no sign-off), and
-the inject bench's nominal from a second such run with `--samples 0` (the first ran its seeds). A
-blank there means the schematic gave the same figure as the extraction (the Schmitt trigger, the
-pull-up, the injector's currents and the noise bench's rows), or, for core_flag_50p and core_area,
-that the row has no schematic run.
+low R and C; the model, the sequencer's benches and the datasheet's curves among them) and `make
+datasheet`. Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN (the
+injector, theta_sigma and headroom_vsg1 pending, and the planted fault c1_unit_removed, a listed
+miss; its other planted faults caught); pytest 220 passed; exit 0. Its cells and layout are those
+of the CI run of commit d07e82f, whose figures it repeats row for row (the injector's misses seed
+by seed too). The schematic column is from `signoff sim signoff/lecto.toml` with every bench that
+simulates the cells except model and testmode, `--schematic`, each row's own seeds, on commit
+038c496 (2026-12-21; a simulation run, no sign-off); the inject bench's nominal on the schematic is
+from such a run of commit d07e82f with `--samples 0`. A blank there means the schematic gave the
+same figure as the extraction (the Schmitt trigger, the pull-up, the injector's currents and the
+noise bench's rows), or that the row has no schematic run (core_flag_50p, core_area, and the rows
+of the model and the sequencer, which were not run with `--schematic`). doc/datasheet.md gives every
+row at each corner from the same two runs.
 
 | row (locked unless marked project) | limit | schematic (worst) | extracted, at tt | extracted, worst over the corners | state (extracted) |
 |---|---|---|---|---|---|
@@ -94,7 +105,7 @@ that the row has no schematic run.
 | undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 0 | 0 | 0 | met |
 | injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 0 at the nominal; 2 in 80 (seeds 1 and 10) | 0 at the nominal; 0 to 2 a seed, 8 in all | (tt only) | **missed**, pending: every miss is code 1 |
 | quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | 1.28 uA | (tt only) | met |
-| model_tr: model T_R against the transistors (tt) | at most 20% | not built | not built | | pending |
+| model_tr: model T_R against the transistors, 100 pA step on 100 pA (tt) | at most 20% | | 0.211% | (tt only) | met |
 | tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.037% (fs_hot) | 0.488% | 0.491% (sf_cold) | met |
 | flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000 ms) | no flag (1000 ms printed) | (tt only) | missed (stretch; gates nothing) |
 | project flag_width (R2) | at least 0.05 ms | 1.272 ms (ss_cold) | 1.21 to 1.24 ms | 0.943 ms (fs_hot) | met |
@@ -109,7 +120,16 @@ that the row has no schematic run.
 | project theta_sigma (R11), 10 seeds at every corner | at most 0.04 | 0.031 (sf_cold) | 0.038 | 0.045 (sf_cold), 0.044 (ss_cold) | **missed**, pending |
 | project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.309, 1.386, 0.955 | 1.136 (ff_hot), 1.339 (ff_hot), 0.948 (sf_cold) | met |
 | project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.910 (quiet, worst corner); 0.982 | 0.941; 0.994 | 0.941 (tt) | met |
-| project core_area | at most 10,000 um2 | | 45,870 um2 | | missed, pending |
+| project core_area | at most 10,000 um2 | | 45,870 um2 | | missed, pending (a denser attempt reached 36,677 um2 and was not merged: Design failures, 'A denser core reached 36,677 um2') |
+| project model_flag_50p, model_flag_20p: the model's flag decision equals the transistors' (tt) | 1; 1 | | 1; 1 (both flag 50 pA, neither 20 pA) | (tt only) | met |
+| project selftest_rtl: the sequencer's RTL bench, wrong bits, timings and lint messages | 0 | | 0 | (one corner) | met |
+| project selftest_setup, selftest_hold: routed sequencer, sky130_fd_sc_hd slow and fast, 100 kHz | at least 0 ns | | 7,996.8 ns; 0.149 ns | (its own two corners) | met |
+| project selftest_drc, selftest_antenna, selftest_cells | 0; 0; at most 1,000 | | 0; 0; 498 cells | | met |
+| project testmode_pass, testmode_done: the sequencer under d_cosim with the column, every bit of the scanned map 1 (R3) | 1; 1 | | 1 (map 255); 1 | 255 at ff_hot (`make testmode CORNER=ff` on the CI clone) | met |
+| project pedestal_flag: a step of half the pedestal, 100 pA to 10 nA (tt) | at most 20 ms | 0.138 ms | 0.119 to 0.247 ms | (tt only) | met |
+| project least_step: the least flagged step on 100 pA (R15, tt) | at most 50 pA | 40 pA | 45 pA | (tt only) | met |
+| project pm_curve: phase margin at five photocurrents, 100 pA to 10 nA (tt) | at least 50 deg | 60.6 deg | 62.1 to 89.3 deg | (tt only) | met |
+| project supply_step: the largest 10 us VDD rise with no flag (R14) | at least 50 mV | 50 mV (ff_hot) | 100 mV | 70 mV (ff_hot); 120 mV at ss_cold | met |
 
 The injector's misses: eight channel trials of 80 miss code 1 (one 50 pA unit), at most two in one
 seed, spread over five of the eight channels; the nominal and codes 0, 2 and 4 never miss. The
@@ -124,24 +144,35 @@ area as series pairs, an MPM k times MPP with k (1 + theta) MNT units, or a trim
 the seeds' mismatch anew when the extraction's device order changes: the run of commit 61bc2fa,
 with the same circuits but O1 routed otherwise, gave 10 misses and theta_sigma 0.034.
 
-Planted faults (the CI run of commit d07e82f): the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn
-core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold, ff_hot and
-sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel 0
-(R12) is caught: channel 0's O_R with it is 0.666 to 0.675 over the five corners against the 0.7
-limit (the clean channels read 1.016 to 1.049).
+Planted faults (the CI run of commit 038c496): the R6 fault (channel 0's last MNT unit's drain on
+VSS, a redrawn core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold,
+ff_hot and sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of
+channel 0 (R12) is caught: channel 0's O_R with it is 0.666 at worst (fs_hot) against the 0.7 limit
+(the clean channels read 1.016 to 1.049). R3's fault with both of channel 0's C1 units removed is
+caught (pass map 238: the drawn core serves both cores, so bits 0 and 4 clear). R3's planted fault
+itself, one C1 unit removed, is **not caught** and stays a listed miss (pending
+lecto:faults:c1_unit_removed): with one unit left code 2 steps 50 pA, the step of code 1, which the
+specification requires to trip, so no pass rule of trip or no trip at codes 0, 1, 2 and 4 can tell
+it from a good channel (Design failures, 'Design review R3's planted fault is not caught').
 
 R10's quarter-step check of the noise source (knots 15 us; scratch runs of commit 13713be): the
 quiet bench gives 0 false flags, the same verdict; the inject bench at its nominal misses code 1 in
 two channels against one at 60 us, the same verdict. Its seeds were not run at the quarter step,
 and the check was not repeated on the later layout.
 
-**CI.** The CI run of commit 59a1941 took 53 minutes on 8 cores (`make test`: 3176 s; the column's
-rows 36 minutes, its planted faults 16), against the plan's aim of 45 minutes; that of commit
-d07e82f took 61 minutes, with the schematic run above sharing the machine. Each bench's
-run at tt in the CI run of commit 59a1941 (from its deck's writing to its post's log, with the machine loaded by the
-others): inject 11.5 minutes (each seed about as long), settle 4.2, step 3.9, ratio 3.7, quiet 3.1,
-tol 2.2, pnode 2.0, weak 1.6, injcur 0.6, headroom and idle 0.3, theta 0.2, noise 0.1, line and
-line_leak a few seconds; loop (a command bench) is not timed there.
+**CI.** The CI run of commit 038c496 took 52 minutes on 8 cores (3117 s; `make test` 3115 s: the
+column's rows 38.5 minutes, its planted faults 13; `make datasheet` 2 s), against the aim of 45
+minutes; that of commit 59a1941, before the model, the sequencer and the curve benches, took 53.
+Each bench's run at tt in the CI run of commit 038c496 (from its deck's writing to its post's log,
+with the machine loaded by the others): testmode 11.5 minutes, inject 8.1 (its ten seeds run as
+well, each about as long), model 4.8, selftest_flow 3.9, settle 3.7, ratio 3.6, pedestal 3.1,
+step 2.5, contrast 2.4, quiet 2.1, tol 2.1, supply 2.0, pnode 1.8, weak 1.7, selftest_rtl 1.1,
+injcur 0.6, loop_curve 0.3, idle and headroom 0.3, loop 0.15, theta, noise, line and line_leak a
+few seconds. On the same clean clone, afterwards: `make testmode CORNER=ff` printed the pass map
+1 1 1 1 1 1 1 1 (DONE at 821.1 ms) and `make model` ran (on the schematic core, since that
+commit's `make model` did not extract the core; `make model` now runs `make extract` first, and in
+the working tree it fitted the extracted core: tr_err_pct 0.211, both flag decisions equal, the
+scene's first second 295.6 s on the transistors against 0.399 s on the model, 741 times faster).
 
 ## Where the design departs from the plan
 
@@ -190,6 +221,7 @@ OPEN means that all that failed is on the pending list (signoff/pending), which 
     make test                                 # pytest, the layout, signoff of the core and of the column, the pending list
     make layout                               # draws the core: build/gds/lecto_core.gds and doc/lecto_core_layout.png
     make lvs                                  # signoff's DRC and LVS of the drawn core
+    make extract                              # draws and extracts the core: build/extracted/lecto_core.spice
     make pex                                  # extracts the core (capacitance) and re-runs make sim's bench on it
     make testmode CORNER=ff                   # the self-test sequencer under d_cosim with the column: the pass map
     make model                                # fits the Verilog-A model, compares it, plays a 10 s scene through it
@@ -207,8 +239,8 @@ block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with
 that process (tt; ss and sf at 0 C and 1.62 V; ff and fs at 70 C and 1.98 V; TEMP and VDD given on
 the command line move it) with both cores extracted from the drawn core (drawn first if missing),
 and prints the scanned pass map (255 when every channel passes); it takes 11 to 12 minutes. `make
-model` (CORNER, TEMP, VDD as for make sim) fits the model to block benches of the core (extracted
-if build/extracted/lecto_core.spice exists, else the schematic; it says which), prints its
+model` (CORNER, TEMP, VDD as for make sim) extracts the drawn core (`make extract`, a few seconds)
+and fits the model to block benches of the extracted core (it names the netlist it read), prints its
 parameters, its T_R against the transistors' and its flag decisions, then plays the seeded 10 s
 scene tests/cases/scene_10s.csv through eight model channels and the scene's first second through
 the transistors (about 9 minutes on one core), with both run times. `make datasheet` reads the last

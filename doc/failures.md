@@ -410,3 +410,36 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before the flow's make; under a parent
     `make -j3` it then closes as before (275 s, setup and hold slack positive, 0 DRC, 498 cells;
     scratch run of 2026-12-21).
+
+## Issue: the drawn core's area (project row core_area, the plan's 10,000 um2)
+
+58. **A denser core reached 36,677 um2, not 10,000, and cost the injector's margin; not merged**
+    (first attempt at a denser scheme; runs of 2026-12-21 by `signoff sim` and `signoff run
+    signoff/lecto_core.toml` in a worktree of commit 038c496, folders not kept: "before" runs of
+    038c496 itself, "after" runs of the change). The layout script then placed the pMOS row beside
+    the MPP/MPM pair under the MIMs (the MIM row was 44.5 um tall for a 7.7 um wide pair), moved
+    the injector's pMOS into the replica row in own n-wells (not under P's plate), took the bias
+    column's tall blocks out of the short rows, and laid the bias MIMs over the bias pMOS:
+    244.7 x 149.9 um, DRC and LVS clean, core_flag_50p met at the five corners. Three couplings
+    its extraction showed were fixed within it (VBI beside LINE, 2.71 fF, made a quiet net: 0.04 fF;
+    a free-track rail skipped whole wherever it overlapped a rail already drawn, leaving VBC's trunk
+    bare beside the O1s: rails drawn in pieces; G0 to G1 9.4 fF, made quiet nets: 5.7 fF against
+    2.0 at 038c496, not fixed whole). Its cost at tt, before against after: D's peak in the step
+    bench 0.737 to 0.753 V against 0.731 to 0.744 V (1 to 19 mV lower over the corners in
+    core_step), the flag 1 to 2% later, the loop's least phase margin 62.1 against 60.8 degrees,
+    P0 to P1 1.41 fF against 0.45 (plates 2.9 um apart), and the inject bench's code 1 missed in
+    13 of 80 channel trials over the ten seeds against 8 (by seed 0, 4, 0, 2, 2, 1, 1, 2, 0, 1
+    against 1, 1, 1, 0, 0, 0, 1, 2, 1, 1; none at the nominal in either). A new layout redraws
+    every seed's mismatch (note 50), so 13 against 8 lies within the draws' spread, but it leans
+    the way of D's lower peaks, on the locked row that already misses. So the product keeps the
+    layout of commit 038c496 (45,870 um2); the attempt's script is not in the repository.
+    Why the budget is out of reach at these sizes: the four 3 pF MIMs are 6,084 um2 of plate and
+    the bias's four 1,252; the devices' raw footprint, (W + 0.53)(L + 1.15) um summed, is about
+    5,800 um2. Under 10,000 um2 needs nearly every device under a MIM, so MIMs over the injector
+    and comparator rows, where P's plate took the code edges and D's wiring before (notes in the
+    layout script), with a shield between them. A metal-2 plane on VSS under channel 0's MIM alone,
+    measured once (core_step at tt, same worktree): P0's wiring 374.5 fF against 230.1, channel 0's
+    D peak 0.652 against 0.728 V, its flag 0.2815 against 0.2505 ms; shielding every plate would
+    take about a tenth of D's peak. A smaller C (2 pF) left code 1 short at two seeds before
+    (note 'With θ at its unit-count value the injector's code 1 missed'). Each way to the budget
+    spends the charge packet that the injector row lacks. Open (pending core_area).
