@@ -7,7 +7,8 @@ LECTO P-node bench: the capacitive copy at P and the comparator's least charge p
 * (@m...[id] of its upper device): the VCVS's own current holds the displacement current of the
 * replica's 60 um2 gate as P moves, 30 pA at the step's edge, which had read as copy gain.
 * Part 2: charge packets drawn from P of channel 1 (what C does in a brighter step): 20 us pulses
-* of 5, 10, 15, 20, 30, 40, 60 fC at 20 ms + 10 ms x n. q_min_fc is the least packet after which FLAG rises
+* of 5, 10, 15, 20, 30, 40, 60, 80, 120, 160 fC at 20 ms + 10 ms x n (P holds C + C_P, about 6.4 pF, so
+* a packet moves it by Q / 6.4 pF). q_min_fc is the least packet after which FLAG rises
 * within 5 ms, with every larger packet flagging too (benches/post/pnode.py).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -34,7 +35,10 @@ IPK xk0.xch1.p 0 PWL(0 0
 + 50m 0 50.0001m 1n 50.0199m 1n 50.02m 0
 + 60m 0 60.0001m 1.5n 60.0199m 1.5n 60.02m 0
 + 70m 0 70.0001m 2n 70.0199m 2n 70.02m 0
-+ 80m 0 80.0001m 3n 80.0199m 3n 80.02m 0)
++ 80m 0 80.0001m 3n 80.0199m 3n 80.02m 0
++ 90m 0 90.0001m 4n 90.0199m 4n 90.02m 0
++ 100m 0 100.0001m 6n 100.0199m 6n 100.02m 0
++ 110m 0 110.0001m 8n 110.0199m 8n 110.02m 0)
 * KLU: the sparse solver that factors this column about twice as fast as ngspice's default
 .option klu gmin=1e-14 abstol=1e-14 reltol=1e-4
 .csparam vdd_set={vdd}
@@ -44,7 +48,7 @@ echo "$&vdd_set" > stim.txt
 set wr_singlescale
 set wr_vecnames
 save @m.xmppr.msky130_fd_pr__pfet_01v8[id] flag xk0.xch0.p xk0.xch1.xc.d
-tran 10u 90m 0 20u
+tran 10u 120m 0 20u
 let impp = @m.xmppr.msky130_fd_pr__pfet_01v8[id]
 wrdata pnode.dat impp flag xk0.xch0.p xk0.xch1.xc.d
 echo "pnode.dat written"

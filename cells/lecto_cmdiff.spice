@@ -8,7 +8,7 @@
 *
 * Loop (architecture, section "The current-mirror differentiator"): MP2 mirrors the
 * photocurrent into A with its gate on G; the lvt follower MP1 sets V_G = V_A + V_SG1(I_bias);
-* the tail MPB sources I_bias into G; C (cap_mim_m3_1, about 3 pF) integrates the follower's
+* the tail MPB sources I_bias into G; C (cap_mim_m3_1, about 6 pF) integrates the follower's
 * excess current and returns it on P, where the comparator copies it.
 * Node A dominates the loop: its crossover g_m2/C_A (highest at 10 nA and the least C_A) stays
 * under the G pole g_m1/C_Gx, which I_bias = 100 nA and C in series with C_P set.
@@ -25,11 +25,16 @@ XMP2 A G VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58
 XMP1 VSS A G G sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MPB, tail: one unit of the bias diode (pfet_01v8 W=2 L=2), I_bias = IREF = 100 nA; its V_SD is V_SG2.
 XMPB G VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* C, integrating capacitor: top plate on G, bottom plate (met3) on P; 39 um square, about 3 pF.
+* C, integrating capacitor: top plate on G, bottom plate (met3) on P; 39 x 78 um, about 6 pF.
 * The charge packet the comparator gets scales with C + C_P, and D needs about 4 fC (its node and the
 * MNT units in triode); 1 pF left the 50 pA step short at tt, and 2 pF left injector code 1 short in
 * 2 and 1 channels of 8 at two mismatch seeds (tt): a channel flags only while the copy gain x stays
-* about 0.11 above its theta. 3 pF raises alpha = C/(C + C_P) to near 0.9 (x up) and the packet by
-* half; the G pole hardly moves (C in series with C_P is near C_P).
-XC G P sky130_fd_pr__cap_mim_m3_1 W=39 L=39
+* about 0.11 above its theta. At 3 pF (39 um square) code 1 still missed in 8 of 80 channel trials
+* over ten seeds on the extracted core: the packet I_p tau (1 - u + u ln u), u = theta/x, with
+* tau = (C + C_P) n_p U_T / I_p, vanishes as a channel's theta nears x. 6 pF doubles tau and raises
+* alpha = C/(C + C_P) from 0.90 to 0.95 (x 0.43 to 0.46): the least code-1 peak of D over ten seeds
+* rose from 0.33 to 0.47 V, the other seeds' by 0.3 to 0.7 V (schematic, tt). The G pole hardly
+* moves (C in series with C_P is near C_P: phase margin 58.6 against 59.4 degrees at fs_hot).
+* 39 um wide to keep the column pitch; drawn upward past the MPP/MPM row, over no device.
+XC G P sky130_fd_pr__cap_mim_m3_1 W=39 L=78
 .ends lecto_cmdiff

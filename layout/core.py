@@ -1346,8 +1346,8 @@ def main():
     nl = Netlist(os.path.join(ROOT, 'cells/lecto_core.spice'), 'lecto_core')
     rows = build_core(nl)
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
-    # the integrating capacitors (3 pF, 39 um) all lie over the MPP/MPM row (the column pitch, 45 um,
-    # takes a MIM and its two vias). None lies over the comparator rows: there P's plate coupled to D's
+    # the integrating capacitors (6 pF, 39 x 78 um) lie over the MPP/MPM row and rise past it, over no
+    # device (the column pitch, 45 um, takes a MIM and its two vias). None lies over the comparator rows: there P's plate coupled to D's
     # wiring, and those channels' D peaked 0.1 V lower (no flag at ss_cold). None lies over the
     # injector rows: there P's plate took the code edges (code lines, switch gates, vh; channel 2's
     # code-1 packet fell short at the nominal)
@@ -1373,10 +1373,12 @@ def main():
     nl.check_all_used()
     core.build()
     gds = os.path.join(ROOT, 'build/gds/lecto_core.gds')
-    core.write(gds, 'lecto_core')
-    legend = [(g, core.gx[g] + 2000, core.ymax + 1500) for g in core.groups]
+    ly, cell = core.write(gds, 'lecto_core')
+    box = cell.bbox()
+    legend = [(g, core.gx[g] + 2000, box.top + 1500) for g in core.groups]
     png(gds, os.path.join(ROOT, 'doc/lecto_core_layout.png'), legend=legend)
-    print(f'lecto_core: {(core.xhi - core.xmin) / 1000:.1f} x {core.ymax / 1000:.1f} um')
+    print(f'lecto_core: {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um (the GDS bounding box), '
+          f'device rows and channels {(core.xhi - core.xmin) / 1000:.1f} x {core.ymax / 1000:.1f} um')
     for g in core.groups:
         print(f'  column {g}: x {core.gx[g] / 1000:.1f}')
     for j, (a, b) in core.corr.items():

@@ -13,7 +13,7 @@ import numpy as np
 from common import check_replicas, emit, read_numbers, read_wrdata, run_dir
 
 T_STEP = 10e-3
-PACKETS_FC = (5, 10, 15, 20, 30, 40, 60)
+PACKETS_FC = (5, 10, 15, 20, 30, 40, 60, 80, 120, 160)
 T_PACKET0, PACKET_PITCH, FLAG_WITHIN = 20e-3, 10e-3, 5e-3
 NONE_FC = 1000.0
 
