@@ -18,7 +18,11 @@
 *   G(x) = sinc^2(x) (3 sinc^2(x) - 2 sinc(2x)) at x = f nz_t, is S(f) = 2 sigma^2 nz_t K(f nz_t) with
 *   K = G^2, K(0) = 1: sigma = sqrt(S / (2 nz_t)) gives the one-sided density S at low frequency. Its
 *   mean power is 57/70 of sigma^2 (1 at a knot, less between); the posts refer the rms to the knots.
-*   A bench's time step must stay at or under nz_t (tran's maximum step), so that every knot is seen.
+*   A bench's time step must stay at or under nz_t / 2 (tran's maximum step, nz_tmax): the circuit
+*   sees the source only at its time points, joined by straight lines, and at a step of nz_t whose
+*   points fell between the knots the 1 nA run of the quiet bench at sf_cold delivered 0.876 of the
+*   knots' rms (row noise_on_quiet; C at 6 pF, CI run of commit 60b82c5); at nz_t / 2 a point lies
+*   within a quarter interval of every knot.
 * nz_step: the knot spacing, from the comparator's band (the transfer |H| from a current at A to V(D),
 *   -3 dB edges f_lo = 100 to 160 Hz and f_hi = 3.0 to 5.7 kHz over the corners and levels). The
 *   source delivers the share int K(f T) |H|^2 df / int |H|^2 df of S over the band, which the noise
@@ -58,4 +62,4 @@
 .func nz_g(k, a, b) = ((k) < 1 ? 0 : sqrt(-2*ln(1e-12 + acos(cos(6.283185307*43758.5453*sin(6283.1853*nz_y(k, a, b) + 0.3)))/3.141592654))*cos(6.283185307*43758.5453*sin(6283.1853*1.61803*nz_y(k, a, b) + 2.1)))
 .func nz_cr(f, k, a, b) = (0.5*((f)*(-1 + (f)*(2 - (f)))*nz_g((k) - 1, a, b) + (2 + (f)*(f)*(3*(f) - 5))*nz_g(k, a, b) + (f)*(1 + (f)*(4 - 3*(f)))*nz_g((k) + 1, a, b) + (f)*(f)*((f) - 1)*nz_g((k) + 2, a, b)))
 .func nz_v(x, a, b) = ((x) < 0 ? 0 : nz_cr(nz_fr(x), floor(x), a, b))
-.csparam nz_tmax={nz_t}
+.csparam nz_tmax={nz_t/2}
