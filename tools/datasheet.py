@@ -150,7 +150,10 @@ def run_name(run, config):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=run, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=run,
+        # the datasheet and its plots are this script's own output, written after the runs (CI's
+        # `make datasheet` rewrites them in the run's tree): they do not make the tree another one
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                                ":(top,exclude)doc/datasheet.md", ":(top,exclude)doc/plots"], cwd=run,
                                capture_output=True, text=True, check=True).stdout.strip()
         tree = f"commit {commit}" + (" with local changes" if dirty else "")
     except (OSError, subprocess.CalledProcessError):

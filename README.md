@@ -13,13 +13,13 @@ LVS clean and extracted in Magic (every row of the column runs with both cores e
 pull-up and the Schmitt trigger stay schematics), the Verilog-A model of a channel with its fit
 (model/), the self-test sequencer (rtl/lecto_selftest.sv) with its RTL bench, its run under ngspice's
 d_cosim with the column and its OpenROAD flow on sky130_fd_sc_hd (flow/), and the datasheet
-(doc/datasheet.md, made by `make datasheet`). It is not finished: one locked row is missed on the
-extracted core, the injector's code 1, which misses in about one channel in ten over the mismatch
-seeds (six recorded attempts), and so are the project rows theta_sigma (theta's spread at the 5
-sigma line, four attempts), headroom_vsg1 (three attempts) and core_area (45,870 um2 against the
-plan's 10,000; a denser layout reached 36,677 um2 but lowered the injector's margin and was not
-merged); design review R3's planted fault with one C1 unit removed is not caught by the specified
-test sequence, which cannot see it (a listed miss). signoff/pending lists
+(doc/datasheet.md, made by `make datasheet`). Every locked row that gates is met on the extracted
+core at every corner, the injector's among them since C went to 6 pF (its code 1 had missed in
+about one channel in ten over the mismatch seeds at 3 pF). It is not finished: the project rows
+theta_sigma (theta's spread at the 5 sigma line, four attempts), headroom_vsg1 (three attempts) and
+core_area (53,666 um2 against the plan's 10,000: the 6 pF MIMs alone are 12,168 um2 of plate) are
+missed, and design review R3's planted fault with one C1 unit removed is not caught by the
+specified test sequence, which cannot see it (a listed miss). signoff/pending lists
 each with its figure and reason; `make test` prints it.
 
 ## Block diagram
@@ -33,7 +33,7 @@ each with its figure and reason; `make test` prints it.
     |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P; MNP 4 units        |
     |   MP1  lvt follower A -> G, own well |------|     under their cascode MNPC sink I_p                  |  D
     |   MPB  tail, I_bias into G           |      |  MPM/MPC its twin copy -> D <- MNC <- MNT 5 units      |--> starved inverter
-    |   C    3 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
+    |   C    6 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
     |                                      |      |  MCL rest clamp of D, gate on VBC                      |
     |                                      |      +--------------------------------------------------------+
     +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
@@ -58,97 +58,93 @@ and places them by name: rows of blocks with a routing channel between each two,
 channel and the bias in the middle. The four tails and the bias diode MP0 share one common-centroid
 stack; each channel's MPP/MPM pair and its MNP/MNT units are interdigitated with dummies; the 36
 injector units of the four channels and the 16 VBI reference units form one mirror-symmetric array;
-the four 3 pF MIMs (39 um) lie over the MPP/MPM row with their bottom plate on P (over the injector
-rows P's plate coupled to the code lines); MP1 sits in its own n-well on G; rings guard A and P; the
+the four 6 pF MIMs (39 x 78 um) lie over the MPP/MPM row and rise past it over no device, with
+their bottom plate on P (over the injector rows P's plate coupled to the code lines); MP1 sits in its own n-well on G; rings guard A and P; the
 nets that must stay quiet (A, P, D, M, Q, the starved inverter's nA output O1, the switches' bias vh,
 the bias lines and the bias's inner nodes) keep a free track on each side, away from the code lines,
 LINE and O2;
 every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
 deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding
-box is 45,870 um2 (251.9 x 180.5 um) against the plan's 10,000 um2: the project row core_area is
-missed and pending. A denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the
-bias column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered
-D's peak by up to 19 mV and the injector's code 1 then missed 13 of 80 trials against 8; it was not
-merged. The MIMs alone are 7,336 um2 of plate and the devices' raw footprint about 5,800 um2, so the
-budget needs the MIMs over the comparator and injector rows with a shield under P's plate, which
-measured under one MIM took D's peak from 0.728 to 0.652 V (Design failures, 'A denser core
-reached 36,677 um2'). The GDS is built by `make layout` (also in CI) and never committed.
+box is 53,666 um2 (253.7 x 211.6 um) against the plan's 10,000 um2: the project row core_area is
+missed and pending. The four integrating MIMs alone are 12,168 um2 of plate: C went from 3 to 6 pF
+for the locked injector row (Design failures, 'The injector's code 1 met with C at 6 pF'). At 3 pF
+(45,870 um2) a denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the bias
+column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered D's
+peak by up to 19 mV and the injector's code 1 then missed 13 of 80 trials against 8; it was not
+merged. The devices' raw footprint is about 5,800 um2; laying the MIMs over the comparator and
+injector rows needs a shield under P's plate, which measured under one MIM took D's peak from 0.728
+to 0.652 V (Design failures, 'A denser core reached 36,677 um2'). The GDS is built by `make layout` (also in CI) and never committed.
 
 ## Results
 
-The extracted column is from the **CI run of commit 038c496** (2026-12-21): `.ci/run` on a clean
+The extracted column is from the **CI run of commit be746c8** (2026-12-21): `.ci/run` on a clean
 clone, with a read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run
 signoff/lecto_core.toml` (DRC, LVS, pex and the core bench on the drawn core), `signoff run
 signoff/lecto.toml` (every row of the column with both cores extracted, at the five locked corners:
 tt 1.8 V 27 C; ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with
 low R and C; the model, the sequencer's benches and the datasheet's curves among them) and `make
-datasheet`. Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN (the
-injector, theta_sigma and headroom_vsg1 pending, and the planted fault c1_unit_removed, a listed
-miss; its other planted faults caught); pytest 220 passed; exit 0. Its cells and layout are those
-of the CI run of commit d07e82f, whose figures it repeats row for row (the injector's misses seed
-by seed too). The schematic column is from `signoff sim signoff/lecto.toml` with every bench that
-simulates the cells except model and testmode, `--schematic`, each row's own seeds, on commit
-038c496 (2026-12-21; a simulation run, no sign-off); the inject bench's nominal on the schematic is
-from such a run of commit d07e82f with `--samples 0`. A blank there means the schematic gave the
-same figure as the extraction (the Schmitt trigger, the pull-up, the injector's currents and the
-noise bench's rows), or that the row has no schematic run (core_flag_50p, core_area, and the rows
+datasheet`. Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN
+(theta_sigma and headroom_vsg1 pending, and the planted fault c1_unit_removed, a listed miss; its
+other planted faults caught); pytest 220 passed; exit 0. The schematic column is from `signoff sim
+signoff/lecto.toml` with every bench that simulates the cells except model and testmode,
+`--schematic`, each row's own seeds, on the cells of commit be746c8 (2026-12-21; a simulation run, no
+sign-off). A blank there means the row has no schematic run (core_flag_50p, core_area, and the rows
 of the model and the sequencer, which were not run with `--schematic`). doc/datasheet.md gives every
 row at each corner from the same two runs.
 
 | row (locked unless marked project) | limit | schematic (worst) | extracted, at tt | extracted, worst over the corners | state (extracted) |
 |---|---|---|---|---|---|
-| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | | 0.245 to 0.249 ms | 0.314 ms (ss_cold) | met |
-| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.171 ms (ss_cold) | 0.242 to 0.246 ms | 0.311 ms (ss_cold) | met |
+| core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core, bench pull-up | at most 20 ms | | 0.201 to 0.203 ms | 0.246 ms (ss_cold) | met |
+| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.149 ms (ss_cold) | 0.199 to 0.202 ms | 0.245 ms (ss_cold) | met |
 | quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | 0 | met |
-| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.016 (fs_hot) | 1.021 to 1.047 | 1.016 (ff_hot) | met |
-| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 59.4 deg (fs_hot); 60.6 at tt | 62.1 deg | 61.1 deg (fs_hot) | met |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.016 (fs_hot) | 1.020 to 1.045 | 1.016 (ff_hot) | met |
+| phase_margin: loop at 100 pA and 10 nA, 50 fF photodiode plus 0 and 20 fF of pixel wire | at least 50 deg | 58.6 deg (fs_hot) | 60.1 deg | 59.0 deg (fs_hot) | met (the issue's aim of 60 missed at ff_hot and fs_hot) |
 | undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 0 | 0 | 0 | met |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 0 at the nominal; 2 in 80 (seeds 1 and 10) | 0 at the nominal; 0 to 2 a seed, 8 in all | (tt only) | **missed**, pending: every miss is code 1 |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | 0 (least code-1 peak of D 0.47 V) | 0 at the nominal and at every seed (least code-1 peak of D 0.54 V) | (tt only) | met |
 | quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.28 uA | 1.28 uA | (tt only) | met |
-| model_tr: model T_R against the transistors, 100 pA step on 100 pA (tt) | at most 20% | | 0.211% | (tt only) | met |
-| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.037% (fs_hot) | 0.488% | 0.491% (sf_cold) | met |
+| model_tr: model T_R against the transistors, 100 pA step on 100 pA (tt) | at most 20% | | 0.147% | (tt only) | met |
+| tolerance: T_R shift, gmin and abstol 1e-14 to 1e-15 | at most 2% | 0.038% (fs_hot) | 0.014% | 0.145% (fs_hot) | met |
 | flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag (1000 ms) | no flag (1000 ms printed) | (tt only) | missed (stretch; gates nothing) |
-| project flag_width (R2) | at least 0.05 ms | 1.272 ms (ss_cold) | 1.21 to 1.24 ms | 0.943 ms (fs_hot) | met |
+| project flag_width (R2) | at least 0.05 ms | 2.60 ms (ss_cold) | 2.81 to 2.82 ms | 2.46 ms (fs_hot) | met |
 | project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | 0.255 V (sf_cold); 0.971 (tt) | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
 | project headroom_vsg1 (R4) | at least 0.2 V | 0.116 V (fs_hot) | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
-| project copy_gain (R1) | at least 0.3 | 0.427 (sf_cold) | 0.405 | 0.403 (fs_hot) | met |
-| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | | 0.576 V; 0.527 V; 0.0006 mV | 0.538 V (ss_cold); 0.419 V (sf_cold); 0.012 mV (ff_hot) | met |
+| project copy_gain (R1) | at least 0.3 | 0.453 (sf_cold) | 0.451 | 0.440 (ss_cold) | met |
+| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | 0.538 V; 0.419 V; 0.012 mV | 0.576 V; 0.527 V; 0.0006 mV | 0.538 V (ss_cold); 0.419 V (sf_cold); 0.012 mV (ff_hot) | met |
 | project vbi_kick (R9, tt) | at most 360 uV | 16.8 uV | 169 uV | (tt only) | met |
-| project a_kick (R9, tt) | at most 2 mV | 1.32 mV | 1.66 mV | (tt only) | met |
-| project inj_current, inj_current_mm (second review, case 1) | at most 25% | | 2.95%; 14.9% (seed 5) | 4.85% (ff_hot) | met |
+| project a_kick (R9, tt) | at most 2 mV | 1.33 mV | 1.65 mV | (tt only) | met |
+| project inj_current, inj_current_mm (second review, case 1) | at most 25% | 4.85%; 14.9% | 2.95%; 14.9% (seed 5) | 4.85% (ff_hot) | met |
 | project theta_mean (R11), 10 seeds at every corner | 0.2 to 0.3 | 0.244 (tt) to 0.250 | 0.233 | 0.231 (sf_cold) to 0.261 (fs_hot) | met |
 | project theta_sigma (R11), 10 seeds at every corner | at most 0.04 | 0.031 (sf_cold) | 0.038 | 0.045 (sf_cold), 0.044 (ss_cold) | **missed**, pending |
-| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | | 1.309, 1.386, 0.955 | 1.136 (ff_hot), 1.339 (ff_hot), 0.948 (sf_cold) | met |
-| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.910 (quiet, worst corner); 0.982 | 0.941; 0.994 | 0.941 (tt) | met |
-| project core_area | at most 10,000 um2 | | 45,870 um2 | | missed, pending (a denser attempt reached 36,677 um2 and was not merged: Design failures, 'A denser core reached 36,677 um2') |
+| project noise_cover_quiet, noise_cover_inject, noise_step (R10) | at least 1, 1, 0.9 | 1.255, 1.446, 0.952 | 1.428, 1.485, 0.959 | 1.255 (ff_hot, fs_hot), 1.446 (ff_hot), 0.952 (sf_cold) | met |
+| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.987; 0.996 | 0.987; 0.996 | 0.987 (every corner) | met |
+| project core_area | at most 10,000 um2 | | 53,666 um2 | | missed, pending (6 pF MIMs; at 3 pF 45,870, and a denser attempt 36,677 um2, not merged) |
 | project model_flag_50p, model_flag_20p: the model's flag decision equals the transistors' (tt) | 1; 1 | | 1; 1 (both flag 50 pA, neither 20 pA) | (tt only) | met |
 | project selftest_rtl: the sequencer's RTL bench, wrong bits, timings and lint messages | 0 | | 0 | (one corner) | met |
 | project selftest_setup, selftest_hold: routed sequencer, sky130_fd_sc_hd slow and fast, 100 kHz | at least 0 ns | | 7,996.8 ns; 0.149 ns | (its own two corners) | met |
 | project selftest_drc, selftest_antenna, selftest_cells | 0; 0; at most 1,000 | | 0; 0; 498 cells | | met |
 | project testmode_pass, testmode_done: the sequencer under d_cosim with the column, every bit of the scanned map 1 (R3) | 1; 1 | | 1 (map 255); 1 | 255 at ff_hot (`make testmode CORNER=ff` on the CI clone) | met |
-| project pedestal_flag: a step of half the pedestal, 100 pA to 10 nA (tt) | at most 20 ms | 0.138 ms | 0.119 to 0.247 ms | (tt only) | met |
-| project least_step: the least flagged step on 100 pA (R15, tt) | at most 50 pA | 40 pA | 45 pA | (tt only) | met |
-| project pm_curve: phase margin at five photocurrents, 100 pA to 10 nA (tt) | at least 50 deg | 60.6 deg | 62.1 to 89.3 deg | (tt only) | met |
-| project supply_step: the largest 10 us VDD rise with no flag (R14) | at least 50 mV | 50 mV (ff_hot) | 100 mV | 70 mV (ff_hot); 120 mV at ss_cold | met |
+| project pedestal_flag: a step of half the pedestal, 100 pA to 10 nA (tt) | at most 20 ms | 0.123 ms | 0.105 to 0.202 ms | (tt only) | met |
+| project least_step: the least flagged step on 100 pA (R15, tt) | at most 50 pA | 35 pA | 40 pA | (tt only) | met |
+| project pm_curve: phase margin at five photocurrents, 100 pA to 10 nA (tt) | at least 50 deg | 59.9 deg | 60.1 to 89.3 deg | (tt only) | met |
+| project supply_step: the largest 10 us VDD rise with no flag (R14) | at least 50 mV | 50 mV (ff_hot) | 70 mV | 70 mV (tt, ff_hot, sf_cold); 100 mV at ss_cold and fs_hot | met |
 
-The injector's misses: eight channel trials of 80 miss code 1 (one 50 pA unit), at most two in one
-seed, spread over five of the eight channels; the nominal and codes 0, 2 and 4 never miss. The
-missed channels' D peaks at 0.35 to 0.44 V, under the starved inverter's trip; at the nominal the
-least code-1 peak is 0.73 V. The schematic misses 2 of 80 (seeds 1 and 10, D at 0.40 and 0.33 V;
-the schematic run above): the drawn wiring at D and P takes part of the margin. The packet of a 50 pA step is I_p tau x (1 - u + u ln u) with
-u = theta/x: with the copy gain x = 0.405 a channel misses once its own theta passes about 0.30,
-and theta's sigma is about 0.04 to 0.045 (row theta_sigma), so about one channel in ten misses.
-The two missed rows share that spread; the levers left (Design failures, 'The injector's code 1
-missed at every seed' and 'Theta's spread sits at the 5 sigma line') are units of four times the
-area as series pairs, an MPM k times MPP with k (1 + theta) MNT units, or a trim. Each CI run draws
-the seeds' mismatch anew when the extraction's device order changes: the run of commit 61bc2fa,
-with the same circuits but O1 routed otherwise, gave 10 misses and theta_sigma 0.034.
+The injector's code 1 and C. At 3 pF the injector's code 1 (one 50 pA unit) missed in 8 of 80
+channel trials over the ten seeds (CI run of commit 038c496; the missed channels' D peaked at 0.35
+to 0.44 V, under the starved inverter's trip). The packet of a 50 pA step is I_p tau (1 - u + u ln u)
+with u = theta/x and tau = (C + C_P) n_p U_T / I_p: a channel whose own theta nears the copy gain x
+gets almost no charge, and theta's sigma is about 0.04 to 0.045 (row theta_sigma). At 6 pF tau
+doubles and x rises from 0.405 to 0.451 at tt (alpha = C/(C + C_P) from 0.90 to 0.95): every trial
+trips, the least code-1 peak of D 0.54 V on the extracted core and 0.47 V on the schematic (Design
+failures, 'The injector's code 1 met with C at 6 pF'). It meets the row at these ten seeds, not by a
+wide margin: the schematic's least peak, 0.47 V (seed 10, the seed whose channel missed at 3 pF), is
+near the starved inverter's trip (0.39 to 0.50 V over the corners). theta_sigma, the rest balance's
+spread, does not depend on C and stays missed (four attempts).
 
-Planted faults (the CI run of commit 038c496): the R6 fault (channel 0's last MNT unit's drain on
+Planted faults (the CI run of commit be746c8): the R6 fault (channel 0's last MNT unit's drain on
 VSS, a redrawn core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold,
 ff_hot and sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of
 channel 0 (R12) is caught: channel 0's O_R with it is 0.666 at worst (fs_hot) against the 0.7 limit
-(the clean channels read 1.016 to 1.049). R3's fault with both of channel 0's C1 units removed is
+(the clean channels read 1.016 to 1.048). R3's fault with both of channel 0's C1 units removed is
 caught (pass map 238: the drawn core serves both cores, so bits 0 and 4 clear). R3's planted fault
 itself, one C1 unit removed, is **not caught** and stays a listed miss (pending
 lecto:faults:c1_unit_removed): with one unit left code 2 steps 50 pA, the step of code 1, which the
@@ -160,27 +156,29 @@ quiet bench gives 0 false flags, the same verdict; the inject bench at its nomin
 two channels against one at 60 us, the same verdict. Its seeds were not run at the quarter step,
 and the check was not repeated on the later layout.
 
-**CI.** The CI run of commit 038c496 took 52 minutes on 8 cores (3117 s; `make test` 3115 s: the
-column's rows 38.5 minutes, its planted faults 13; `make datasheet` 2 s), against the aim of 45
-minutes; that of commit 59a1941, before the model, the sequencer and the curve benches, took 53.
-Each bench's run at tt in the CI run of commit 038c496 (from its deck's writing to its post's log,
-with the machine loaded by the others): testmode 11.5 minutes, inject 8.1 (its ten seeds run as
-well, each about as long), model 4.8, selftest_flow 3.9, settle 3.7, ratio 3.6, pedestal 3.1,
-step 2.5, contrast 2.4, quiet 2.1, tol 2.1, supply 2.0, pnode 1.8, weak 1.7, selftest_rtl 1.1,
-injcur 0.6, loop_curve 0.3, idle and headroom 0.3, loop 0.15, theta, noise, line and line_leak a
-few seconds. On the same clean clone, afterwards: `make testmode CORNER=ff` printed the pass map
-1 1 1 1 1 1 1 1 (DONE at 821.1 ms) and `make model` ran (on the schematic core, since that
-commit's `make model` did not extract the core; `make model` now runs `make extract` first, and in
-the working tree it fitted the extracted core: tr_err_pct 0.211, both flag decisions equal, the
-scene's first second 295.6 s on the transistors against 0.399 s on the model, 741 times faster).
+**CI.** The CI run of commit be746c8 took 35 minutes on 8 cores (2113 s; `make test` 2111 s: the
+core's sign-off 1 minute, the column's rows 22, its planted faults 13; `make datasheet` 2 s), with a
+schematic run of the same cells on three cores beside it; the aim is 45 minutes. The CI run of
+commit 04a8c98 (C at 3 pF, nothing else beside it) took 18 minutes, that of 038c496 52 with a
+layout worker's runs beside it. Each bench's run at tt in the CI run of commit be746c8 (from its
+netlist's writing to its last file, with the machine loaded by the others): testmode 6.2 minutes,
+inject 4.9 (its ten seeds run as well, each about as long), selftest_flow 2.4, quiet 2.3, model 2.2,
+step 2.0, settle 1.8, ratio 1.5, pedestal 1.4, pnode 1.2, contrast 1.1, supply 0.9, tol 0.8, weak
+0.8, selftest_rtl 0.6, injcur 0.4, loop_curve, loop, idle and headroom 0.1 to 0.2, noise, line and
+line_leak a few seconds. On the same clean clone, afterwards: `make testmode CORNER=ff` printed the pass map 1 1 1 1 1 1 1 1
+(DONE at 821.1 ms), and `make model` extracted the core, fitted the model to it (tr_err_pct 0.147,
+both flag decisions equal) and played the scene: its first second took 144.2 s on the
+transistors and 0.415 s on the model, 347 times faster.
 
 ## Where the design departs from the plan
 
 Each change has its note in Design failures (what failed, its cause, its fix), named here by its title:
 
-- C is 3 pF (39 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at 1 pF
-  ('The 50 pA step did not flag with C = 1 pF'), and at 2 pF on the drawn core ('The drawn core did
-  not flag a 50 pA step at any corner').
+- C is 6 pF (a 39 x 78 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at
+  1 pF ('The 50 pA step did not flag with C = 1 pF') and at 2 pF on the drawn core ('The drawn core
+  did not flag a 50 pA step at any corner'), and at 3 pF the injector's code 1 missed in about one
+  channel in ten over the mismatch seeds ('The injector's code 1 met with C at 6 pF'). It costs
+  area and a degree of phase margin at ff_hot and fs_hot (59.0 against the aim of 60).
 - MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
   W=8 L=4 had cost phase margin ('Phase margin 45 degrees at 10 nA with no wire load').
 - The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 ('Untrimmed, one channel in 80 flagged at rest'), and

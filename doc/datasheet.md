@@ -4,17 +4,17 @@
 LECTO is an eight-channel sub-nanoampere temporal-change detector for one pixel column of a
 motion-triggered imager, on SKY130 (sky130A). Each channel is a four-transistor current-mirror
 differentiator on its photodiode node; a brighter step of the photocurrent becomes a charge packet
-through a 3 pF MIM integrating capacitor, a current comparator turns the packet into a pulse, and
+through a 6.4 pF MIM integrating capacitor, a current comparator turns the packet into a pulse, and
 any channel pulls one wired-OR line low, which a Schmitt trigger makes the column's FLAG. A
 built-in injector (a 100 pA pedestal and a 3-bit code of 50 pA units per channel) and a
 self-test sequencer let a tester check every channel in the dark.
 
 Runs this datasheet reads:
-- column: `signoff run signoff/lecto.toml` on commit 038c496, finished 2026-12-21 20:17 UTC, verdict OPEN; both four-channel cores simulated as their Magic extraction, the pull-up
+- column: `signoff run signoff/lecto.toml` on commit be746c8, finished 2026-12-21 22:21 UTC, verdict OPEN; both four-channel cores simulated as their Magic extraction, the pull-up
   and the Schmitt trigger as schematics (signoff's own table calls such rows "on the schematic"
   because those two cells are);
-- core: `signoff run signoff/lecto_core.toml` on commit 038c496, finished 2026-12-21 19:27 UTC, verdict OPEN;
-- schematic: signoff sim signoff/lecto.toml (every bench that simulates the cells except model and testmode) --schematic, on commit 038c496 (2026-12-21 20:40 UTC), at the five corners with each row's own seeds.
+- core: `signoff run signoff/lecto_core.toml` on commit be746c8, finished 2026-12-21 21:47 UTC, verdict OPEN;
+- schematic: signoff sim signoff/lecto.toml (every bench that simulates the cells except model and testmode) --schematic, on the cells and benches of commit be746c8 (2026-12-21 22:20 UTC), at the five corners with each row's own seeds.
 
 ## Block diagram
 
@@ -27,7 +27,7 @@ Runs this datasheet reads:
     |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P; MNP 4 units        |
     |   MP1  lvt follower A -> G, own well |------|     under their cascode MNPC sink I_p                  |  D
     |   MPB  tail, I_bias into G           |      |  MPM/MPC its twin copy -> D <- MNC <- MNT 5 units      |--> starved inverter
-    |   C    3 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
+    |   C    6 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
     |                                      |      |  MCL rest clamp of D, gate on VBC                      |
     |                                      |      +--------------------------------------------------------+
     +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
@@ -39,7 +39,7 @@ Runs this datasheet reads:
 
 ![lecto_core layout, drawn by layout/core.py](lecto_core_layout.png)
 
-The drawn core (four channels and their bias): 45,870 um2 (signoff's core_area; the plan's
+The drawn core (four channels and their bias): 53,666 um2 (signoff's core_area; the plan's
 budget is 10,000 um2).
 
 ## Pins (lecto_column)
@@ -76,15 +76,15 @@ signoff/pending with their reasons.
 
 | row | what it asks | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|---|---|
-| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic) | at most 20 ms | 0.2463 | 0.3113 | 0.1902 | 0.2353 | 0.2929 | 0.1705 (ss_cold) | met |
+| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic) | at most 20 ms | 0.2021 | 0.2446 | 0.1629 | 0.1972 | 0.2243 | 0.1487 (ss_cold) | met |
 | quiet (locked) | static pedestals 100 pA to 10 nA and a ramp doubling over 1 s: flags in 50 ms after 20 ms of settling | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met |
-| o_r (locked) | O_R for I_F/I_S = 2 with I_S = 80 pA (extracted) | at least 0.7 | 1.021 | 1.022 | 1.016 | 1.022 | 1.016 | 1.016 (fs_hot) | met |
-| phase_margin (locked) | loop phase margin with 50 fF at node A, at 100 pA and 10 nA (extracted) | at least 50 deg | 62.07 | 63.03 | 61.32 | 63.12 | 61.12 | 59.36 (fs_hot) | met |
+| o_r (locked) | O_R for I_F/I_S = 2 with I_S = 80 pA (extracted) | at least 0.7 | 1.02 | 1.022 | 1.016 | 1.022 | 1.016 | 1.016 (fs_hot) | met |
+| phase_margin (locked) | loop phase margin with 50 fF at node A, at 100 pA and 10 nA (extracted) | at least 50 deg | 60.05 | 61.11 | 59.2 | 61.19 | 59 | 58.57 (fs_hot) | met |
 | undershoot (locked) | undershoots after a 1.2 nA step on 100 pA (extracted) | at most 1 | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met |
-| injector (locked) | untrimmed: codes 1, 2, 4 trip every channel and code 0 trips none | at most 0 (every one of 10 seeds) | 2 |  |  |  |  | 1 (tt) | missed, pending |
+| injector (locked) | untrimmed: codes 1, 2, 4 trip every channel and code 0 trips none | at most 0 (every one of 10 seeds) | 0 |  |  |  |  | 0 (tt) | met |
 | quiescent (locked) | 100 pA per channel, no event | at most 2.5 uA | 1.28 |  |  |  |  | 1.28 (tt) | met |
-| model_tr (locked) | Verilog-A model T_R against the transistors, 100 pA step on 100 pA | at most 20 % | 0.2109 |  |  |  |  | not run | met |
-| tolerance (locked) | T_R shift when gmin and abstol (at most 1e-14) are tightened tenfold | at most 2 % | 0.4877 | 0.00269 | 0.4795 | 0.4909 | 0.3796 | 0.0375 (fs_hot) | met |
+| model_tr (locked) | Verilog-A model T_R against the transistors, 100 pA step on 100 pA | at most 20 % | 0.1475 |  |  |  |  | not run | met |
+| tolerance (locked) | T_R shift when gmin and abstol (at most 1e-14) are tightened tenfold | at most 2 % | 0.01409 | 0.02479 | 0.03177 | 0.00233 | 0.1445 | 0.03752 (fs_hot) | met |
 | flag_20p (locked) | 20 pA step on 100 pA is flagged | at most 20 ms | 1,000 |  |  |  |  | 1,000 (tt) | missed (stretch: gates nothing) |
 | model_flag_50p (project) | the model's flag decision for a 50 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | not run | met |
 | model_flag_20p (project) | the model's flag decision for a 20 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | not run | met |
@@ -96,49 +96,49 @@ signoff/pending with their reasons.
 | selftest_cells (project) | the sequencer's routed layout: standard cells, tap cells included and fill cells not (budget 1,000) | at most 1000 | 498 |  |  |  |  | not run | met |
 | testmode_pass (project) | design review R3: the self-test sequencer under d_cosim drives the column in the dark; each channel's bit of the scanned pass map is 1 | at least 1 | 1 |  |  |  |  | not run | met |
 | testmode_done (project) | the self-test sequencer raises DONE, and its pass map scans out whole and comes back in place after eight shifts | at least 1 | 1 |  |  |  |  | not run | met |
-| pedestal_flag (project) | a step of half the pedestal is flagged on every pedestal from 100 pA to 10 nA (the datasheet's curve) | at most 20 ms | 0.2466 |  |  |  |  | 0.1382 (tt) | met |
-| least_step (project) | design review R15: the least step on 100 pA that is flagged, every larger one flagged too (steps of 20 to 75 pA) | at most 50 pA | 45 |  |  |  |  | 40 (tt) | met |
-| pm_curve (project) | loop phase margin at five photocurrents from 100 pA to 10 nA, 50 fF at A (the datasheet's curve) | at least 50 deg | 62.07 |  |  |  |  | 60.58 (tt) | met |
-| supply_step (project) | design review R14: the largest VDD rise in 10 us that raises no flag, 100 pA a channel, no light change (the stated tolerance: 50 mV) | at least 50 mV | 100 | 120 | 70 | 100 | 100 | 50 (ff_hot) | met |
-| flag_50p_tt (project) | 50 pA step on 100 pA raises the flag in every channel at tt | at most 20 ms | 0.2463 |  |  |  |  | 0.1385 (tt) | met |
-| flag_width (project) | design review R2: the flag pulse of a 50 pA step lasts at least 50 us | at least 0.05 ms | 1.209 | 1.098 | 1.173 | 1.271 | 0.9433 | 1.272 (ss_cold) | met |
+| pedestal_flag (project) | a step of half the pedestal is flagged on every pedestal from 100 pA to 10 nA (the datasheet's curve) | at most 20 ms | 0.2022 |  |  |  |  | 0.1228 (tt) | met |
+| least_step (project) | design review R15: the least step on 100 pA that is flagged, every larger one flagged too (steps of 20 to 75 pA) | at most 50 pA | 40 |  |  |  |  | 35 (tt) | met |
+| pm_curve (project) | loop phase margin at five photocurrents from 100 pA to 10 nA, 50 fF at A (the datasheet's curve) | at least 50 deg | 60.05 |  |  |  |  | 59.91 (tt) | met |
+| supply_step (project) | design review R14: the largest VDD rise in 10 us that raises no flag, 100 pA a channel, no light change (the stated tolerance: 50 mV) | at least 50 mV | 70 | 100 | 70 | 70 | 100 | 50 (ff_hot) | met |
+| flag_50p_tt (project) | 50 pA step on 100 pA raises the flag in every channel at tt | at most 20 ms | 0.2021 |  |  |  |  | 0.1225 (tt) | met |
+| flag_width (project) | design review R2: the flag pulse of a 50 pA step lasts at least 50 us | at least 0.05 ms | 2.805 | 2.755 | 2.606 | 2.841 | 2.464 | 2.601 (ss_cold) | met |
 | headroom_va (project) | design review R4: V_A stays at or above 0.25 V from 80 pA to 10 nA | at least 0.25 V | 0.7497 | 0.344 | 1.218 | 0.2548 | 1.312 | 0.2548 (sf_cold) | met |
 | headroom_vsg1 (project) | design review R4: V_SG1 at or above 0.2 V from 80 pA to 10 nA | at least 0.2 V | 0.354 | 0.5013 | 0.177 | 0.5577 | 0.1156 | 0.1156 (fs_hot) | missed, pending |
 | follower_gain (project) | design review R4: the follower MP1's gain dV_G/dV_A from 80 pA to 10 nA | at least 0.97 | 0.972 | 0.9792 | 0.974 | 0.9793 | 0.9747 | 0.9706 (tt) | met |
-| copy_gain (project) | design review R1: peak dI(MPP)/I_p for a 50 pA step on 100 pA | at least 0.3 | 0.4054 | 0.4072 | 0.4179 | 0.4065 | 0.403 | 0.4271 (sf_cold) | met |
+| copy_gain (project) | design review R1: peak dI(MPP)/I_p for a 50 pA step on 100 pA | at least 0.3 | 0.4514 | 0.4395 | 0.4676 | 0.4496 | 0.4521 | 0.4534 (sf_cold) | met |
 | hysteresis (project) | the Schmitt trigger's hysteresis | at least 0.3 V | 0.5762 | 0.5381 | 0.6169 | 0.5429 | 0.614 | 0.5381 (ss_cold) | met |
 | line_margin (project) | design review R2: a pull-down takes LINE at least 0.1 V below the Schmitt's low threshold | at least 0.1 V | 0.5267 | 0.4692 | 0.5907 | 0.4193 | 0.6405 | 0.4193 (sf_cold) | met |
 | line_leak (project) | eight idle pull-downs move LINE by under 50 mV | at most 50 mV | 0.000555 | 4.62e-05 | 0.01167 | 0.000261 | 0.00295 | 0.01167 (ff_hot) | met |
 | vbi_kick (project) | design review R9: VBI's kick at a code edge stays under 1% of an LSB | at most 360 uV | 169.5 |  |  |  |  | 16.83 (tt) | met |
-| a_kick (project) | design review R9: node A's kick at a code edge stays under 2 mV | at most 2 mV | 1.656 |  |  |  |  | 1.325 (tt) | met |
+| a_kick (project) | design review R9: node A's kick at a code edge stays under 2 mV | at most 2 mV | 1.651 |  |  |  |  | 1.328 (tt) | met |
 | inj_current (project) | second review, case 1: pedestal and codes deliver 100, 50, 100, 200 pA within 25% | at most 25 % | 2.952 | 1.318 | 4.85 | 1.674 | 4.381 | 4.85 (ff_hot) | met |
 | inj_current_mm (project) | second review, case 1: the same over 10 mismatch seeds | at most 25 % (every one of 10 seeds) | 14.92 |  |  |  |  | 14.92 (tt) | met |
 | theta_mean (project) | design review R11: the real threshold I(MCL)/I(MPM) at rest, mean over 8 channels and 10 mismatch seeds | at least 0.2, at most 0.3 (mean of 10 seeds) | 0.2331 | 0.234 | 0.2588 | 0.231 | 0.2612 | 0.2436 (tt) | met |
 | theta_sigma (project) | design review R11: pooled variance of theta over its squared mean, 8 channels x 10 seeds: at most 1/25, so the mean is at least 5 sigma above zero | at most 0.04 (mean of 10 seeds) | 0.03795 | 0.0438 | 0.02576 | 0.04523 | 0.02544 | 0.03109 (sf_cold) | missed, pending |
-| noise_cover_quiet (project) | design review R10: the quiet bench's seeded noise at A is at least the photon shot noise plus the channel's own noise measured by .noise, at 100 pA, 1 nA, 5 nA and 10 nA | at least 1 | 1.309 | 1.414 | 1.136 | 1.413 | 1.137 | 1.136 (ff_hot) | met |
-| noise_cover_inject (project) | design review R10: the inject bench's seeded noise at A is at least the injector units' and the channel's own noise measured by .noise, pedestal alone and with code 4 | at least 1 | 1.386 | 1.433 | 1.339 | 1.417 | 1.349 | 1.339 (ff_hot) | met |
-| noise_step (project) | design review R10: the seeded source (knots nz_step apart, Catmull-Rom joins) delivers at least 90% of its density over the comparator's band | at least 0.9 | 0.9548 | 0.9539 | 0.9602 | 0.9478 | 0.9659 | 0.9478 (sf_cold) | met |
-| noise_on_quiet (project) | design review R10: the quiet bench's seeded noise sources run (rms of a unit source over the judged window) | at least 0.9, at most 1.1 | 0.9412 | 0.9534 | 0.9534 | 0.9534 | 0.9534 | 0.9103 (sf_cold) | met |
-| noise_on_inject (project) | design review R10: the inject bench's seeded noise sources run (rms of a unit source over the windows) | at least 0.9, at most 1.1 | 0.9943 |  |  |  |  | 0.9816 (tt) | met |
-| core_flag_50p (locked) | 50 pA step on 100 pA in each channel of the extracted core pulls the event line low (bench pull-up) | at most 20 ms | 0.249 | 0.3143 | 0.1926 | 0.2377 | 0.2976 | not in that run | met |
-| core_area (project) | the plan's area budget of the drawn core (four channels and their bias) | at most 10000 um2 | 45,870 (layout) |  |  |  |  | not in that run | missed, pending |
+| noise_cover_quiet (project) | design review R10: the quiet bench's seeded noise at A is at least the photon shot noise plus the channel's own noise measured by .noise, at 100 pA, 1 nA, 5 nA and 10 nA | at least 1 | 1.428 | 1.491 | 1.255 | 1.49 | 1.255 | 1.255 (ff_hot) | met |
+| noise_cover_inject (project) | design review R10: the inject bench's seeded noise at A is at least the injector units' and the channel's own noise measured by .noise, pedestal alone and with code 4 | at least 1 | 1.485 | 1.524 | 1.446 | 1.507 | 1.457 | 1.446 (ff_hot) | met |
+| noise_step (project) | design review R10: the seeded source (knots nz_step apart, Catmull-Rom joins) delivers at least 90% of its density over the comparator's band | at least 0.9 | 0.9586 | 0.9576 | 0.9636 | 0.9517 | 0.969 | 0.9517 (sf_cold) | met |
+| noise_on_quiet (project) | design review R10: the quiet bench's seeded noise sources run (rms of a unit source over the judged window) | at least 0.9, at most 1.1 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | 0.9869 (tt) | met |
+| noise_on_inject (project) | design review R10: the inject bench's seeded noise sources run (rms of a unit source over the windows) | at least 0.9, at most 1.1 | 0.9957 |  |  |  |  | 0.9957 (tt) | met |
+| core_flag_50p (locked) | 50 pA step on 100 pA in each channel of the extracted core pulls the event line low (bench pull-up) | at most 20 ms | 0.2035 | 0.2458 | 0.1645 | 0.1985 | 0.2271 | not in that run | met |
+| core_area (project) | the plan's area budget of the drawn core (four channels and their bias) | at most 10000 um2 | 53,666 (layout) |  |  |  |  | not in that run | missed, pending |
 
 ## Curves
 
 ![T_R and flag time against the pedestal](plots/pedestal.png)
 
 A step of half the pedestal, 100 pA to 10 nA (pedestal bench at tt, the column run named above): flag time
-0.1186 to 0.2466 ms, T_R 1.09 to
-48.82 us.
+0.1048 to 0.2022 ms, T_R 1.086 to
+48.6 us.
 
 ![flag time against the step size](plots/contrast.png)
 
 Steps of 20 to 75 pA on 100 pA (contrast bench at tt, the column run named above):
-the least flagged step is **45 pA** (design review R15; every larger step flagged too).
+the least flagged step is **40 pA** (design review R15; every larger step flagged too).
 
 ![phase margin against the photocurrent](plots/phase_margin.png)
 
-Phase margin 62.07 to 89.3 degrees from
+Phase margin 60.05 to 89.25 degrees from
 100 pA to 10 nA (loop_curve bench at tt, the column run named above; 50 fF photodiode
 and the extraction's wiring at A).
 
@@ -148,7 +148,7 @@ The injector's pedestal and code currents at the five corners (injcur bench, the
 
 ![supply-step response](plots/supply_step.png)
 
-Supply step (design review R14): VDD rising in 10 us with no light change raises no flag up to **70 mV** at every corner (least at ff_hot; supply bench, the column run named above, rises of 10 to 150 mV). Larger fast rises fire channels: P, MPM's gate, sits on capacitance to ground, so a rising supply raises MPP's and MPM's V_SG for a moment and D charges.
+Supply step (design review R14): VDD rising in 10 us with no light change raises no flag up to **70 mV** at every corner (least at tt, ff_hot, sf_cold; supply bench, the column run named above, rises of 10 to 150 mV). Larger fast rises fire channels: P, MPM's gate, sits on capacitance to ground, so a rising supply raises MPP's and MPM's V_SG for a moment and D charges.
 
 ## Model (tt)
 
@@ -164,25 +164,25 @@ extracted core at tt in the column run named above; its figures:
 | r_o2_gohm | 62.27 |
 | c_a_ff | 34.92 |
 | g_m_us | 1.835 |
-| a_f | 0.9811 |
+| a_f | 0.981 |
 | i_cmax_na | 100.3 |
 | v_sg1_v | 0.3542 |
-| c_g_ff | 54.91 |
-| c_pf | 3.196 |
-| c_p_ff | 350.1 |
-| alpha | 0.9013 |
+| c_g_ff | 58.49 |
+| c_pf | 6.379 |
+| c_p_ff | 373.9 |
+| alpha | 0.9446 |
 | i_p_pa | 81.95 |
 | n_p | 1.327 |
 | theta | 0.2359 |
 | i_th_pa | 19.33 |
-| q_th_fc | 2.611 |
-| v_cl_mv | 22.62 |
-| t_inv_us | 18.01 |
+| q_th_fc | 2.602 |
+| v_cl_mv | 22.51 |
+| t_inv_us | 18.21 |
 | v_d0_v | 0.235 |
 | v_sw_v | 0.2266 |
-| tr_us_transistors | 39.24 |
-| tr_us_model | 39.16 |
-| tr_err_pct | 0.2109 |
+| tr_us_transistors | 39.2 |
+| tr_us_model | 39.14 |
+| tr_err_pct | 0.1475 |
 | flag_50p_transistors | 1 |
 | flag_50p_model | 1 |
 | flag_agree_50p | 1 |

@@ -431,8 +431,9 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     13 of 80 channel trials over the ten seeds against 8 (by seed 0, 4, 0, 2, 2, 1, 1, 2, 0, 1
     against 1, 1, 1, 0, 0, 0, 1, 2, 1, 1; none at the nominal in either). A new layout redraws
     every seed's mismatch (note 50), so 13 against 8 lies within the draws' spread, but it leans
-    the way of D's lower peaks, on the locked row that already misses. So the product keeps the
-    layout of commit 038c496 (45,870 um2); the attempt's script is not in the repository.
+    the way of D's lower peaks, on the locked row that already misses. So the product kept the
+    layout of commit 038c496 (45,870 um2; C went to 6 pF after, note 'The injector's code 1 met with
+    C at 6 pF'); the attempt's script is not in the repository.
     Why the budget is out of reach at these sizes: the four 3 pF MIMs are 6,084 um2 of plate and
     the bias's four 1,252; the devices' raw footprint, (W + 0.53)(L + 1.15) um summed, is about
     5,800 um2. Under 10,000 um2 needs nearly every device under a MIM, so MIMs over the injector
@@ -443,3 +444,36 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     take about a tenth of D's peak. A smaller C (2 pF) left code 1 short at two seeds before
     (note 'With θ at its unit-count value the injector's code 1 missed'). Each way to the budget
     spends the charge packet that the injector row lacks. Open (pending core_area).
+
+## Issue: the injector's code 1 (locked row injector)
+
+59. **The injector's code 1 met with C at 6 pF** (seventh recorded attempt on the row; CI runs of
+    commits 60b82c5 and be746c8). C went from 3 pF (39 um square) to 6 pF (cap_mim_m3_1 W=39
+    L=78, drawn upward past the MPP/MPM row over no device, so the column pitch stays). On the
+    schematic at tt (scratch run of the same cells, ten seeds) the least code-1 peak of D rose
+    from 0.33 V (seed 10, a miss) to 0.47 V and the other seeds' by 0.3 to 0.7 V; on the extracted
+    core code 1 then tripped in all 80 channel trials, the least peak 0.544 V (seed 2; 0.35 to
+    0.44 V in the eight missed trials at 3 pF). Why more than the analysis of attempt (f) above
+    ('The injector's code 1 missed at every seed', a third more charge for 4 pF) gave: the copy
+    gain rose too (0.405 to 0.451 at tt, 0.440 at worst; alpha = C/(C + C_P) 0.90 to 0.95, and P's
+    own capacitance share fell), so u = theta/x fell for every channel, and the packet's factor
+    1 - u + u ln u grows fast as u falls from near 1. Costs, CI run of commit 60b82c5 against that
+    of 038c496: the core's area 53,666 against 45,870 um2 (row core_area, already missed); the
+    loop's least phase margin 59.0 degrees at fs_hot and 59.2 at ff_hot against 61.1 and 61.3 (the
+    locked limit is 50; the aim of 60 is missed by a degree: P's larger plate and G's larger top
+    plate); the largest 10 us supply rise with no flag 70 mV at tt, ff_hot and sf_cold against
+    70 to 120 mV (the row's 50 mV holds); the flag pulse 2.5 to 2.8 ms against 0.94 to 1.3 ms
+    (tau doubled). Gains besides the row: the flag of a 50 pA step 0.16 to 0.24 ms against 0.19 to
+    0.31 ms, and the least flagged step at tt 40 pA against 45. theta_sigma does not move (its
+    bench holds the rest balance, which C does not enter). The P-node bench's charge packets now
+    reach 160 fC: a packet drawn from P moves it by Q/(C + C_P), so the least flagging packet
+    doubles with C (60 fC at tt at 3 pF; none of the old list's packets up to 60 fC flagged at
+    ss_cold with 6 pF).
+60. **The quiet bench's noise fell to 0.876 of its rms in one run** (row noise_on_quiet, 1 nA run at
+    sf_cold, CI run of commit 60b82c5; the other runs 0.93 and 0.95). Cause: tran's maximum step
+    was the knot spacing nz_t (60 us), and the circuit sees the seeded source only at its time
+    points, joined by straight lines: with C at 6 pF that run took its longest steps with the points
+    between the knots, and the path carried less of the curve's power. Fix: the maximum step is
+    nz_t / 2 in both noise benches (benches/inc/noise_a.sp), so a point lies within a quarter
+    interval of every knot: 0.987 in every quiet run at tt and sf_cold (scratch run), 0 false
+    flags.

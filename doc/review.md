@@ -5,29 +5,28 @@ column), each with the run or test that closes it and its state. Runs are named 
 "the CI run of commit C" is `.ci/run` on a clean clone of commit C (shared/ read-only beside it,
 empty HOME): pytest, `signoff run signoff/lecto_core.toml` and `signoff run signoff/lecto.toml`,
 every row on the extracted core at the five corners. The figures below are from the CI run of commit
-59a1941 (2026-12-21) unless another run is named (the CI run of commit 038c496, 2026-12-21, 52
-minutes, with the same cells and layout, gave the same figures for these rows); earlier ones are those of commits 13713be
-(2026-12-21, 73 minutes) and 0a295a0 (134 minutes). "Scratch runs" are `signoff sim
+be746c8 (2026-12-21, with C at 6 pF) unless another run is named; before it, with C at 3 pF, those of
+commits 038c496 and 59a1941 (2026-12-21, the same figures), 13713be and 0a295a0. "Scratch runs" are `signoff sim
 signoff/lecto.toml BENCH --corner C` runs of 2026-12-21 on the extracted core, named with bench and
 corner; "pytest" is `make pytest` (tests/). The second review's cases are in the review cases file
 (case 1 is row S1 here).
 
 | id | finding | run or test that closes it | state |
 |---|---|---|---|
-| R1 | copy gain at P too small with matched mirror units | P-node bench `pnode.x_50p`, project row copy_gain (at least 0.3) | closed on the extracted core: 0.403 at worst (fs_hot) to 0.418. The first issue's figure (0.69) was a misreading (Design failures, 'The P-node bench misread the copy gain') |
-| R2 | the pulse is a charge packet; D's capacitance | step bench prints `d_peak_v`, `o2_peak_v`, `line_min_v`, `flag_width_ms` per channel, the inject bench the same in each code-1 window, the core bench D's peak; rows flag_width, line_margin; `pnode.q_min_fc` | on the extracted core: flag_width 0.943 ms at worst (fs_hot), line_margin 0.419 V at worst (sf_cold), every channel flags a 50 pA light step at every corner. In the CI run of commit 61bc2fa one flag at ff_hot began with a 2.5 us glitch (O1 coupled to LINE), fixed by O1's routing (Design failures, 'A flag at ff_hot began with a 2.5 us glitch'). The injector's code-1 packet is too small under mismatch: see the injector row and the pending list |
-| R3 | code 2 stepped from code 1 becomes the weakest step | inject bench plays 10 ms at code 0 then 15 ms at the code, flags latched in the last 15 ms; the self-test sequencer rtl/lecto_selftest.sv with its RTL bench (row selftest_rtl) and under d_cosim with the extracted column (testmode bench, rows testmode_pass and testmode_done); [[fault]] c1_unit_removed (one of channel 0's two C1 units without its drain, in the drawn core) and c1_units_removed (both) on row testmode_pass | the sequence is built as planned and the pass map is all ones at tt (CI run of commit 038c496) and at ff_hot (`make testmode CORNER=ff` on that run's clean clone, 2026-12-21). The planted fault of this finding is **not caught**: with one C1 unit left, code 2 steps 50 pA, code 1's step, and trips (D 0.753 V), so the map stays 255; a trip-or-no-trip test of steps from the pedestal can't see a group that lost part of its weight (Design failures, 'Design review R3's planted fault is not caught'; pending lecto:faults:c1_unit_removed). With both units removed the map is 238, bits 0 and 4 cleared: the drawn core serves both cores, so a layout fault sits in channels 0 and 4. Open |
+| R1 | copy gain at P too small with matched mirror units | P-node bench `pnode.x_50p`, project row copy_gain (at least 0.3) | closed on the extracted core: 0.440 at worst (ss_cold) to 0.468 with C at 6 pF (0.403 to 0.418 at 3 pF). The first issue's figure (0.69) was a misreading (Design failures, 'The P-node bench misread the copy gain') |
+| R2 | the pulse is a charge packet; D's capacitance | step bench prints `d_peak_v`, `o2_peak_v`, `line_min_v`, `flag_width_ms` per channel, the inject bench the same in each code-1 window, the core bench D's peak; rows flag_width, line_margin; `pnode.q_min_fc` | on the extracted core: flag_width 2.46 ms at worst (fs_hot), line_margin 0.419 V at worst (sf_cold), every channel flags a 50 pA light step at every corner. In the CI run of commit 61bc2fa one flag at ff_hot began with a 2.5 us glitch (O1 coupled to LINE), fixed by O1's routing (Design failures, 'A flag at ff_hot began with a 2.5 us glitch'). At 3 pF the injector's code-1 packet was too small under mismatch (8 of 80 trials missed); with C at 6 pF every trial trips, the least code-1 peak of D 0.54 V (Design failures, 'The injector's code 1 met with C at 6 pF') |
+| R3 | code 2 stepped from code 1 becomes the weakest step | inject bench plays 10 ms at code 0 then 15 ms at the code, flags latched in the last 15 ms; the self-test sequencer rtl/lecto_selftest.sv with its RTL bench (row selftest_rtl) and under d_cosim with the extracted column (testmode bench, rows testmode_pass and testmode_done); [[fault]] c1_unit_removed (one of channel 0's two C1 units without its drain, in the drawn core) and c1_units_removed (both) on row testmode_pass | the sequence is built as planned and the pass map is all ones at tt (CI run of commit be746c8) and at ff_hot (`make testmode CORNER=ff` on that run's clean clone, 2026-12-21; also on that of commit 038c496, C at 3 pF). The planted fault of this finding is **not caught**: with one C1 unit left, code 2 steps 50 pA, code 1's step, and trips (D 1.200 V in the fault's run in the CI run of commit be746c8), so the map stays 255; a trip-or-no-trip test of steps from the pedestal can't see a group that lost part of its weight (Design failures, 'Design review R3's planted fault is not caught'; pending lecto:faults:c1_unit_removed). With both units removed the map is 238, bits 0 and 4 cleared: the drawn core serves both cores, so a layout fault sits in channels 0 and 4. Open |
 | R4 | MP1's body effect and V_A headroom | headroom bench: project rows headroom_va, headroom_vsg1, follower_gain at every corner | V_A met on the extracted core: 0.255 V at sf_cold; follower gain 0.972 at worst. V_SG1 at fs_hot 0.116 V after three recorded attempts: the lvt MP1 spreads 0.44 V from sf_cold to fs_hot, and no sizing holds both rows (pending headroom_vsg1, with the analysis) |
-| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | closed on the extracted core: phase margin 62.1 degrees at tt, 61.1 at worst (fs_hot), the aim of 60 met at every corner; undershoot 0 at every corner, with 0 and 20 fF of wire (the CI runs of commits 13713be and 0a295a0 had 2 to 3; Design failures, 'A 1.2 nA step undershot two or three times') |
+| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | closed on the extracted core: phase margin 60.1 degrees at tt, 59.0 at worst (fs_hot) against the limit of 50; the issue's aim of 60 is missed by a degree at ff_hot and fs_hot since C went to 6 pF (62.1 and 61.1 at 3 pF); undershoot 0 at every corner, with 0 and 20 fF of wire (the CI runs of commits 13713be and 0a295a0 had 2 to 3; Design failures, 'A 1.2 nA step undershot two or three times') |
 | R6 | quiet counted edges; flag_50p never checked FLAG low; NaN for a missing flag; O_R with n of V_A | meas/figures.py with pytest; [[fault]] mnt_unit_removed on rows quiet and flag_50p_tt, a redrawn core (channel 0's last MNT unit's drain on VSS, `build = "make layout"`) | closed on the extracted core: with the fault quiet gives 5 false flags at tt, ss_cold, ff_hot and sf_cold, and the step bench finds no flag of channel 0 at tt (faults check); pytest passes |
 | R7 | mismatch invisible: equal seeds, m copies, zero junction areas | inject bench's `rest_vd_mv` fingerprint per channel and seed; tests/test_lint.py | closed: lint passes on every cell (pytest) |
-| R8 | sf and fs are the pMOS extremes; plain runs load nominal R and C | five locked corners; `make sim` assembles high or low R and C and prints the MIM density and C it used | closed: `make sim` prints the corner's MIM density and C (3.065 pF at tt) |
-| R9 | gate switching of the injector would kick VBI | the unit gates stay on VBI; inject bench prints both kicks at each code edge, rows vbi_kick and a_kick | closed on the extracted core: VBI's kick 169 uV against 360 uV, A's 1.66 mV against 2 mV (tt). The earlier 555 uV (CI runs of commits 13713be and 0a295a0) came from the drawn core's couplings to the injector's nodes (Design failures, 'VBI dipped by up to 555 uV after a code edge') |
-| R10 | noise run time | seeded noise at every node A in the quiet and inject benches, sized from the noise bench's .noise runs; rows noise_cover_quiet, noise_cover_inject, noise_step, noise_on_quiet, noise_on_inject; the quarter-step decks benches/quiet_quarter.sp and benches/inject_quarter.sp. The source is a smooth seeded curve through Gaussian knots 60 us apart (Catmull-Rom joins, no breakpoints), which replaced held trrandom steps when CI timed out; tests/test_noise_source.py checks it in ngspice | built. The noise rows met at the five corners (noise_cover_quiet 1.136 at ff_hot, noise_cover_inject 1.339 at ff_hot, noise_step 0.948 at sf_cold), quiet 0 false flags at every corner. Quarter-step check of the source (scratch runs at commit 13713be): quiet at tt, knots 15 us, 0 false flags, the same verdict; the inject bench's at its nominal, knots 15 us: 2 misses of code 1 against 1 at 60 us, the same verdict (row missed); its seeds were not run at the quarter step, nor was the check repeated on the later layout. Run times: the CI run of commit 59a1941 took 53 minutes (its column's rows 36, its faults 16) |
+| R8 | sf and fs are the pMOS extremes; plain runs load nominal R and C | five locked corners; `make sim` assembles high or low R and C and prints the MIM density and C it used | closed: `make sim` prints the corner's MIM density and C (6.119 pF at tt) |
+| R9 | gate switching of the injector would kick VBI | the unit gates stay on VBI; inject bench prints both kicks at each code edge, rows vbi_kick and a_kick | closed on the extracted core: VBI's kick 169 uV against 360 uV, A's 1.65 mV against 2 mV (tt). The earlier 555 uV (CI runs of commits 13713be and 0a295a0) came from the drawn core's couplings to the injector's nodes (Design failures, 'VBI dipped by up to 555 uV after a code edge') |
+| R10 | noise run time | seeded noise at every node A in the quiet and inject benches, sized from the noise bench's .noise runs; rows noise_cover_quiet, noise_cover_inject, noise_step, noise_on_quiet, noise_on_inject; the quarter-step decks benches/quiet_quarter.sp and benches/inject_quarter.sp. The source is a smooth seeded curve through Gaussian knots 60 us apart (Catmull-Rom joins, no breakpoints), which replaced held trrandom steps when CI timed out; tests/test_noise_source.py checks it in ngspice | built. The noise rows met at the five corners (noise_cover_quiet 1.255 at ff_hot and fs_hot, noise_cover_inject 1.446 at ff_hot, noise_step 0.952 at sf_cold, noise_on_quiet 0.987), quiet 0 false flags at every corner. tran's maximum step is half the knot spacing since one quiet run saw 0.876 of the source's rms (Design failures, 'The quiet bench's noise fell to 0.876 of its rms in one run'). Quarter-step check of the source (scratch runs at commit 13713be): quiet at tt, knots 15 us, 0 false flags, the same verdict; the inject bench's at its nominal, knots 15 us: 2 misses of code 1 against 1 at 60 us, the same verdict (row missed); its seeds were not run at the quarter step, nor was the check repeated on the later layout. Run times: the CI run of commit be746c8 took 35 minutes (its column's rows 22, its faults 13), with a schematic run sharing the machine |
 | R11 | real θ 0.10 to 0.20 over corners, 3.4 sigma at ff_hot | MNP cascoded (MNPC), MPP/MPM self-cascoded alike; theta bench (replicas of MCL and MPM on copies of the nets' voltages), rows theta_mean (0.2 to 0.3) and theta_sigma (pooled variance over squared mean at most 1/25) over 10 seeds at every corner | the mean is fixed: theta_mean 0.231 to 0.261 over the five corners. The spread is at the 5 sigma line: theta_sigma 0.025 to 0.045, missed at sf_cold (0.045) and ss_cold (0.044); 0.034 at worst in the CI run of commit 61bc2fa, whose extraction draws the seeds otherwise, 0.0385 in that of commit 13713be (pending theta_sigma, four recorded attempts; Design failures, 'Theta's spread sits at the 5 sigma line' and 'Series units did not halve theta's spread'). On the schematic at sf_cold the MPP/MPM pair holds half of the variance (0.0155 of 0.031), the MNP/MNT units a quarter (0.0081; 0.0016 as series pairs of four times the area), the cascodes a sixth; one ten-seed draw moves between 0.024 and 0.044 on the same cells (worktree scratch runs of 2026-12-21) |
-| R12 | O_R with n from the channel's own levels hides leakage at A | n from a block device of MP2's size at MP2's V_SD, forced to I_S and I_F in the same deck; n outside 1 to 2 refused; [[fault]] leak_a0_60p (60 pA at A of channel 0) on row o_r | closed on the extracted core: O_R 1.016 to 1.049; the fault is caught (channel 0 with the leak 0.666 to 0.675 at the five corners; not caught in that of commit 13713be, whose channels read 1.07 to 1.09, more overshoot at A) |
+| R12 | O_R with n from the channel's own levels hides leakage at A | n from a block device of MP2's size at MP2's V_SD, forced to I_S and I_F in the same deck; n outside 1 to 2 refused; [[fault]] leak_a0_60p (60 pA at A of channel 0) on row o_r | closed on the extracted core: O_R 1.016 to 1.048; the fault is caught (channel 0 with the leak 0.666 at worst, fs_hot; not caught in that of commit 13713be, whose channels read 1.07 to 1.09, more overshoot at A) |
 | R13 | a flag on the darker return edge passed flag_50p | steps held 20 ms; meas.figures.channel_flag_time counts a flag only before the return edge, with the stepped channel's D and second inverter up and no other channel's; pytest on three generated cases (tests/test_channel_flag.py); the post log names the channel | closed: pytest passes (135 tests) |
-| R14 | a fast VDD rise fires every channel | supply bench (benches/supply.sp): 100 pA a channel, no light change, VDD rising by 10 to 150 mV in 10 us, each held 10 ms; project row supply_step (the largest rise with no flag, every smaller one quiet too: at least 50 mV, the stated tolerance) at the five corners; the datasheet's supply-step plot | closed for the datasheet, with no design change: the largest rise with no flag is 70 mV at ff_hot, 100 mV at tt, sf_cold and fs_hot, 120 mV at ss_cold (CI run of commit 038c496; the schematic: 50 mV at ff_hot, 70 at worst elsewhere, in the schematic run of that commit named in the datasheet). The first landed column's reading (+100 mV firing all eight channels at tt) no longer holds: since the comparator's pairs sit at equal drain voltages and D is clamped (R11), D peaks at 0.43 V at tt for +100 mV, under the trip |
-| R15 | the least flagged step lies between 25 and 50 pA | the weak bench (stretch row flag_20p) and the contrast bench (steps of 20 to 75 pA on 100 pA, one channel each; project row least_step, at most 50 pA, tt); the datasheet's plot of flag time against the step | closed for the datasheet: the least flagged step is 45 pA at tt (40 pA leaves D at 0.400 V, unflagged; 45 pA flags in 0.335 ms; CI run of commit 038c496; 40 pA on the schematic); the stretch row flag_20p stays missed and listed |
+| R14 | a fast VDD rise fires every channel | supply bench (benches/supply.sp): 100 pA a channel, no light change, VDD rising by 10 to 150 mV in 10 us, each held 10 ms; project row supply_step (the largest rise with no flag, every smaller one quiet too: at least 50 mV, the stated tolerance) at the five corners; the datasheet's supply-step plot | closed for the datasheet, with no design change: the largest rise with no flag is 70 mV at tt, ff_hot and sf_cold, 100 mV at ss_cold and fs_hot (the schematic: 50 mV at ff_hot, 70 elsewhere, in the schematic run named in the datasheet); with C at 3 pF it was 70 to 120 mV (CI run of commit 038c496). The first landed column's reading (+100 mV firing all eight channels at tt) no longer holds: since the comparator's pairs sit at equal drain voltages and D is clamped (R11), D peaked at 0.43 V at tt for +100 mV with C at 3 pF, under the trip |
+| R15 | the least flagged step lies between 25 and 50 pA | the weak bench (stretch row flag_20p) and the contrast bench (steps of 20 to 75 pA on 100 pA, one channel each; project row least_step, at most 50 pA, tt); the datasheet's plot of flag time against the step | closed for the datasheet: the least flagged step is 40 pA at tt (35 pA leaves D at 0.441 V, unflagged; 40 pA flags in 0.328 ms; 35 pA on the schematic; 45 pA with C at 3 pF, CI run of commit 038c496); the stretch row flag_20p stays missed and listed |
 | lesser | comments the runs contradicted; injcur's units; the VBC string's W; settle at one wire load; the loop bench's schematic channel | comments re-measured (comp helper's scratch runs); injcur's units W=1; VBC pMOS W=0.5; settle at 0 and 20 fF; the loop bench reads the core under test | closed in the cells and benches |
 | S1 | no row checked the injector's absolute currents | injcur bench, rows inj_current (every corner) and inj_current_mm (10 seeds) | closed on the extracted core: 4.85% at worst over the corners (ff_hot), 14.9% over the seeds |
