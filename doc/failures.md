@@ -430,8 +430,8 @@ plain ngspice runs of the inject deck with the noise off on the same extractions
     P0 to P1 1.41 fF against 0.45 (plates 2.9 um apart), and the inject bench's code 1 missed in
     13 of 80 channel trials over the ten seeds against 8 (by seed 0, 4, 0, 2, 2, 1, 1, 2, 0, 1
     against 1, 1, 1, 0, 0, 0, 1, 2, 1, 1; none at the nominal in either). A new layout redraws
-    every seed's mismatch (note 50), so 13 against 8 lies within the draws' spread, but it leans
-    the way of D's lower peaks, on the locked row that already misses. So the product kept the
+    every seed's mismatch ('Theta's spread sits at the 5 sigma line'), so 13 against 8 lies
+    within the draws' spread, but it leans the way of D's lower peaks, on the locked row that already misses. So the product kept the
     layout of commit 038c496 (45,870 um2; C went to 6 pF after, note 'The injector's code 1 met with
     C at 6 pF'); the attempt's script is not in the repository.
     Why the budget is out of reach at these sizes: the four 3 pF MIMs are 6,084 um2 of plate and
