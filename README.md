@@ -159,6 +159,8 @@ and the check was not repeated on the later layout.
 **CI.** The CI run of commit be746c8 took 35 minutes on 8 cores (2113 s; `make test` 2111 s: the
 core's sign-off 1 minute, the column's rows 22, its planted faults 13; `make datasheet` 2 s), with a
 schematic run of the same cells on three cores beside it; the aim is 45 minutes. The CI run of
+commit bcadc48 (the same cells and benches; these documents and the datasheet generator's naming of
+its runs) took 30 minutes with nothing beside it, exit 0, and repeated every figure of the column. The CI run of
 commit 04a8c98 (C at 3 pF, nothing else beside it) took 18 minutes, that of 038c496 52 with a
 layout worker's runs beside it. Each bench's run at tt in the CI run of commit be746c8 (from its
 netlist's writing to its last file, with the machine loaded by the others): testmode 6.2 minutes,
