@@ -41,7 +41,7 @@ lvs: layout
 	signoff run signoff/lecto_core.toml --only drc,lvs
 
 pex: extract
-	$(PY) tools/sim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --core build/extracted/lecto_core.spice
+	$(PY) tools/sim.py --corner $(CORNER) --temp $(TEMP) --vdd $(VDD) --core $(EXTRACTED)
 
 # signoff's exit code is the verdict's (0 for PASS and OPEN); its last line is the verdict.
 signoff-core: layout

@@ -1347,8 +1347,9 @@ def main():
     rows = build_core(nl)
     core = Core(nl, rows, nl.ports, order=['ch0', 'ch1', 'bias', 'ch2', 'ch3'])
     # the integrating capacitors (6 pF, 39 x 78 um) lie over the MPP/MPM row and rise past it, over no
-    # device (the column pitch, 45 um, takes a MIM and its two vias). None lies over the comparator rows: there P's plate coupled to D's
-    # wiring, and those channels' D peaked 0.1 V lower (no flag at ss_cold). None lies over the
+    # device (the column pitch, 45 um, takes a MIM and its two vias). None lies over the comparator
+    # rows: there P's plate coupled to D's wiring, and those channels' D peaked 0.1 V lower (no flag
+    # at ss_cold). None lies over the
     # injector rows: there P's plate took the code edges (code lines, switch gates, vh; channel 2's
     # code-1 packet fell short at the nominal)
     for k in range(4):
@@ -1373,7 +1374,7 @@ def main():
     nl.check_all_used()
     core.build()
     gds = os.path.join(ROOT, 'build/gds/lecto_core.gds')
-    ly, cell = core.write(gds, 'lecto_core')
+    _, cell = core.write(gds, 'lecto_core')
     box = cell.bbox()
     legend = [(g, core.gx[g] + 2000, box.top + 1500) for g in core.groups]
     png(gds, os.path.join(ROOT, 'doc/lecto_core_layout.png'), legend=legend)
