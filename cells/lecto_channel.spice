@@ -11,6 +11,6 @@
 *
 .subckt lecto_channel A PED C0 C1 C2 VBP VBN VBC VBI LINE VDD VSS
 XD A P VBP VDD VSS lecto_cmdiff
-XC P VBN VBC LINE VDD VSS lecto_comp
+XC P VBN VBC VBP LINE VDD VSS lecto_comp
 XI A PED C0 C1 C2 VBI VDD VSS lecto_inj
 .ends lecto_channel
