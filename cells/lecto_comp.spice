@@ -66,12 +66,13 @@ XMNP2 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 * MCL, rest clamp of D: an nMOS follower on VBC (W=0.5 L=20: a weak device, so D rests low). It
 * supplies D's share MNT - MPM (36 pA at rest, 200 pA in the dark) through the diode MPF.
 XMCL F VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MPF, diode of the recovery leg, and MPG1..3, its copies into H (k2 = 3). W=1 L=2: a small node F
-* (the leg's loop rang, P undershooting 5 to 10 mV, with W=1 L=4 units on F and H).
-XMPF F F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG1 H F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG2 H F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPG3 H F VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MPF, diode of the recovery leg, and MPG1..3, its copies into H (k2 = 3). W=2 L=4 (8 um2 each): the
+* ratio sets theta, and at W=1 L=2 (2 um2) its mismatch gave theta a relative sigma of 0.16 (10
+* seeds, tt, extracted; signoff sim); F stays a small node (about 40 fF at 36 pA: a pole near 40 us).
+XMPF F F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG1 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG2 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG3 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MNR: the knee sink at H, 5 units (100 pA): with k2 = 3 it sets the clamp's rest current, hence theta.
 XMNR1 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR2 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1184,9 +1184,14 @@ def build_core(nl):
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
     def mnpt(k, flip=False, top=False):
+        """The comparator's 17 VBN units under one gate: MNT (10, on N) interleaved with the knee sink
+        MNR (5, on H) and P's floor MNP (2), so that the counts that set theta share one centroid."""
         c = CH[k] + 'XC/'
-        order = [c + 'XMNT1', c + 'XMNP1', c + 'XMNT2', c + 'XMNP2', c + 'XMNT3', c + 'XMNP3', c + 'XMNT4',
-                 c + 'XMNP4', c + 'XMNT5']
+        t = [c + f'XMNT{i}' for i in range(1, 11)]
+        r = [c + f'XMNR{i}' for i in range(1, 6)]
+        p = [c + 'XMNP1', c + 'XMNP2']
+        order = [t[0], r[0], t[1], t[2], r[1], t[3], p[0], t[4], r[2], t[5], p[1], t[6], r[3], t[7], t[8],
+                 r[4], t[9]]
         return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
@@ -1208,7 +1213,7 @@ def build_core(nl):
     def p_small(k):
         c, i, d = CH[k] + 'XC/', CH[k] + 'XI/', CH[k] + 'XD/'
         return [chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
-                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC'], 'p')]
+                chains([i + 'XMRQ', i + 'XMRH'], 'p'), chains([c + 'XMPI'], 'p'), chains([c + 'XMPC1', c + 'XMPC2'], 'p')]
 
     # Devices are drawn whole (one strip of the schematic's W): a W = 6 device drawn as two W = 3
     # fingers is another device in the kit's models (narrow-width terms), and the extracted bias
@@ -1217,10 +1222,11 @@ def build_core(nl):
     # kit's ss section takes for long pMOS), since a full W = 6 dummy on P loads it like a third
     # device (D's peak in an event fell by 0.05 V at tt)
     def mppm(k):
+        """MPP between its two copy units MPM1 and MPM2 (one centroid), narrow dummies at the ends."""
         c = CH[k] + 'XC/'
-        fp_, fm = F(c + 'XMPP')[0], F(c + 'XMPM')[0]
+        fp_, m1, m2 = F(c + 'XMPP')[0], F(c + 'XMPM1')[0], F(c + 'XMPM2')[0]
         g = fp_.g
-        strips = [[dummy(fp_, g, g, w=500)], [fp_], [fm], [dummy(fp_, g, g, w=500)]]
+        strips = [[dummy(fp_, g, g, w=500)], [m1], [fp_], [m2], [dummy(fp_, g, g, w=500)]]
         return Block(f'mppm{k}', strips, 'p', left='VDD', ring='VDD')
 
     def tails():
@@ -1281,12 +1287,12 @@ def build_core(nl):
         return [(f'ch{k}', b) for b in blocks]
 
     def comp_units(k):
-        """Row 3a, flipped (drains up): the MNT/MNP units beside their twin cascodes MNPC and MNC,
-        so N and NP stay within one channel (no spine) and alike."""
+        """Row 3a, flipped (drains up): the comparator's VBN units beside MNT's cascode MNC, so N
+        stays within one channel (no spine)."""
         c = CH[k] + 'XC/'
         return [mnpt(k, flip=True, top=True),
-                chains([c + 'XMNPC'], 'n', flip=True, left=c + 'NP', top=True),
-                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True)]
+                chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True),
+                chains([c + 'XMNX1', c + 'XMNX2', c + 'XMNX3', c + 'XMNH'], 'n', flip=True, top=True)]
 
     def comp_d(k):
         """Row 3b, D's devices with their D terminals down, into the channel MNC's drain rises to:
@@ -1300,9 +1306,9 @@ def build_core(nl):
         return [chains([c + 'XMND'], 'n', flip=True),
                 chains([c + 'XMPI'], 'p', well='VDD', tap_left='VDD'),
                 chains([c + 'XMNO'], 'n'),
-                chains([c + 'XMCL'], 'n', left='VDD'),
+                chains([c + 'XMCL'], 'n', left=c + 'F'),
                 chains([c + 'XMNI'], 'n', flip=True),
-                chains([c + 'XMPC'], 'p', well='VDD', tap_left='VDD')]
+                chains([c + 'XMPC1', c + 'XMPC2'], 'p', well='VDD', tap_left='VDD')]
 
     def replica_n(k):
         i = CH[k] + 'XI/'
@@ -1315,7 +1321,8 @@ def build_core(nl):
                 chains([c + 'XMPPC'], 'p'),
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'),
-                chains([c + 'XMPS*4'], 'p')]
+                chains([c + 'XMPS'], 'p'),
+                stack(f'mpfg{k}', [c + 'XMPG1', c + 'XMPF', c + 'XMPG2', c + 'XMPG3'], 'p', True)]
 
     R = []
     # row 0: the injectors' vh replica switches of each channel
@@ -1362,11 +1369,11 @@ def main():
     # the starved inverter's output O1, a nA node (3 fF from LINE closed a loop through MND: at
     # ff_hot one flag began with a 2.5 us glitch)
     core.quiet = ({f'A{k}' for k in range(4)} | {f'XCH{k}/P' for k in range(4)} |
-                  {f'XCH{k}/XC/{n}' for k in range(4) for n in ('D', 'M', 'Q', 'O1')} |
+                  {f'XCH{k}/XC/{n}' for k in range(4) for n in ('D', 'M', 'Q', 'O1', 'F', 'H')} |
                   {f'XCH{k}/XI/{n}' for k in range(4) for n in ('vh', 'q', 'r')} |
                   {'VBP', 'VBC', 'VBN', 'XB/n1', 'XB/p2'})
     # inner nets the benches probe, labelled in the top cell
-    core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O2', 'XD/G', 'P')] + ['VBI']
+    core.probes = [f'XCH{k}/{n}' for k in range(4) for n in ('XC/D', 'XC/O1', 'XC/O2', 'XD/G', 'P')] + ['VBI']
     core.add_mim('XB/XC0', 'bias', 2, 1.2, 0.5)
     core.add_mim('XB/XC1', 'bias', 2, 1.2 + 22 + 4.6, 0.5)
     core.add_mim('XB/XC2', 'bias', 0, 1.2, 0.5)

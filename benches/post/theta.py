@@ -1,9 +1,10 @@
 """Figures of the theta bench (benches/theta.sp): each channel's real comparator threshold at rest.
 
-  theta        per channel: I(MCL) / I(MPM) at rest, from the bench-side replicas (mean of the
-               last 2 ms); the comparator trips when MPM's copy rises by this share of itself
-               (project rows theta_mean and theta_sigma, design review R11)
-  ip_pa        per channel: MPM's current at rest (I_p as MPM copies it), per replica
+  theta        per channel: I(MCL) / I(MPM) at rest, with I(MPM) = I(MNT) - I(MCL) (Kirchhoff at D),
+               from the bench-side replicas (mean of the last 2 ms); the comparator trips when the
+               copy rises by this share of itself (project rows theta_mean and theta_sigma, design
+               review R11)
+  ip_pa        per channel: the copy's current at rest, I(MNT) - I(MCL)
   ith_pa       per channel: MCL's current at rest (the threshold current I_th), per replica
   theta_avg    the mean of theta over the run's 8 channels (row theta_mean: its mean over 10
                mismatch seeds within 0.2 to 0.3)
@@ -14,20 +15,27 @@
                theta (unit ratios on one VBN), so the spread within a run is the spread of theta.
   flag_rest_v  the highest FLAG in the window (the column must be at rest)
 Before reading, it checks that the deck's replicas have the model, size and junctions of MCL and
-MPM in cells/lecto_comp.spice, and stops (the run fails) if not, naming the difference.
+of an MNT unit in cells/lecto_comp.spice, and stops (the run fails) if not, naming the difference;
+the number of MNT units is counted in the cell.
 Usage: python3 benches/post/theta.py   (reads theta.dat in $SIGNOFF_DIR)
 """
 
+import re
+
 import numpy as np
 
-from common import CHANNELS, check_replicas, emit, read_wrdata, run_dir
+from common import CHANNELS, ROOT, check_replicas, emit, read_wrdata, run_dir
 
 WINDOW = 2e-3  # s at the end of the transient
 
 
 def main():
-    counts = check_replicas("cells/lecto_comp.spice", "benches/theta.sp", {"XMCL": r"XCL\d+", "XMPM": r"XPM\d+"})
-    n_cl, n_pm = counts["XMCL"], counts["XMPM"]
+    counts = check_replicas("cells/lecto_comp.spice", "benches/theta.sp", {"XMCL": r"XCL\d+", "XMNT1": r"XNT\d+"})
+    n_cl, n_nt = counts["XMCL"], counts["XMNT1"]
+    cell = (ROOT / "cells/lecto_comp.spice").read_text()
+    units = len(re.findall(r"^XMNT\d+\s", cell, flags=re.MULTILINE | re.IGNORECASE))
+    if units < 1:
+        raise SystemExit("cells/lecto_comp.spice has no MNT unit")
     w = read_wrdata(run_dir() / "theta.dat")
     t = w["time"]
     last = t >= t[-1] - WINDOW
@@ -36,9 +44,9 @@ def main():
     thetas = []
     for k in range(CHANNELS):
         i_cl = float(np.mean(w[f"i(vcl{k})"][last])) / n_cl
-        i_pm = float(np.mean(w[f"i(vpm{k})"][last])) / n_pm
+        i_pm = units * float(np.mean(w[f"i(vnt{k})"][last])) / n_nt - i_cl
         if not i_pm > 0:
-            raise SystemExit(f"channel {k}: MPM's replica carries {i_pm:.4g} A, not a positive current")
+            raise SystemExit(f"channel {k}: MNT less MCL is {i_pm:.4g} A, not a positive copy current")
         thetas.append(i_cl / i_pm)
         emit("theta", thetas[-1])
         emit("ip_pa", i_pm * 1e12)
