@@ -8,19 +8,12 @@ channel pulls one wired-OR line low, which a Schmitt trigger makes the column's 
 50 pA step on a 100 pA pedestal, and a production tester checks it in the dark through a built-in
 test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 
-The whole specification is now built: the column (cells/), its four-channel core drawn, DRC and
-LVS clean and extracted in Magic (every row of the column runs with both cores extracted; the
-pull-up and the Schmitt trigger stay schematics), the Verilog-A model of a channel with its fit
-(model/), the self-test sequencer (rtl/lecto_selftest.sv) with its RTL bench, its run under ngspice's
-d_cosim with the column and its OpenROAD flow on sky130_fd_sc_hd (flow/), and the datasheet
-(doc/datasheet.md, made by `make datasheet`). Every locked row that gates is met on the extracted
-core at every corner, the injector's among them since C went to 6 pF (its code 1 had missed in
-about one channel in ten over the mismatch seeds at 3 pF). It is not finished: the project rows
-theta_sigma (theta's spread at the 5 sigma line, four attempts), headroom_vsg1 (three attempts) and
-core_area (53,666 um2 against the plan's 10,000: the 6 pF MIMs alone are 12,168 um2 of plate) are
-missed, and design review R3's planted fault with one C1 unit removed is not caught by the
-specified test sequence, which cannot see it (a listed miss). signoff/pending lists
-each with its figure and reason; `make test` prints it.
+Built: the column (cells/) with its core drawn and extracted, a Verilog-A model (model/), the
+self-test sequencer (rtl/, flow/) and the datasheet (doc/datasheet.md). Every locked row that gates
+is met on the extracted core at every corner. Missed, and listed in signoff/pending: the project
+rows theta_sigma, headroom_vsg1 and core_area, and design review R3's planted fault with one C1 unit
+removed. Design review R16 to R21 is open ([Design review table](doc/review.md)). Longer accounts:
+[Design notes](doc/design-notes.md); each failure, its cause and fix: [Design failures](doc/failures.md).
 
 ## Block diagram
 
@@ -52,45 +45,19 @@ trigger).
 
 ![lecto_core, drawn by layout/core.py](doc/lecto_core_layout.png)
 
-lecto_core (four channels and their bias) is drawn by one klayout.db script, layout/core.py, which
-reads every device's size and nets from the schematic (cells/lecto_core.spice and what it includes)
-and places them by name: rows of blocks with a routing channel between each two, one column per
-channel and the bias in the middle. The four tails and the bias diode MP0 share one common-centroid
-stack; each channel's MPP/MPM pair and its MNP/MNT units are interdigitated with dummies; the 36
-injector units of the four channels and the 16 VBI reference units form one mirror-symmetric array;
-the four 6 pF MIMs (39 x 78 um) lie over the MPP/MPM row and rise past it over no device, with
-their bottom plate on P (over the injector rows P's plate coupled to the code lines); MP1 sits in its own n-well on G; rings guard A and P; the
-nets that must stay quiet (A, P, D, M, Q, the starved inverter's nA output O1, the switches' bias vh,
-the bias lines and the bias's inner nodes) keep a free track on each side, away from the code lines,
-LINE and O2;
-every port and the probed inner nets are labelled on metal in the top cell. signoff's drc (KLayout's
-deck and Magic's full rules), lvs (netgen) and pex checks pass (the core run, below). Its bounding
-box is 53,666 um2 (253.7 x 211.6 um) against the plan's 10,000 um2: the project row core_area is
-missed and pending. The four integrating MIMs alone are 12,168 um2 of plate: C went from 3 to 6 pF
-for the locked injector row (Design failures, 'The injector's code 1 met with C at 6 pF'). At 3 pF
-(45,870 um2) a denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the bias
-column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered D's
-peak by up to 19 mV and the injector's code 1 then missed 13 of 80 trials against 8; it was not
-merged. The devices' raw footprint is about 5,800 um2; laying the MIMs over the comparator and
-injector rows needs a shield under P's plate, which measured under one MIM took D's peak from 0.728
-to 0.652 V (Design failures, 'A denser core reached 36,677 um2'). The GDS is built by `make layout` (also in CI) and never committed.
+lecto_core (four channels and their bias) is drawn by layout/core.py (klayout.db) from the
+schematic's sizes and nets: rows of blocks with routing channels between them, one column per
+channel and the bias in the middle, the four 6 pF MIMs over the MPP/MPM row. It is 53,666 um2
+against the plan's 10,000 (row core_area, pending). How it is drawn, and why it is not smaller:
+Design notes, 'The drawn core'. `make layout` builds the GDS, which is never committed.
 
 ## Results
 
-The extracted column is from the **CI run of commit be746c8** (2026-12-21): `.ci/run` on a clean
-clone, with a read-only copy of shared/ beside it and an empty HOME: pytest, `signoff run
-signoff/lecto_core.toml` (DRC, LVS, pex and the core bench on the drawn core), `signoff run
-signoff/lecto.toml` (every row of the column with both cores extracted, at the five locked corners:
-tt 1.8 V 27 C; ss_cold and sf_cold 1.62 V 0 C with high R and C; ff_hot and fs_hot 1.98 V 70 C with
-low R and C; the model, the sequencer's benches and the datasheet's curves among them) and `make
-datasheet`. Its verdicts: lecto_core SIGNOFF OPEN (core_area pending), lecto SIGNOFF OPEN
-(theta_sigma and headroom_vsg1 pending, and the planted fault c1_unit_removed, a listed miss; its
-other planted faults caught); pytest 220 passed; exit 0. The schematic column is from `signoff sim
-signoff/lecto.toml` with every bench that simulates the cells except model and testmode,
-`--schematic`, each row's own seeds, on the cells of commit be746c8 (2026-12-21; a simulation run, no
-sign-off). A blank there means the row has no schematic run (core_flag_50p, core_area, and the rows
-of the model and the sequencer, which were not run with `--schematic`). doc/datasheet.md gives every
-row at each corner from the same two runs.
+Extracted: the **CI run of commit be746c8** (2026-12-21; `.ci/run` on a clean clone: pytest 220
+passed, both sign-offs SIGNOFF OPEN, with both cores extracted at the five locked corners: tt 1.8 V
+27 C; ss_cold, sf_cold 1.62 V 0 C, high R and C; ff_hot, fs_hot 1.98 V 70 C, low R and C).
+Schematic: `signoff sim signoff/lecto.toml ... --schematic` on the same cells (no sign-off; a blank:
+no schematic run). The [datasheet](doc/datasheet.md) gives every row at each corner from both runs.
 
 | row (locked unless marked project) | limit | schematic (worst) | extracted, at tt | extracted, worst over the corners | state (extracted) |
 |---|---|---|---|---|---|
@@ -128,86 +95,6 @@ row at each corner from the same two runs.
 | project pm_curve: phase margin at five photocurrents, 100 pA to 10 nA (tt) | at least 50 deg | 59.9 deg | 60.1 to 89.3 deg | (tt only) | met |
 | project supply_step: the largest 10 us VDD rise with no flag (R14) | at least 50 mV | 50 mV (ff_hot) | 70 mV | 70 mV (tt, ff_hot, sf_cold); 100 mV at ss_cold and fs_hot | met |
 
-The injector's code 1 and C. At 3 pF the injector's code 1 (one 50 pA unit) missed in 8 of 80
-channel trials over the ten seeds (CI run of commit 038c496; the missed channels' D peaked at 0.35
-to 0.44 V, under the starved inverter's trip). The packet of a 50 pA step is I_p tau (1 - u + u ln u)
-with u = theta/x and tau = (C + C_P) n_p U_T / I_p: a channel whose own theta nears the copy gain x
-gets almost no charge, and theta's sigma is about 0.04 to 0.045 (row theta_sigma). At 6 pF tau
-doubles and x rises from 0.405 to 0.451 at tt (alpha = C/(C + C_P) from 0.90 to 0.95): every trial
-trips, the least code-1 peak of D 0.54 V on the extracted core and 0.47 V on the schematic (Design
-failures, 'The injector's code 1 met with C at 6 pF'). It meets the row at these ten seeds, not by a
-wide margin: the schematic's least peak, 0.47 V (seed 10, the seed whose channel missed at 3 pF), is
-near the starved inverter's trip (0.39 to 0.50 V over the corners). theta_sigma, the rest balance's
-spread, does not depend on C and stays missed (four attempts).
-
-Planted faults (the CI run of commit be746c8): the R6 fault (channel 0's last MNT unit's drain on
-VSS, a redrawn core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold,
-ff_hot and sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of
-channel 0 (R12) is caught: channel 0's O_R with it is 0.666 at worst (fs_hot) against the 0.7 limit
-(the clean channels read 1.016 to 1.048). R3's fault with both of channel 0's C1 units removed is
-caught (pass map 238: the drawn core serves both cores, so bits 0 and 4 clear). R3's planted fault
-itself, one C1 unit removed, is **not caught** and stays a listed miss (pending
-lecto:faults:c1_unit_removed): with one unit left code 2 steps 50 pA, the step of code 1, which the
-specification requires to trip, so no pass rule of trip or no trip at codes 0, 1, 2 and 4 can tell
-it from a good channel (Design failures, 'Design review R3's planted fault is not caught').
-
-R10's quarter-step check of the noise source (knots 15 us; scratch runs of commit 13713be): the
-quiet bench gives 0 false flags, the same verdict; the inject bench at its nominal misses code 1 in
-two channels against one at 60 us, the same verdict. Its seeds were not run at the quarter step,
-and the check was not repeated on the later layout.
-
-**CI.** The CI run of commit be746c8 took 35 minutes on 8 cores (2113 s; `make test` 2111 s: the
-core's sign-off 1 minute, the column's rows 22, its planted faults 13; `make datasheet` 2 s), with a
-schematic run of the same cells on three cores beside it; the aim is 45 minutes. The CI run of
-commit bcadc48 (the same cells and benches; these documents and the datasheet generator's naming of
-its runs) took 30 minutes with nothing beside it, exit 0, and repeated every figure of the column. The CI run of
-commit 04a8c98 (C at 3 pF, nothing else beside it) took 18 minutes, that of 038c496 52 with a
-layout worker's runs beside it. Each bench's run at tt in the CI run of commit be746c8 (from its
-netlist's writing to its last file, with the machine loaded by the others): testmode 6.2 minutes,
-inject 4.9 (its ten seeds run as well, each about as long), selftest_flow 2.4, quiet 2.3, model 2.2,
-step 2.0, settle 1.8, ratio 1.5, pedestal 1.4, pnode 1.2, contrast 1.1, supply 0.9, tol 0.8, weak
-0.8, selftest_rtl 0.6, injcur 0.4, loop_curve, loop, idle and headroom 0.1 to 0.2, noise, line and
-line_leak a few seconds. On the same clean clone, afterwards: `make testmode CORNER=ff` printed the pass map 1 1 1 1 1 1 1 1
-(DONE at 821.1 ms), and `make model` extracted the core, fitted the model to it (tr_err_pct 0.147,
-both flag decisions equal) and played the scene: its first second took 144.2 s on the
-transistors and 0.415 s on the model, 347 times faster.
-
-## Where the design departs from the plan
-
-Each change has its note in Design failures (what failed, its cause, its fix), named here by its title:
-
-- C is 6 pF (a 39 x 78 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at
-  1 pF ('The 50 pA step did not flag with C = 1 pF') and at 2 pF on the drawn core ('The drawn core
-  did not flag a 50 pA step at any corner'), and at 3 pF the injector's code 1 missed in about one
-  channel in ten over the mismatch seeds ('The injector's code 1 met with C at 6 pF'). It costs
-  area and a degree of phase margin at ff_hot and fs_hot (59.0 against the aim of 60).
-- MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
-  W=8 L=4 had cost phase margin ('Phase margin 45 degrees at 10 nA with no wire load').
-- The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 ('Untrimmed, one channel in 80 flagged at rest'), and
-  since design review R11 it is set by unit counts alone: MNP sits under its own cascode MNPC as MNT
-  does under MNC, and the MPP/MPM pair is self-cascoded (MPP over MPPC, MPM over MPC, all gates on P),
-  so both sides of each pair see the same drain voltage ('The real threshold moved from 0.10 to 0.20
-  over the corners'). The pair is W=20 L=3, not W=6 L=10: the same area, a lower slope factor and
-  so more copy gain ('With θ at its unit-count value the injector's code 1 missed', 'The injector's
-  code 1 missed at every seed').
-- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V ('With theta = 1/4, code 1 missed in channels with a high rest offset'). The
-  starved inverter's source MPS is a copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS
-  bias port ('The starved inverter had no bias in the comparator's ports').
-- The injector steers its units' drain currents between A and VDD; the units stay on with their
-  gates on VBI and their sources at VSS ('The source-switched injector kicked node A by 54 to 151 mV').
-  Its units are W=0.5 L=20 ('The kit's ss section has no solution for a 0.42/20 nfet at small V_DS').
-- The seeded noise at A is a smooth curve through seeded Gaussian knots 60 us apart (Catmull-Rom
-  joins), not the plan's held trrandom steps, which cost the simulator about four time points each
-  ('CI timed out in the column sign-off'); the inject bench has one such source a channel, scaled to
-  the current its injector steers to A.
-- lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
-- The channel has no wire stand-ins at A and P any more: the extraction carries the wiring, and the
-  loop and settle benches add 0 or 20 fF of pixel wire at A themselves.
-- The column benches instantiate the two cores, the pull-up and the Schmitt trigger themselves
-  (lecto_column's body, held equal to it by tests/test_column_dut.py), so that signoff can rename
-  the probes of the drawn core's inner nets ('The signoff probes of the drawn core's inner nets failed
-  in the column benches').
-
 ## Use
 
 Needs the tools of this machine kind: ngspice 45, Magic, netgen, the sky130A kit under $PDK_ROOT,
@@ -229,46 +116,20 @@ OPEN means that all that failed is on the pending list (signoff/pending), which 
     make rtl                                  # the sequencer's RTL bench (Icarus) and its lint (Verilator)
     make flow                                 # the sequencer through OpenROAD-flow-scripts, sky130hd slow and fast
 
-`make sim` runs benches/step.sp in plain ngspice with the process's models and, as the sign-off
-corners do, high R and C for ss and sf, low for ff and fs, on the schematic core; it prints the MIM
-density it used and a table of each channel's T_R, O_R (for that 50 pA step, n of MP2 from the
-block bench in the same run) and flag time. A bad CORNER, TEMP or VDD stops with the allowed range.
-`make pex` prints the same table with both cores extracted.
-
-`make testmode CORNER=..` runs benches/testmode.sp through `signoff sim` at the sign-off corner of
-that process (tt; ss and sf at 0 C and 1.62 V; ff and fs at 70 C and 1.98 V; TEMP and VDD given on
-the command line move it) with both cores extracted from the drawn core (drawn first if missing),
-and prints the scanned pass map (255 when every channel passes); it takes 11 to 12 minutes. `make
-model` (CORNER, TEMP, VDD as for make sim) extracts the drawn core (`make extract`, a few seconds)
-and fits the model to block benches of the extracted core (it names the netlist it read), prints its
-parameters, its T_R against the transistors' and its flag decisions, then plays the seeded 10 s
-scene tests/cases/scene_10s.csv through eight model channels and the scene's first second through
-the transistors (about 9 minutes on one core), with both run times. `make datasheet` reads the last
-`signoff run` of the column and of the core in build/signoff/ (it runs both first if they are
-missing, about an hour) and, if `make schematic` has left a schematic run in build/schematic, its
-figures too. The tools: ngspice 45, Magic, netgen, Icarus Verilog (iverilog), Verilator, OpenVAF,
-Yosys and OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME.
+`make sim` runs benches/step.sp in plain ngspice on the schematic core (high R and C for ss and sf,
+low for ff and fs) and prints the MIM density and each channel's T_R, O_R and flag time; `make pex`
+the same on the extracted cores. `make testmode` prints the pass map (255: all pass; 11 to 12
+minutes). `make datasheet` runs the sign-offs first if build/signoff/ lacks them (about an hour).
+The rtl, flow and model targets also need Icarus Verilog, Verilator, OpenVAF, Yosys and
+OpenROAD-flow-scripts at $FLOW_HOME.
 
 ## Files
 
-- cells/: the subcircuits, sizes and their reasons beside each device.
-- layout/core.py: the drawing of lecto_core (klayout.db); doc/lecto_core_layout.png, its picture.
-- benches/: plain ngspice decks (one a bench, common parts in benches/inc/), their Python post
-  scripts in benches/post/, and the loop bench benches/loop.py (a command bench: it breaks MP2's gate
-  of channel 0 inside the core's netlist, extracted or schematic).
-- meas/: the measurement code (numpy, scipy); tests/: pytest on synthetic waveforms in tests/cases/,
-  the benches' seeded noise source run in ngspice (tests/cases/noise_sources.sp), the lint of cells/,
-  the column bench's equality with lecto_column, and the planted faults of tests/faults/ (each with
-  its generator where it is generated).
-- signoff/lecto.toml: the column's cells, benches, project rows and faults; signoff/lecto_core.toml:
-  the drawn core's checks and its bench core_step; signoff/*.limits.toml: the specification's locked
-  rows and corners; signoff/pending: what is not met or not built.
-- model/: the Verilog-A model of one channel (lecto_channel.va, OpenVAF) and its fit, command bench
-  (bench.py, the `model` bench) and scene player (scene.py); tests/cases/scene_10s.csv, the seeded
-  scene, written by tests/cases/make_scene.py.
-- rtl/: the self-test sequencer (lecto_selftest.sv), its d_cosim wrapper (lecto_selftest_cosim.sv)
-  and its RTL bench (rtl/tb/); flow/: its OpenROAD-flow-scripts configuration and constraints;
-  benches/selftest_rtl.py and benches/selftest_flow.py, their command benches.
-- tools/datasheet.py: writes doc/datasheet.md and doc/plots/*.png (both generated, committed).
-- doc/review.md: the design reviews' findings and what closes each; doc/failures.md: each design
-  failure, its cause and fix; doc/design_review.rst: the second review's cases.
+- cells/: one subcircuit a file, sizes and reasons beside each device; layout/core.py: the drawing.
+- benches/: ngspice decks, their post scripts (benches/post/) and command benches (benches/loop.py
+  breaks MP2's gate of each channel in turn); meas/: measurement code; tests/: pytest, its inputs in
+  tests/cases/, the planted faults in tests/faults/.
+- signoff/: the column's and core's benches, rows and faults, the locked limits, the pending list.
+- model/, rtl/, flow/: the Verilog-A model, the sequencer and its flow; tools/datasheet.py.
+- doc/: review.md (review findings and what closes each), failures.md, design-notes.md,
+  design_review.rst (the second review's cases), datasheet.md.

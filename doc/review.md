@@ -1,7 +1,7 @@
 # Design review table
 
 The findings of the design reviews of LECTO (R1 to R10 on the plan, R11 to R15 on the first landed
-column), each with the run or test that closes it and its state. Runs are named by commit and date:
+column, R16 to R21 on the drawn column), each with the run or test that closes it and its state. Runs are named by commit and date:
 "the CI run of commit C" is `.ci/run` on a clean clone of commit C (shared/ read-only beside it,
 empty HOME): pytest, `signoff run signoff/lecto_core.toml` and `signoff run signoff/lecto.toml`,
 every row on the extracted core at the five corners. The figures below are from the CI run of commit
@@ -9,7 +9,8 @@ be746c8 (2026-12-21, with C at 6 pF) unless another run is named; before it, wit
 commits 038c496 and 59a1941 (2026-12-21, the same figures), 13713be and 0a295a0. "Scratch runs" are `signoff sim
 signoff/lecto.toml BENCH --corner C` runs of 2026-12-21 on the extracted core, named with bench and
 corner; "pytest" is `make pytest` (tests/). The second review's cases are in the review cases file
-(case 1 is row S1 here).
+(case 1 is row S1 here). The benches named for R16 to R19 (dark, trip, seeds_step, seeds_code1,
+replica) are new, for the comparator being redesigned after that review; none has run on it yet.
 
 | id | finding | run or test that closes it | state |
 |---|---|---|---|
@@ -17,7 +18,7 @@ corner; "pytest" is `make pytest` (tests/). The second review's cases are in the
 | R2 | the pulse is a charge packet; D's capacitance | step bench prints `d_peak_v`, `o2_peak_v`, `line_min_v`, `flag_width_ms` per channel, the inject bench the same in each code-1 window, the core bench D's peak; rows flag_width, line_margin; `pnode.q_min_fc` | on the extracted core: flag_width 2.46 ms at worst (fs_hot), line_margin 0.419 V at worst (sf_cold), every channel flags a 50 pA light step at every corner. In the CI run of commit 61bc2fa one flag at ff_hot began with a 2.5 us glitch (O1 coupled to LINE), fixed by O1's routing (Design failures, 'A flag at ff_hot began with a 2.5 us glitch'). At 3 pF the injector's code-1 packet was too small under mismatch (8 of 80 trials missed); with C at 6 pF every trial trips, the least code-1 peak of D 0.54 V (Design failures, 'The injector's code 1 met with C at 6 pF') |
 | R3 | code 2 stepped from code 1 becomes the weakest step | inject bench plays 10 ms at code 0 then 15 ms at the code, flags latched in the last 15 ms; the self-test sequencer rtl/lecto_selftest.sv with its RTL bench (row selftest_rtl) and under d_cosim with the extracted column (testmode bench, rows testmode_pass and testmode_done); [[fault]] c1_unit_removed (one of channel 0's two C1 units without its drain, in the drawn core) and c1_units_removed (both) on row testmode_pass | the sequence is built as planned and the pass map is all ones at tt (CI run of commit be746c8) and at ff_hot (`make testmode CORNER=ff` on that run's clean clone, 2026-12-21; also on that of commit 038c496, C at 3 pF). The planted fault of this finding is **not caught**: with one C1 unit left, code 2 steps 50 pA, code 1's step, and trips (D 1.200 V in the fault's run in the CI run of commit be746c8), so the map stays 255; a trip-or-no-trip test of steps from the pedestal can't see a group that lost part of its weight (Design failures, 'Design review R3's planted fault is not caught'; pending lecto:faults:c1_unit_removed). With both units removed the map is 238, bits 0 and 4 cleared: the drawn core serves both cores, so a layout fault sits in channels 0 and 4. Open |
 | R4 | MP1's body effect and V_A headroom | headroom bench: project rows headroom_va, headroom_vsg1, follower_gain at every corner | V_A met on the extracted core: 0.255 V at sf_cold; follower gain 0.972 at worst. V_SG1 at fs_hot 0.116 V after three recorded attempts: the lvt MP1 spreads 0.44 V from sf_cold to fs_hot, and no sizing holds both rows (pending headroom_vsg1, with the analysis) |
-| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | closed on the extracted core: phase margin 60.1 degrees at tt, 59.0 at worst (fs_hot) against the limit of 50; the issue's aim of 60 is missed by a degree at ff_hot and fs_hot since C went to 6 pF (62.1 and 61.1 at 3 pF); undershoot 0 at every corner, with 0 and 20 fF of wire (the CI runs of commits 13713be and 0a295a0 had 2 to 3; Design failures, 'A 1.2 nA step undershot two or three times') |
+| R5 | phase margin at 10 nA with the least C_A | loop bench at 100 pA and 10 nA, 0 and 20 fF of pixel wire on top of the 50 fF photodiode, every printed case judged; it breaks MP2's gate inside the (extracted) core's netlist | closed on the extracted core: phase margin 60.1 degrees at tt, 59.0 at worst (fs_hot) against the limit of 50; the issue's aim of 60 is missed by a degree at ff_hot and fs_hot since C went to 6 pF (62.1 and 61.1 at 3 pF); undershoot 0 at every corner, with 0 and 20 fF of wire (the CI runs of commits 13713be and 0a295a0 had 2 to 3; Design failures, 'A 1.2 nA step undershot two or three times'). The bench now breaks every channel in turn (the drawn column's lesser notes, below) |
 | R6 | quiet counted edges; flag_50p never checked FLAG low; NaN for a missing flag; O_R with n of V_A | meas/figures.py with pytest; [[fault]] mnt_unit_removed on rows quiet and flag_50p_tt, a redrawn core (channel 0's last MNT unit's drain on VSS, `build = "make layout"`) | closed on the extracted core: with the fault quiet gives 5 false flags at tt, ss_cold, ff_hot and sf_cold, and the step bench finds no flag of channel 0 at tt (faults check); pytest passes |
 | R7 | mismatch invisible: equal seeds, m copies, zero junction areas | inject bench's `rest_vd_mv` fingerprint per channel and seed; tests/test_lint.py | closed: lint passes on every cell (pytest) |
 | R8 | sf and fs are the pMOS extremes; plain runs load nominal R and C | five locked corners; `make sim` assembles high or low R and C and prints the MIM density and C it used | closed: `make sim` prints the corner's MIM density and C (6.119 pF at tt) |
@@ -29,4 +30,11 @@ corner; "pytest" is `make pytest` (tests/). The second review's cases are in the
 | R14 | a fast VDD rise fires every channel | supply bench (benches/supply.sp): 100 pA a channel, no light change, VDD rising by 10 to 150 mV in 10 us, each held 10 ms; project row supply_step (the largest rise with no flag, every smaller one quiet too: at least 50 mV, the stated tolerance) at the five corners; the datasheet's supply-step plot | closed for the datasheet, with no design change: the largest rise with no flag is 70 mV at tt, ff_hot and sf_cold, 100 mV at ss_cold and fs_hot (the schematic: 50 mV at ff_hot, 70 elsewhere, in the schematic run named in the datasheet); with C at 3 pF it was 70 to 120 mV (CI run of commit 038c496). The first landed column's reading (+100 mV firing all eight channels at tt) no longer holds: since the comparator's pairs sit at equal drain voltages and D is clamped (R11), D peaked at 0.43 V at tt for +100 mV with C at 3 pF, under the trip |
 | R15 | the least flagged step lies between 25 and 50 pA | the weak bench (stretch row flag_20p) and the contrast bench (steps of 20 to 75 pA on 100 pA, one channel each; project row least_step, at most 50 pA, tt); the datasheet's plot of flag time against the step | closed for the datasheet: the least flagged step is 40 pA at tt (35 pA leaves D at 0.441 V, unflagged; 40 pA flags in 0.328 ms; 35 pA on the schematic; 45 pA with C at 3 pF, CI run of commit 038c496); the stretch row flag_20p stays missed and listed |
 | lesser | comments the runs contradicted; injcur's units; the VBC string's W; settle at one wire load; the loop bench's schematic channel | comments re-measured (comp helper's scratch runs); injcur's units W=1; VBC pMOS W=0.5; settle at 0 and 20 fF; the loop bench reads the core under test | closed in the cells and benches |
+| R16 | a brighter step 1 to 15 ms after a darkening (10 nA or 1 nA to 100 pA) is lost: P sits high and MPP off until I_p brings P back | bench `dark`: project row dark_recovery (a +50 pA step on 100 pA 1 ms after falls from 10 nA and from 1 nA flagged within 20 ms, tied to its own channel) | open: bench written, not yet run on the redesigned comparator |
+| R17 | a darkening from 10 nA to 100 pA trips every channel at ff 70 C 1.98 V (extracted core): MPS follows P off while MNI leaks | bench `dark`: project row dark_quiet (falls of 10 nA and 1 nA to 100 pA and of 10 nA to 1 nA raise no flag) | open: bench written, not yet run on the redesigned comparator |
+| R18 | D rests 83 mV under the starved inverter's trip at ff_hot (schematic DC; 0.155 to 0.223 V at the other corners) | bench `trip`: project row trip_margin (trip less D's rest, every channel, at least 0.15 V, 10 seeds, five corners); project row quiet_seeds (the quiet bench over 10 seeds at ff_hot) | open: bench written, not yet run on the redesigned comparator |
+| R19 | the weakest 50 pA or code-1 channel about 2.5 sigma from a miss at ss_cold, with no seeds run at a cold corner | bench `seeds_step`: project row flag_50p_seeds (10 seeds at ss_cold and sf_cold); bench `seeds_code1`: project row code1_seeds (10 seeds at ss_cold and ff_hot); bench `replica`: rows replica_draws and replica_margin (a comparator replica over at least 1,000 draws a corner, the weakest channel's margin in sigma) | open: bench written, not yet run on the redesigned comparator |
+| R20 | the core is 53,666 um2 against the plan's 10,000 | project row core_area (at most 10,000 um2) with DRC, LVS and every row met on the extraction | open, for the next issue (the dense core) |
+| R21 | the matching is drawn in part (MPP/MPM an A-B pair, no tail around MP0, injector groups off centre), and the README called it interdigitated and common-centroid | the layout picture and the script's placement, read at the next review; the extracted bias and θ rows | open, for the next issue (the dense core). The README and the design notes no longer call the drawn matching interdigitated or common-centroid |
+| lesser (drawn column) | the headroom bench's `op` points were not checked as converged; the loop bench broke channel 0 only; the θ bench's replica of MPM has the nominal device, not MPM's mismatch draw; no metal-5 light shield; a supply-step tolerance of 50 to 70 mV; R3's planted fault unseen by any trip-or-no-trip rule | headroom: ngspice's transient-op fallback off, each point checked as a solution that falls with the photocurrent on MP2's slope, else the failing -1 for every figure and exit 1 (benches/post/headroom.py; tests/test_headroom.py on synthetic points and on the bench's own loop in ngspice on a stand-in channel); loop: every channel broken in turn, each case's margin printed under pm_deg | headroom closed: tests/test_headroom.py passes (8 tests), and `signoff sim signoff/lecto.toml headroom --corner sf_cold --schematic` (2026-12-22) gives the same figures as before the check (V_A 0.2548 V, follower gain 0.9793). Loop closed on the schematic and on the core extracted from commit 4566e4d at fs_hot (`signoff sim ... loop --corner fs_hot`, with and without `--schematic`, 2026-12-22): 58.57 deg at worst on the schematic, every channel alike; 59.00, 59.21, 59.19 and 59.15 deg in channels 0 to 3 extracted; not yet at the other corners. The θ replica stays open for the comparator's redesign, the light shield for the dense core, the supply step with R18; R3's fault stays a listed miss |
 | S1 | no row checked the injector's absolute currents | injcur bench, rows inj_current (every corner) and inj_current_mm (10 seeds) | closed on the extracted core: 4.85% at worst over the corners (ff_hot), 14.9% over the seeds |

@@ -1,0 +1,153 @@
+# Design notes
+
+The longer accounts behind the README: the drawn core, the injector's code 1 and C, theta's spread,
+the planted faults, the noise source's quarter-step check, CI time, and where the design departs
+from the plan. Each figure names the run that made it; a design failure is cited by its title in
+Design failures.
+
+## The drawn core
+
+lecto_core (four channels and their bias) is drawn by one klayout.db script, layout/core.py, which
+reads every device's size and nets from the schematic (cells/lecto_core.spice and what it includes)
+and places them by name: rows of blocks with a routing channel between each two, one column per
+channel and the bias in the middle. The four tails and the bias diode MP0 share one stack; each
+channel's MPP/MPM pair and its MNP/MNT units lie side by side with dummies; the 36 injector units of
+the four channels and the 16 VBI reference units form one array. Design review R21 found this
+matching only partly drawn: MPP and MPM are an A-B pair between dummies, not ABBA; no tail shares
+MP0's centroid; each channel's PED, C0 and C1 groups sit 1.5 to 5.5 strips off the array's centre.
+The four 6 pF MIMs (39 x 78 um) lie over the MPP/MPM row and rise past it over no device, their
+bottom plate on P (over the injector rows P's plate coupled to the code lines); MP1 sits in its own
+n-well on G; rings guard A and P; the nets that must stay quiet (A, P, D, M, Q, the starved
+inverter's nA output O1, the switches' bias vh, the bias lines and the bias's inner nodes) keep a
+free track on each side, away from the code lines, LINE and O2; every port and the probed inner nets
+are labelled on metal in the top cell. signoff's drc (KLayout's deck and Magic's full rules), lvs
+(netgen) and pex checks pass (the core's sign-off in the CI run of commit be746c8).
+
+Its bounding box is 53,666 um2 (253.7 x 211.6 um) against the plan's 10,000 um2: the project row
+core_area is missed and pending. The four integrating MIMs alone are 12,168 um2 of plate: C went
+from 3 to 6 pF for the locked injector row ('The injector's code 1 met with C at 6 pF'). At 3 pF
+(45,870 um2) a denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the bias
+column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered D's
+peak by up to 19 mV, and the injector's code 1 then missed 13 of 80 trials against 8; it was not
+merged. The devices' raw footprint is about 5,800 um2; laying the MIMs over the comparator and
+injector rows needs a shield under P's plate, which, measured under one MIM, took P's wiring from
+230.1 to 374.5 fF and D's peak from 0.728 to 0.652 V ('A denser core reached 36,677 um2'; worktree
+runs of commit 038c496). The plan's way to the budget is design review R20: G on the MIM's bottom
+plate, P on capm and met4 shielded by G's plate, and C at 3 pF or less once R19 is fixed. The GDS is
+built by `make layout` (also in CI) and never committed.
+
+## The injector's code 1 and C
+
+At 3 pF the injector's code 1 (one 50 pA unit) missed in 8 of 80 channel trials over the ten seeds
+(CI run of commit 038c496; the missed channels' D peaked at 0.35 to 0.44 V, under the starved
+inverter's trip). The packet of a 50 pA step is I_p tau (1 - u + u ln u) with u = theta/x and tau
+= (C + C_P) n_p U_T / I_p: a channel whose own theta nears the copy gain x gets almost no charge,
+and theta's sigma is about 0.04 to 0.045 (row theta_sigma). With x = 0.405 at tt a channel missed
+once its theta passed about 0.74 x, about 1.2 sigma: one channel in ten, as the seeds showed. At
+6 pF tau doubles and x rises from 0.405 to 0.451 at tt (alpha = C/(C + C_P) from 0.90 to 0.95):
+every trial trips, the least code-1 peak of D 0.54 V on the extracted core and 0.47 V on the
+schematic ('The injector's code 1 met with C at 6 pF'; CI runs of commits 60b82c5 and be746c8). It
+meets the row at these ten seeds, not by a wide margin: the schematic's least peak, 0.47 V (seed 10,
+the seed whose channel missed at 3 pF), is near the starved inverter's trip (0.39 to 0.50 V over the
+corners). theta_sigma, the rest balance's spread, does not depend on C and stays missed (four
+attempts).
+
+Costs of 6 pF, CI run of commit 60b82c5 against that of 038c496: area 53,666 against 45,870 um2;
+the loop's least phase margin 59.0 degrees at fs_hot and 59.2 at ff_hot against 61.1 and 61.3 (the
+limit is 50; the aim of 60 is missed by a degree); the largest 10 us supply rise with no flag 70 mV
+at tt, ff_hot and sf_cold against 70 to 120 mV; the flag pulse 2.5 to 2.8 ms against 0.94 to 1.3 ms.
+Gains: the flag of a 50 pA step 0.16 to 0.24 ms against 0.19 to 0.31 ms, and the least flagged step
+at tt 40 pA against 45. Design review R19 (a packet from the copy, not from C) is the plan's way to
+a smaller C with a margin counted in sigma.
+
+## Theta's spread
+
+Row theta_sigma (theta's pooled variance over its squared mean, at most 1/25) is 0.045 at sf_cold
+and 0.044 at ss_cold in the CI run of commit 59a1941, 0.034 at worst in that of 61bc2fa: signoff
+draws each device's mismatch in the order of the extracted netlist, which a layout change
+reshuffles, so each run is a fresh sample of 80 channels and its figure moves by about 16%. On the
+schematic at sf_cold the shares of the variance (paired runs with one group's mismatch scaled away;
+worktree scratch runs of commit b3a87fb, 2026-12-21) are: the MPP/MPM pair 0.0155 of 0.0311, the
+MNP/MNT units 0.0081 (0.0016 as series pairs of four times the area), the cascodes and
+self-cascodes 0.0053, the bench's MCL replica 0.0017; one ten-seed draw moves between 0.024 and
+0.044 on the same cells ('Theta's spread sits at the 5 sigma line', 'Series units did not halve
+theta's spread').
+
+## Planted faults
+
+In the CI run of commit be746c8: the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn
+core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold, ff_hot and
+sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel 0
+(R12) is caught: channel 0's O_R with it is 0.666 at worst (fs_hot) against the 0.7 limit (the clean
+channels read 1.016 to 1.048). R3's fault with both of channel 0's C1 units removed is caught (pass
+map 238: the drawn core serves both cores, so bits 0 and 4 clear). R3's planted fault itself, one C1
+unit removed, is not caught and stays a listed miss (pending lecto:faults:c1_unit_removed): with one
+unit left code 2 steps 50 pA, the step of code 1, which the specification requires to trip, so no
+pass rule of trip or no trip at codes 0, 1, 2 and 4 can tell it from a good channel ('Design review
+R3's planted fault is not caught').
+
+## The noise source's quarter-step check (design review R10)
+
+Knots 15 us apart (scratch runs of commit 13713be): the quiet bench gives 0 false flags, the same
+verdict as at 60 us; the inject bench at its nominal misses code 1 in two channels against one at
+60 us, the same verdict. Its seeds were not run at the quarter step, and the check was not repeated
+on the later layout.
+
+## CI time
+
+The CI run of commit be746c8 took 35 minutes on 8 cores (2113 s; `make test` 2111 s: the core's
+sign-off 1 minute, the column's rows 22, its planted faults 13; `make datasheet` 2 s), with a
+schematic run of the same cells on three cores beside it; the aim is 45 minutes. The CI run of
+commit bcadc48 (the same cells and benches) took 30 minutes with nothing beside it, exit 0, and
+repeated every figure of the column. The CI run of commit 04a8c98 (C at 3 pF, nothing beside it)
+took 18 minutes, that of 038c496 52 with a layout worker's runs beside it. Each bench's run at tt in
+the CI run of commit be746c8 (from its netlist's writing to its last file, with the machine loaded
+by the others): testmode 6.2 minutes, inject 4.9 (its ten seeds run as well, each about as long),
+selftest_flow 2.4, quiet 2.3, model 2.2, step 2.0, settle 1.8, ratio 1.5, pedestal 1.4, pnode 1.2,
+contrast 1.1, supply 0.9, tol 0.8, weak 0.8, selftest_rtl 0.6, injcur 0.4, loop_curve, loop, idle
+and headroom 0.1 to 0.2, noise, line and line_leak a few seconds. The loop bench has since broken
+every channel of the core in turn, about four times channel 0's time (0.35 minutes at fs_hot on one
+core, on the core extracted from commit 4566e4d, 2026-12-22). On the same clean clone of be746c8,
+afterwards: `make testmode CORNER=ff` printed the pass map 1 1 1 1 1 1 1 1 (DONE at 821.1 ms), and
+`make model` extracted the core, fitted the model to it (tr_err_pct 0.147, both flag decisions
+equal) and played the scene: its first second took 144.2 s on the transistors and 0.415 s on the
+model, 347 times faster.
+
+## Where the design departs from the plan
+
+Each change has its note in Design failures (what failed, its cause, its fix), named here by its
+title:
+
+- C is 6 pF (a 39 x 78 um MIM), not about 1 pF: the charge packet of a 50 pA step was too small at
+  1 pF ('The 50 pA step did not flag with C = 1 pF') and at 2 pF on the drawn core ('The drawn core
+  did not flag a 50 pA step at any corner'), and at 3 pF the injector's code 1 missed in about one
+  channel in ten over the mismatch seeds ('The injector's code 1 met with C at 6 pF'). It costs
+  area and a degree of phase margin at ff_hot and fs_hot (59.0 against the aim of 60).
+- MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
+  W=8 L=4 had cost phase margin ('Phase margin 45 degrees at 10 nA with no wire load').
+- The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 ('Untrimmed,
+  one channel in 80 flagged at rest'), and since design review R11 it is set by unit counts alone:
+  MNP sits under its own cascode MNPC as MNT does under MNC, and the MPP/MPM pair is self-cascoded
+  (MPP over MPPC, MPM over MPC, all gates on P), so both sides of each pair see the same drain
+  voltage ('The real threshold moved from 0.10 to 0.20 over the corners'). The pair is W=20 L=3,
+  not W=6 L=10: the same area, a lower slope factor and so more copy gain ('With θ at its
+  unit-count value the injector's code 1 missed', 'The injector's code 1 missed at every seed').
+- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V ('With theta
+  = 1/4, code 1 missed in channels with a high rest offset'). The starved inverter's source MPS is a
+  copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS bias port ('The starved inverter
+  had no bias in the comparator's ports').
+- The injector steers its units' drain currents between A and VDD; the units stay on with their
+  gates on VBI and their sources at VSS ('The source-switched injector kicked node A by 54 to
+  151 mV'). Its units are W=0.5 L=20 ('The kit's ss section has no solution for a 0.42/20 nfet at
+  small V_DS').
+- The seeded noise at A is a smooth curve through seeded Gaussian knots 60 us apart (Catmull-Rom
+  joins), not the plan's held trrandom steps, which cost the simulator about four time points each
+  ('CI timed out in the column sign-off'); the inject bench has one such source a channel, scaled to
+  the current its injector steers to A.
+- lecto_pullup has the ports LINE VDD VSS (the resistor's body terminal needs VSS).
+- The channel has no wire stand-ins at A and P any more: the extraction carries the wiring, and the
+  loop and settle benches add 0 or 20 fF of pixel wire at A themselves.
+- The column benches instantiate the two cores, the pull-up and the Schmitt trigger themselves
+  (lecto_column's body, held equal to it by tests/test_column_dut.py), so that signoff can rename
+  the probes of the drawn core's inner nets ('The signoff probes of the drawn core's inner nets
+  failed in the column benches').
