@@ -3,7 +3,7 @@
 * Ports
 *   IREF  reference input: the bench sinks 50 to 150 nA (100 nA nominal) from this pin to VSS.
 *   VBP   gate line of the four differentiator tails (pfet_01v8 W=2 L=2, source VDD): each carries IREF.
-*   VBN   gate line of the comparator units (nfet_01v8 W=1 L=20, source VSS): 20 pA each at IREF = 100 nA.
+*   VBN   gate line of the comparator units (nfet_01v8 W=1 L=20, source VSS): 100 pA each at IREF = 100 nA.
 *   VBC   gate line of the comparators' nMOS cascodes (MNC, MNPC) and rest clamp (MCL): 0.59 V at tt.
 *   VBI   gate line of the injector units (nfet_01v8 W=0.5 L=20, source VSS): 50 pA each (the LSB).
 *   VDD, VSS supply.
@@ -16,8 +16,8 @@
 *       -> 20 units out: 100 nA into MP0, a diode-connected tail device (W=2 L=2): VBP
 *       -> 1 unit out: 5 nA into the pMOS diode p2 of 25 units (W=2 L=8), 200 pA each
 *            -> 4 units out: 800 pA into the VBI diode, 16 injector units, 50 pA each
-*            -> 1 unit out: 200 pA into the VBN diode, 10 comparator units, 20 pA each
-*   So a tail carries IREF, the LSB is IREF/2000 and the comparator unit IREF/5000.
+*            -> 5 units out: 1 nA into the VBN diode, 10 comparator units, 100 pA each
+*   So a tail carries IREF, the LSB is IREF/2000 and the comparator unit IREF/1000.
 *   Why not copy IREF straight from a tail-sized diode: one W=2 L=2 pair at 100 nA mismatches by
 *   about 9% (sigma, 10 seeds), which alone would take the LSB error to 25%; the four-unit W=2 L=8
 *   reference and its copy (16 um2 each) bring that part to about 3%, and cost 25 nA instead of 100.
@@ -29,7 +29,7 @@
 *   VBC: 2.7 to 3.7 nA from a three-device pMOS string on VBP (W=0.5 L=20: the kit's ss section
 *   refuses a 0.42/20 pfet, Pclm < 0) into a nine-device nMOS diode string (W=0.42 L=10): the V_GS
 *   of a long nMOS in moderate inversion, 0.53 to 0.65 V over the corners.
-*   Supply: IREF + 25 + 100 + 5 + 1 + about 3 nA, about 234 nA at IREF = 100 nA.
+*   Supply: IREF + 25 + 100 + 5 + 1.8 (VBN and VBI) + about 3 nA, about 235 nA at IREF = 100 nA.
 *   Decoupling (cap_mim_m3_1, to sit over the devices): see the comment above each capacitor.
 *
 .subckt lecto_bias IREF VBP VBN VBC VBI VDD VSS
@@ -202,30 +202,40 @@ XMN4_16 VBI VBI VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.14
 * of uV, far under 1% of an LSB (0.36 mV); filters the diode noise above 6 kHz
 XC1 VSS VBI sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 *
-* --- VBN: one p2 unit (200 pA) into a 10-unit diode of the comparator unit ---
-* p2 copy feeding VBN: 200 pA
-XMP4 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* VBN reference unit 1 of 10: the comparator unit at 20 pA
+* --- VBN: five p2 units (1 nA) into a 10-unit diode of the comparator unit ---
+* The comparator's units carry 100 pA (20 pA before its recovery leg): its slow nodes (F, H, D) then
+* carry tens to hundreds of pA, fast against the leg's loop with the drawn wiring on them.
+* p2 copy 1 of 5 feeding VBN: 200 pA
+XMP4_1 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p2 copy 2 of 5 feeding VBN: 200 pA
+XMP4_2 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p2 copy 3 of 5 feeding VBN: 200 pA
+XMP4_3 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p2 copy 4 of 5 feeding VBN: 200 pA
+XMP4_4 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* p2 copy 5 of 5 feeding VBN: 200 pA
+XMP4_5 VBN p2 VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* VBN reference unit 1 of 10: the comparator unit at 100 pA
 XMN5_1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 2 of 10: the comparator unit at 20 pA
+* VBN reference unit 2 of 10: the comparator unit at 100 pA
 XMN5_2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 3 of 10: the comparator unit at 20 pA
+* VBN reference unit 3 of 10: the comparator unit at 100 pA
 XMN5_3 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 4 of 10: the comparator unit at 20 pA
+* VBN reference unit 4 of 10: the comparator unit at 100 pA
 XMN5_4 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 5 of 10: the comparator unit at 20 pA
+* VBN reference unit 5 of 10: the comparator unit at 100 pA
 XMN5_5 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 6 of 10: the comparator unit at 20 pA
+* VBN reference unit 6 of 10: the comparator unit at 100 pA
 XMN5_6 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 7 of 10: the comparator unit at 20 pA
+* VBN reference unit 7 of 10: the comparator unit at 100 pA
 XMN5_7 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 8 of 10: the comparator unit at 20 pA
+* VBN reference unit 8 of 10: the comparator unit at 100 pA
 XMN5_8 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 9 of 10: the comparator unit at 20 pA
+* VBN reference unit 9 of 10: the comparator unit at 100 pA
 XMN5_9 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBN reference unit 10 of 10: the comparator unit at 20 pA
+* VBN reference unit 10 of 10: the comparator unit at 100 pA
 XMN5_10 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.5 pF to VSS: VBN sees about 200 Mohm (n U_T / 200 pA); holds 36 comparator gates against the swings of their
+* 0.5 pF to VSS: VBN sees about 40 Mohm (n U_T / 1 nA); holds the comparators' 52 unit gates against the swings of their
 * drains (tens of mV through aF-level C_gd) and sets a 1.5 kHz noise corner
 XC2 VSS VBN sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 *

@@ -1184,14 +1184,12 @@ def build_core(nl):
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
     def mnpt(k, flip=False, top=False):
-        """The comparator's 17 VBN units under one gate: MNT (10, on N) interleaved with the knee sink
-        MNR (5, on H) and P's floor MNP (2), so that the counts that set theta share one centroid."""
+        """The comparator's 14 VBN units under one gate: MNT (10, on N) with the knee sink MNR (2, on H)
+        and P's floor MNP (2) spread among them, so that the counts that set theta share one centroid."""
         c = CH[k] + 'XC/'
         t = [c + f'XMNT{i}' for i in range(1, 11)]
-        r = [c + f'XMNR{i}' for i in range(1, 6)]
-        p = [c + 'XMNP1', c + 'XMNP2']
-        order = [t[0], r[0], t[1], t[2], r[1], t[3], p[0], t[4], r[2], t[5], p[1], t[6], r[3], t[7], t[8],
-                 r[4], t[9]]
+        order = [t[0], t[1], c + 'XMNR1', t[2], t[3], c + 'XMNP1', t[4], t[5], c + 'XMNP2', t[6], t[7],
+                 c + 'XMNR2', t[8], t[9]]
         return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
@@ -1243,9 +1241,10 @@ def build_core(nl):
     def p2_stacks():
         mp2 = [f'XB/XMP2_{i}' for i in range(1, 26)]
         mp3 = [f'XB/XMP3_{i}' for i in range(1, 5)]
-        a = [(mp2[0], mp2[1]), (mp2[2], mp2[3]), (mp2[4], mp2[5]), (mp3[0], mp3[1]), ('XB/XMP4', mp2[6]),
-             (mp2[7], mp2[8]), (mp2[9], mp2[10]), (mp2[11], mp2[12])]
-        b = [(mp2[13], mp2[14]), (mp2[15], mp2[16]), (mp2[17], mp2[18]), (mp3[2], mp3[3]),
+        mp4 = [f'XB/XMP4_{i}' for i in range(1, 6)]
+        a = [(mp2[0], mp2[1]), (mp2[2], mp2[3]), (mp4[0], mp4[1]), (mp2[4], mp2[5]), (mp3[0], mp3[1]),
+             (mp4[2], mp2[6]), (mp2[7], mp2[8]), (mp2[9], mp2[10]), (mp2[11], mp2[12])]
+        b = [(mp2[13], mp2[14]), (mp2[15], mp2[16]), (mp4[3], mp4[4]), (mp2[17], mp2[18]), (mp3[2], mp3[3]),
              (mp2[19], mp2[20]), (mp2[21], mp2[22]), (mp2[23], mp2[24])]
         out = []
         for name, rows in (('p2a', a), ('p2b', b)):
@@ -1292,7 +1291,7 @@ def build_core(nl):
         c = CH[k] + 'XC/'
         return [mnpt(k, flip=True, top=True),
                 chains([c + 'XMNC'], 'n', flip=True, left=c + 'N', top=True),
-                chains([c + 'XMNX1', c + 'XMNX2', c + 'XMNX3', c + 'XMNH'], 'n', flip=True, top=True)]
+                chains([c + 'XMNX1', c + 'XMNH'], 'n', flip=True, top=True)]
 
     def comp_d(k):
         """Row 3b, D's devices with their D terminals down, into the channel MNC's drain rises to:
@@ -1322,7 +1321,7 @@ def build_core(nl):
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'),
                 chains([c + 'XMPS'], 'p'),
-                stack(f'mpfg{k}', [c + 'XMPG1', c + 'XMPF', c + 'XMPG2', c + 'XMPG3'], 'p', True)]
+                stack(f'mpfg{k}', [c + 'XMPG1', c + 'XMPF', c + 'XMPG2'], 'p', True)]
 
     R = []
     # row 0: the injectors' vh replica switches of each channel
@@ -1369,7 +1368,7 @@ def main():
     # the starved inverter's output O1, a nA node (3 fF from LINE closed a loop through MND: at
     # ff_hot one flag began with a 2.5 us glitch)
     core.quiet = ({f'A{k}' for k in range(4)} | {f'XCH{k}/P' for k in range(4)} |
-                  {f'XCH{k}/XC/{n}' for k in range(4) for n in ('D', 'M', 'Q', 'O1', 'F', 'H')} |
+                  {f'XCH{k}/XC/{n}' for k in range(4) for n in ('D', 'M', 'Q', 'O1')} |
                   {f'XCH{k}/XI/{n}' for k in range(4) for n in ('vh', 'q', 'r')} |
                   {'VBP', 'VBC', 'VBN', 'XB/n1', 'XB/p2'})
     # inner nets the benches probe, labelled in the top cell
