@@ -13,10 +13,11 @@
 * brighter step pulls P down, the copy exceeds MNT's sink and D rises: the charge packet D gets is
 * twice what one unit gave (design review R19), so C stays 6 pF with a wider margin.
 *
-* P's sink is split (design review R16): a floor of two units MNP (200 pA) and a recovery leg that
+* P's sink is split (design review R16): a floor of three units MNP (340 pA) and a recovery leg that
 * closes a loop around the clamp. MCL draws its current through the diode MPF; MPG1, MPG2 copy it
-* (about x1.9 with their V_SD) into H against the knee sink MNR (two units, 200 pA); the rest flows in the diode MNH, and
-* MNX takes as much from P. At rest the loop holds the clamp near (200 pA + I_MNX) / 1.9 (the loop
+* (about x1.9 with their V_SD) into H against the knee sink MNR (three units, 300 pA); the rest flows
+* in the diode MNH, and
+* MNX takes as much from P. At rest the loop holds the clamp near (300 pA + I_MNX) / 1.9 (the loop
 * gain is about 4), so theta = I_MCL / I_MPM is set by unit counts and the MPF/MPG ratio, not by the MPP/MPM
 * pair (half of theta's old spread). After a darkening, P rises, the copy falls, MCL takes up to MNT's
 * 1 nA and MNX pulls about 1.6 nA from P: P is back at rest within about 0.7 ms (it took 25 ms on 80 pA
@@ -27,7 +28,7 @@
 * were poles near that crossover, the loop rang, P undershot by 8 to 11 mV after a darkening and the
 * extracted core flagged it at ff_hot. At 100 pA they sit near 10 us (failure notes).
 * The output stage does not follow P (design review R17): the starved inverter's source MPS sits on
-* VBP. D rests at VBC - V_GS(MCL), 0.16 to 0.20 V, and the starved inverter trips at 0.47 to 0.60 V
+* VBP. D rests at VBC - V_GS(MCL), 0.15 to 0.19 V, and the starved inverter trips at 0.44 to 0.57 V
 * (DC sweep of MNI against MPS on the bias's VBP, five corners): about 0.3 V apart (R18).
 *
 .subckt lecto_comp P VBN VBC VBP LINE VDD VSS
@@ -60,11 +61,13 @@ XMNT7 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 XMNT8 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT9 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT10 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNP: P's floor, 2 units (200 pA), about half of P's standing current: when the leg lets go in an
-* event, P keeps this sink, and the packet keeps most of its length (with no floor, D peaked at 0.59
-* against 1.04 V at tt; scratch runs). No cascode: MNP no longer enters theta.
+* MNP: P's floor, 3 units (about 340 pA), most of P's standing current (about 400 pA): when the leg
+* lets go in an event, P keeps this sink, and the packet keeps its length. With 2 units (leg 180 pA)
+* D peaked at 0.50 to 0.54 V at ss_cold and sf_cold, no flag, with the drawn wiring on F, H and D
+* (scratch runs); with no floor at all, 0.59 against 1.04 V at tt. No cascode: MNP is not in theta.
 XMNP1 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNP2 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP3 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MCL, rest clamp of D: an nMOS follower on VBC (W=0.5 L=20: a weak device, so D rests low). It
 * supplies D's share MNT - MPM (about 185 pA at rest, 1 nA in the dark) through the diode MPF.
 XMCL F VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -77,17 +80,18 @@ XMCL F VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.
 XMPF F F VDD VDD sky130_fd_pr__pfet_01v8 W=3.2 L=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMPG1 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG2 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* MNR: the knee sink at H, two units (200 pA): with k2 = 2 it sets the clamp's rest current, hence
-* theta (one unit gave theta 0.14 to 0.16: MNP's units, at V_DS = V_P, carry 12% more than MNT's).
+* MNR: the knee sink at H, three units (300 pA): with k2 it sets the clamp's rest current, hence theta.
 XMNR1 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR2 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNH, the leg's nMOS diode, and MNX, its copy (k3 = 1), the pull-down on P: about 0.2 nA at rest,
-* about 1.6 nA in the dark. W=0.5 L=2: H carries MNX's own current, a pole near 10 us.
+XMNR3 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MNH, the leg's nMOS diode, and MNX, its copy (k3 = 1), the pull-down on P: about 65 pA at rest,
+* about 1.6 nA in the dark. W=0.5 L=2: H carries MNX's own current, a pole near 15 us.
 XMNH H H VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNX1 P H VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MNI, input of the current-starved inverter: W=0.42 L=4 against MPS's few nA puts the trip at 0.47
-* (ff_hot) to 0.60 V (ss_cold); at L=1 it was 0.39 to 0.53 V, 0.13 V over D's rest at ff_hot.
-XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* MNI, input of the current-starved inverter: W=0.42 L=2 against MPS's few nA puts the trip at 0.44
+* (ff_hot) to 0.57 V (ss_cold) (DC sweep against the bias's VBP); at L=1 it was 0.39 to 0.53 V, 0.13 V
+* over D's rest at ff_hot; at L=4 (0.47 to 0.60 V) the drawn core's D peaked at the trip at tt.
+XMNI O1 D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MPS, the starving source, on VBP (W=0.5 L=8 against the tails' W=2 L=2 at 100 nA: a few nA). It no
 * longer follows P, so a darkening that lifts P leaves the inverter's pull-up on (design review R17).
 * Current flows only while D is high.

@@ -1184,12 +1184,12 @@ def build_core(nl):
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
     def mnpt(k, flip=False, top=False):
-        """The comparator's 14 VBN units under one gate: MNT (10, on N) with the knee sink MNR (2, on H)
-        and P's floor MNP (2) spread among them, so that the counts that set theta share one centroid."""
+        """The comparator's 16 VBN units under one gate: MNT (10, on N) with the knee sink MNR (3, on H)
+        and P's floor MNP (3) spread among them, so that the counts that set theta share one centroid."""
         c = CH[k] + 'XC/'
         t = [c + f'XMNT{i}' for i in range(1, 11)]
-        order = [t[0], t[1], c + 'XMNR1', t[2], t[3], c + 'XMNP1', t[4], t[5], c + 'XMNP2', t[6], t[7],
-                 c + 'XMNR2', t[8], t[9]]
+        order = [t[0], c + 'XMNR1', t[1], t[2], c + 'XMNP1', t[3], c + 'XMNR2', t[4], t[5], c + 'XMNP2', t[6],
+                 c + 'XMNP3', t[7], t[8], c + 'XMNR3', t[9]]
         return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
