@@ -5,19 +5,22 @@ Row model_tr (model.tr_err_pct, tt) and the project rows flag_agree_50p and flag
 1. Block benches at the corner, all on the core under test (the extracted one where the core is
    drawn, else the schematic), flattened as model/core_netlist.py does it, channel 0 measured:
    - core_ac.sp: the core at rest (100 pA in every channel, 50 fF photodiodes, IREF 100 nA), with
-     0 V sources on the terminals of MPB, MPPC, MNPC, MCL and MPC for their currents (I_bias, I_p,
-     the clamp's threshold current); AC at node A of channel 0 (1 A drawn from A): C_A, the follower's
-     gain a_f and G's capacitance, P's high-pass (alpha = C/(C + C_P), so C_P).
+     0 V sources on the terminals of MPB, MPPC, the floor MNP, the leg's pull-down MNX, MCL and the
+     copy cascodes MPC for their currents (I_bias; MPP's current i_p; the floor i_fl; the copy's gain
+     m_c = I(MPC)/I(MPPC); theta = I(MCL)/I(MPC), the clamp's current over the copy's, as the theta
+     bench measures it); AC at node A of channel 0 (1 A drawn from A): C_A, the follower's gain a_f
+     and G's capacitance, P's high-pass (alpha = C/(C + C_P), so C_P).
    - devices.sp: MP2 alone (its line from the core) at the rest V_SD, gate swept: n2, I0 and its
      specific current i_s from 80 pA to 10 nA; its drain swept at the rest gate: r_o2 at 100 pA. MP1 alone with its source
      forced around I_bias: g_m. The integrating MIM with the extraction's G-P couplings: C.
    - comparator.sp: the core with channel 0's P forced from its rest level down by 8 to 27 mV: the
-     diode's current against its sink gives x = I(MPP)/I_p - 1 and MPP's slope factor n_p; the time
-     from the step to the second inverter's rise, at each x, gives the charge need q_th, the
-     clamp's fade v_cl and the inverters' delay t_inv (model/fit.py, fit_comparator), with theta,
-     the threshold current over I_p,
-     measured at rest as the theta bench does (I(MCL)/I(MPM)); D's rest level and its rise to the
-     trip come from the same runs.
+     diode's current against its value before the step gives x = I(MPP)/I(MPP at rest) - 1 and MPP's
+     slope factor n_p; the time from the step to the second inverter's rise, at each x, gives the
+     charge need q_th, the clamp's fade v_cl and the inverters' delay t_inv (model/fit.py,
+     fit_comparator); D's rest level and its rise to the trip come from the same runs.
+   - leg.sp: the recovery leg opened: channel 0's P forced (DC) from 10 mV under its rest to 150 mV
+     over it, MCL's current into D and MNX's pull on P at each level: the leg's gain k_x, its knee
+     i_kn and the knee's rounding w_kn (model/fit.py, fit_leg).
 2. steps.sp (transistors) and model_steps.sp (four lecto_channel instances, the fitted parameters):
    the same stimulus as the step bench (benches/inc/steps_body.sp): a step held 20 ms, channel 0
    from 100 to 200 pA at 20 ms, channel 1 to 150 pA at 45 ms, channel 2 to 120 pA at 70 ms (1 us
@@ -76,6 +79,10 @@ T_MAX_STEP = 5e-6  # s, the transient's largest time step (T_R is about 40 us)
 P_STEPS = [0.008, 0.010, 0.014, 0.020, 0.027]
 T_P = 1e-3
 T_P_END = 6e-3
+# Leg bench: P of channel 0 forced from 10 mV under its rest to 150 mV over it (the copy then falls to
+# about a hundredth), DC, in 2 mV steps.
+P_LEG = (-0.010, 0.150)
+P_LEG_STEP = 0.002
 # MP2's exponential is fitted over the photocurrents of the specification's static range.
 I_FIT = (80e-12, 10e-9)
 CORE_NETS = "A0 A1 A2 A3 PED C0_0 C1_0 C2_0 C0_1 C1_1 C2_1 C0_2 C1_2 C2_2 C0_3 C1_3 C2_3 IREF LINE VDD VSS"
@@ -193,17 +200,19 @@ def bench_core_ac(run, core):
     ch = core.channel0()
     probe = core.probe("core_probe", expose=[NETS["g"], NETS["p"], NETS["d"]],
                        breaks=[(ch["mpb"], NETS["g"], "brk_mpb"), (ch["mppc"], NETS["p"], "brk_mppc"),
-                               (ch["mnpc"], NETS["p"], "brk_mnpc"), (ch["mcl"], NETS["d"], "brk_mcl"),
-                               (ch["mpc"], NETS["d"], "brk_mpc")])
-    values = "va0 vg0 vp0 vd0 i_mpb i_mppc i_mnpc i_mcl i_mpc".split()
+                               (ch["mnp"], NETS["p"], "brk_mnp"), (ch["mnx"], NETS["p"], "brk_mnx"),
+                               (ch["mcl"], NETS["d"], "brk_mcl"), (ch["mpc"], NETS["d"], "brk_mpc")])
+    values = "va0 vg0 vp0 vd0 i_mpb i_mppc i_mnp i_mnx i_mcl i_mpc".split()
     text = deck_head(run, "LECTO model fit: the core at rest and AC at node A0 (written by model/bench.py)", probe) + f"""
 VDD vdd 0 {{vdd}}
 IREF iref 0 {I_REF:g}
-XC a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 g p d bmpb bmppc bmnpc bmcl bmpc core_probe
-* ammeters: MPB's drain into G, MPPC's drain into P, MNPC's drain from P, MCL's source into D, MPC's drain into D
+XC a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 g p d bmpb bmppc bmnp bmnx bmcl bmpc core_probe
+* ammeters: MPB's drain into G, MPPC's drain into P, the floor MNP's and the leg MNX's drains from P,
+* MCL's source into D, the copy cascodes MPC's drains into D
 VMPB bmpb g 0
 VMPPC bmppc p 0
-VMNPC p bmnpc 0
+VMNP p bmnp 0
+VMNX p bmnx 0
 VMCL bmcl d 0
 VMPC bmpc d 0
 XPU line vdd 0 lecto_pullup
@@ -219,18 +228,11 @@ let vp0 = v(p)
 let vd0 = v(d)
 let i_mpb = i(vmpb)
 let i_mppc = i(vmppc)
-let i_mnpc = i(vmnpc)
+let i_mnp = i(vmnp)
+let i_mnx = i(vmnx)
 let i_mcl = i(vmcl)
 let i_mpc = i(vmpc)
-echo "va0 $&va0" > rest.txt
-echo "vg0 $&vg0" >> rest.txt
-echo "vp0 $&vp0" >> rest.txt
-echo "vd0 $&vd0" >> rest.txt
-echo "i_mpb $&i_mpb" >> rest.txt
-echo "i_mppc $&i_mppc" >> rest.txt
-echo "i_mnpc $&i_mnpc" >> rest.txt
-echo "i_mcl $&i_mcl" >> rest.txt
-echo "i_mpc $&i_mpc" >> rest.txt
+""" + "\n".join(f'echo "{v} $&{v}" {">" if k == 0 else ">>"} rest.txt' for k, v in enumerate(values)) + """
 ac dec 20 10 10meg
 set wr_singlescale
 set wr_vecnames
@@ -287,20 +289,19 @@ wrdata mim.dat i(vbc)
 def bench_comparator(run, core, rest):
     ch = core.channel0()
     probe = core.probe("core_probe", expose=[NETS["p"], NETS["d"], NETS["o2"]],
-                       breaks=[(ch["mppc"], NETS["p"], "brk_mppc"), (ch["mnpc"], NETS["p"], "brk_mnpc")])
+                       breaks=[(ch["mppc"], NETS["p"], "brk_mppc")])
     vp0 = rest["vp0"]
     runs = []
     for k, dv in enumerate(P_STEPS):
         runs.append(f"alterparam dv={dv:g}\nreset\ntran 2u {T_P_END:g} 0 2u\n"
-                    f"wrdata comp{k}.dat v(d) v(o2) i(vmppc) i(vmnpc)")
+                    f"wrdata comp{k}.dat v(d) v(o2) i(vmppc)")
     body = "\n".join(runs)
     text = deck_head(run, "LECTO model fit: the comparator of channel 0 with P forced (written by model/bench.py)", probe) + f"""
 .param dv=0.01
 VDD vdd 0 {{vdd}}
 IREF iref 0 {I_REF:g}
-XC a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 p d o2 bmppc bmnpc core_probe
+XC a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 p d o2 bmppc core_probe
 VMPPC bmppc p 0
-VMNPC p bmnpc 0
 * P held at its rest level, then stepped down by dv in 1 us at {T_P:g} s
 VFP p 0 PWL(0 {vp0:.9g} {T_P:g} {vp0:.9g} {T_P + 1e-6:.9g} {{{vp0:.9g} - dv}})
 XPU line vdd 0 lecto_pullup
@@ -319,10 +320,45 @@ set wr_vecnames
     return [read_wrdata(run.folder / f"comp{k}.dat") for k in range(len(P_STEPS))]
 
 
+def bench_leg(run, core, rest):
+    """The recovery leg opened: P of channel 0 forced from below its rest to P_LEG above it (a darkening's
+    lift), DC: the clamp MCL's current into D and the pull-down MNX's current from P at each level."""
+    ch = core.channel0()
+    probe = core.probe("core_probe", expose=[NETS["p"], NETS["d"]],
+                       breaks=[(ch["mppc"], NETS["p"], "brk_mppc"), (ch["mnx"], NETS["p"], "brk_mnx"),
+                               (ch["mcl"], NETS["d"], "brk_mcl"), (ch["mpc"], NETS["d"], "brk_mpc")])
+    vp0 = rest["vp0"]
+    lo, hi = P_LEG
+    text = deck_head(run, "LECTO model fit: the recovery leg of channel 0 with P forced (written by model/bench.py)", probe) + f"""
+VDD vdd 0 {{vdd}}
+IREF iref 0 {I_REF:g}
+XC a0 a1 a2 a3 0 0 0 0 0 0 0 0 0 0 0 0 0 iref line vdd 0 p d bmppc bmnx bmcl bmpc core_probe
+VMPPC bmppc p 0
+VMNX p bmnx 0
+VMCL bmcl d 0
+VMPC bmpc d 0
+VFP p 0 {vp0:.9g}
+XPU line vdd 0 lecto_pullup
+CLINE line 0 100f
+{photodiodes(4, {})}
+{OPTIONS}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc VFP {vp0 + lo:.9g} {vp0 + hi:.9g} {P_LEG_STEP:g}
+wrdata leg.dat v(d) i(vmppc) i(vmnx) i(vmcl) i(vmpc)
+.endc
+.end
+"""
+    ngspice(run, "leg.sp", text)
+    return read_wrdata(run.folder / "leg.dat")
+
+
 # ---------------------------------------------------------------- the fit
 
 
-def fit_parameters(run, rest, ac, dev, comp):
+def fit_parameters(run, rest, ac, dev, comp, leg):
     """lecto_channel.va's parameters, and the values printed beside them."""
     vdd, ut, temp = run.vdd, run.ut, run.temp
     p = {}
@@ -375,25 +411,31 @@ def fit_parameters(run, rest, ac, dev, comp):
     if c_g < 0:
         print(f"# G's own capacitance reads {c_g * 1e15:.1f} fF from the AC response; the model takes 0")
     p["c_g"] = max(c_g, 0.0)
-    # P's diode and the comparator, from the forced-P runs.
-    i_p = rest["i_mnpc"]
+    # P's diode and its sink at rest: MPP's current, the floor MNP's, the copy's gain.
+    i_p = rest["i_mppc"]
     p["i_p"] = i_p
     p["v_sgp"] = vdd - rest["vp0"]
-    xs, times, vsgp, ipp, d_sw = [], [], [vdd - rest["vp0"]], [rest["i_mppc"]], []
+    p["i_fl"] = rest["i_mnp"]
+    p["m_c"] = rest["i_mpc"] / i_p
+    i_m = rest["i_mpc"]
+    # The comparator, from the forced-P runs: the copy's rise x = I(MPP) held / I(MPP) before the step - 1.
+    xs, times, vsgp, ipp, d_sw = [], [], [vdd - rest["vp0"]], [i_p], []
     skipped = []
     for dv, w in zip(P_STEPS, comp):
         t = w["time"]
         held = (t >= T_P + 0.2e-3) & (t <= T_P + 0.5e-3)
-        i_mpp = float(np.mean(w["i(vmppc)"][held]))
-        i_mnp = float(np.mean(w["i(vmnpc)"][held]))
+        before = (t >= T_P - 0.2e-3) & (t < T_P)
+        # medians over the samples: at the second inverter's edge MPPC's current rings by +-10 pA over a few
+        # dozen closely spaced samples, which tilted a mean (x 0.316 or 0.355 for 0.337 at 10 mV)
+        i_mpp = float(np.median(w["i(vmppc)"][held]))
         vsgp.append(vdd - (rest["vp0"] - dv))
         ipp.append(i_mpp)
-        x = i_mpp / i_mnp - 1
+        x = i_mpp / float(np.median(w["i(vmppc)"][before])) - 1
         edges = [e for e in fit.rising_edges(t, w["v(o2)"], vdd / 2) if e > T_P]
         if not edges:
             skipped.append((dv, x))
             continue
-        d_rest = float(np.mean(w["v(d)"][(t >= T_P - 0.2e-3) & (t < T_P)]))
+        d_rest = float(np.mean(w["v(d)"][before]))
         xs.append(x)
         times.append(edges[0] - T_P)
         d_sw.append(float(np.interp(edges[0], t, w["v(d)"])) - d_rest)
@@ -411,16 +453,33 @@ def fit_parameters(run, rest, ac, dev, comp):
     if len(xs) < 3:
         raise SystemExit(f"the comparator tripped above its threshold at {len(xs)} of the forced P steps: "
                          "no fit of q_th, v_cl and t_inv")
-    q_th, v_cl, t_inv, worst_comp = fit.fit_comparator(xs, times, theta_rest, i_p, rest["vd0"], p["v_sw"], vdd, temp)
+    q_th, v_cl, t_inv, worst_comp = fit.fit_comparator(xs, times, theta_rest, i_m, rest["vd0"], p["v_sw"], vdd, temp)
     p["theta"] = theta_rest
     p["q_th"] = q_th
     p["v_cl"] = v_cl
     p["t_inv"] = t_inv
+    # The recovery leg, opened (P forced through its rest and above it): MNX's pull against MCL's current,
+    # over the points where the comparator has not tripped (MCL conducts).
+    on = leg["i(vmcl)"] > 0
+    try:
+        k_x, i_kn, w_kn, worst_leg = fit.fit_leg(leg["i(vmcl)"][on], leg["i(vmnx)"][on])
+    except ValueError as err:
+        raise SystemExit(f"the recovery leg: {err}") from None
+    p["k_x"] = k_x
+    p["i_kn"] = i_kn
+    p["w_kn"] = w_kn
+    # Checks: the leg's pull at rest in the model against the transistors'; n_p over the darkening's span.
+    i_x_rest = float(fit.leg_current(rest["i_mcl"], k_x, i_kn, w_kn))
+    u = rest["i_mcl"] - i_kn
+    leg_slope = k_x * 0.5 * (1 + u / np.hypot(u, w_kn))  # dI_X/dI_CL at rest
+    up = leg["v-sweep"] >= rest["vp0"]
+    n_p_dark = 1.0 / (np.polyfit(vdd - leg["v-sweep"][up], np.log(leg["i(vmppc)"][up]), 1)[0] * ut)
     side = {
-        "alpha": alpha, "g_p": g_p, "n_p_ac": i_p / (g_p * ut), "g_m2": g_m2,
-        "worst_mp2": worst_mp2, "worst_comp": worst_comp, "c_a_total": c_a_total,
-        "xs": xs, "times": times, "skipped": skipped, "i_mpp_rest": rest["i_mppc"],
-        "model_times": [fit.trip_time(x, theta_rest, q_th, v_cl, t_inv, i_p, rest["vd0"], p["v_sw"], vdd, temp)
+        "alpha": alpha, "g_p": g_p, "g_p_model": i_p / (p["n_p"] * ut) * (1 + leg_slope * p["m_c"]), "g_m2": g_m2,
+        "worst_mp2": worst_mp2, "worst_comp": worst_comp, "worst_leg": worst_leg, "c_a_total": c_a_total,
+        "xs": xs, "times": times, "skipped": skipped, "i_x_rest": i_x_rest, "i_x_rest_t": rest["i_mnx"],
+        "n_p_dark": n_p_dark, "i_sink_rest": rest["i_mnp"] + rest["i_mnx"],
+        "model_times": [fit.trip_time(x, theta_rest, q_th, v_cl, t_inv, i_m, rest["vd0"], p["v_sw"], vdd, temp)
                         for x in xs],
     }
     return p, side
@@ -434,16 +493,22 @@ def print_parameters(p, side):
         ("g_m_us", p["g_m"] * 1e6), ("a_f", p["a_f"]), ("i_cmax_na", p["i_cmax"] * 1e9),
         ("v_sg1_v", p["v_sg1"]), ("c_g_ff", p["c_g"] * 1e15), ("c_pf", p["c"] * 1e12),
         ("c_p_ff", p["c_p"] * 1e15), ("alpha", side["alpha"]), ("i_p_pa", p["i_p"] * 1e12),
-        ("n_p", p["n_p"]), ("theta", p["theta"]), ("i_th_pa", p["theta"] * p["i_p"] * 1e12),
+        ("n_p", p["n_p"]), ("i_fl_pa", p["i_fl"] * 1e12), ("k_x", p["k_x"]), ("i_kn_pa", p["i_kn"] * 1e12),
+        ("w_kn_pa", p["w_kn"] * 1e12), ("m_c", p["m_c"]), ("theta", p["theta"]),
+        ("i_th_pa", p["theta"] * p["m_c"] * p["i_p"] * 1e12),
         ("q_th_fc", p["q_th"] * 1e15), ("v_cl_mv", p["v_cl"] * 1e3), ("t_inv_us", p["t_inv"] * 1e6),
         ("v_d0_v", p["v_d0"]),
         ("v_sw_v", p["v_sw"]),
     ]
     for name, value in shown:
         print(format_figure(name, value))
-    print(f"# checks: MP2's law within {100 * side['worst_mp2']:.1f}% from 80 pA to 10 nA; "
-          f"n_p from P's AC corner {side['n_p_ac']:.3f}; the comparator fit's trip times within "
-          f"{100 * side['worst_comp']:.1f}%")
+    print(f"# checks: MP2's law within {100 * side['worst_mp2']:.1f}% from 80 pA to 10 nA; the comparator fit's "
+          f"trip times within {100 * side['worst_comp']:.1f}%; the leg's law within {side['worst_leg'] * 1e12:.1f} pA "
+          f"over the leg bench")
+    print(f"# checks: P's sink at rest {side['i_sink_rest'] * 1e12:.1f} pA (floor and leg) against MPP's "
+          f"{p['i_p'] * 1e12:.1f} pA; the leg's pull at rest {side['i_x_rest_t'] * 1e12:.1f} pA, the fitted law "
+          f"{side['i_x_rest'] * 1e12:.1f} pA; n_p over the darkening's span {side['n_p_dark']:.3f}; P's conductance "
+          f"from its AC corner {side['g_p'] * 1e9:.2f} nS, the model's with the leg {side['g_p_model'] * 1e9:.2f} nS")
     for x, t, tm in zip(side["xs"], side["times"], side["model_times"]):
         print(f"# comparator: copy x = {x:.3f}: tripped {t * 1e6:.1f} us after P's step (the fitted model: "
               f"{tm * 1e6:.1f} us)")
@@ -456,7 +521,8 @@ def print_parameters(p, side):
 
 def model_card(p, name="lecto_ch"):
     keys = ["i0", "n2", "i_s", "r_o2", "i_ro2", "c_a", "g_m", "a_f", "i_cmax", "v_sg1", "v_sdb", "c_g", "c",
-            "c_p", "i_p", "n_p", "v_sgp", "theta", "q_th", "v_d0", "v_sw", "v_cl", "t_inv"]
+            "c_p", "i_p", "n_p", "v_sgp", "i_fl", "k_x", "i_kn", "w_kn", "m_c", "theta", "q_th", "v_d0", "v_sw",
+            "v_cl", "t_inv"]
     words = [f"{k}={p[k]:.9g}" for k in keys]
     lines = [f".model {name} lecto_channel"]
     for k in range(0, len(words), 6):
@@ -587,7 +653,8 @@ def main():
     rest, ac = bench_core_ac(run, core)
     dev = bench_devices(run, core, rest)
     comp = bench_comparator(run, core, rest)
-    params, side = fit_parameters(run, rest, ac, dev, comp)
+    leg = bench_leg(run, core, rest)
+    params, side = fit_parameters(run, rest, ac, dev, comp, leg)
     print(f"# block benches and fit: {time.monotonic() - start:.0f} s")
     print_parameters(params, side)
     (run.folder / "params.json").write_text(json.dumps(

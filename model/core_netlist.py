@@ -10,9 +10,11 @@ brings out as a port, so that a 0 V source outside measures that terminal's curr
 Nets of channel 0 used here (the schematic's path with dots as underscores):
   A0         node A            xch0_xd_g  G, the integrating node    xch0_p    P, C's return plate
   xch0_xc_d  the comparator's D   xch0_xc_o1, xch0_xc_o2  its two inverters' outputs
-  vbp, vbc   the core's tail and cascode bias lines
+  xch0_xc_f  MCL's drain (the recovery leg's diode MPF)   xch0_xc_h  the leg's node H (MNH, MNX's gates)
+  vbp, vbn, vbc   the core's tail, unit and cascode bias lines
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -26,6 +28,19 @@ from loop import CORE_PORTS, flatten, subcircuits  # noqa: E402  (benches/loop.p
 MOS_MODELS = ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__nfet_01v8")
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
+# The comparator's cell, read for how many parallel units each group has (the schematic says what is drawn).
+COMP_CELL = ROOT / "cells" / "lecto_comp.spice"
+
+
+def cell_units(prefix):
+    """How many instances XPREFIX<n> cells/lecto_comp.spice holds (a group of parallel units)."""
+
+    found = re.findall(rf"^X{prefix}\d+\s", COMP_CELL.read_text(), flags=re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise SystemExit(f"{COMP_CELL} holds no X{prefix}<n> unit")
+    return len(found)
+
+
 # Channel 0's nets by role; the core's ports keep their own names.
 NETS = {
     "a": "A0",
@@ -36,9 +51,11 @@ NETS = {
     "o2": "xch0_xc_o2",
     "q": "xch0_xc_q",
     "m": "xch0_xc_m",
-    "np": "xch0_xc_np",
     "n": "xch0_xc_n",
+    "f": "xch0_xc_f",
+    "h": "xch0_xc_h",
     "vbp": "vbp",
+    "vbn": "vbn",
     "vbc": "vbc",
     "vdd": "VDD",
     "vss": "VSS",
@@ -87,11 +104,15 @@ class Core:
         return found
 
     def one_mos(self, what, model, gate, ends):
+        return self.units_mos(what, 1, model, gate, ends)[0]
+
+    def units_mos(self, what, count, model, gate, ends):
+        """The COUNT parallel units of one device (separate instances in the cells and the extraction)."""
         found = self.mos(model, gate, ends)
-        if len(found) != 1:
-            raise SystemExit(f"expected one {model} with gate {gate} between {' and '.join(ends)} "
+        if len(found) != count:
+            raise SystemExit(f"expected {count} {model} with gate {gate} between {' and '.join(ends)} "
                              f"({what}), found {len(found)}")
-        return found[0]
+        return found
 
     def mim(self, a, b):
         """The MIM capacitor between nets a and b (the integrating capacitor C of channel 0)."""
@@ -107,7 +128,11 @@ class Core:
         return [d for d in self.devices if d[0][0] in "cC" and {d[1].lower(), d[2].lower()} == want]
 
     def channel0(self):
-        """Channel 0's devices that the block benches use, found by what they are."""
+        """Channel 0's devices that the block benches use, found by what they are.
+
+        Single devices come as one word list; the comparator's groups of parallel units (MNP's floor,
+        MNX's pull-down on P, MPC's two copy cascodes) as lists of word lists.
+        """
         n = NETS
         pfet, lvt, nfet = MOS_MODELS
         return {
@@ -115,29 +140,34 @@ class Core:
             "mp1": self.one_mos("MP1, the follower", lvt, n["a"], (n["g"], n["vss"])),
             "mpb": self.one_mos("MPB, the tail", pfet, n["vbp"], (n["g"], n["vdd"])),
             "mppc": self.one_mos("MPPC, the diode's lower device", pfet, n["p"], (n["p"], n["q"])),
-            "mnpc": self.one_mos("MNPC, the cascode of I_p", nfet, n["vbc"], (n["p"], n["np"])),
-            "mcl": self.one_mos("MCL, the rest clamp of D", nfet, n["vbc"], (n["vdd"], n["d"])),
-            "mpc": self.one_mos("MPC, the copy's cascode", pfet, n["p"], (n["d"], n["m"])),
+            "mnp": self.units_mos("MNP, P's floor", cell_units("MNP"), nfet, n["vbn"], (n["p"], n["vss"])),
+            "mnx": self.units_mos("MNX, the recovery leg's pull-down on P", cell_units("MNX"), nfet, n["h"],
+                                  (n["p"], n["vss"])),
+            "mcl": self.one_mos("MCL, the rest clamp of D", nfet, n["vbc"], (n["f"], n["d"])),
+            "mpc": self.units_mos("MPC, the copy's cascodes", cell_units("MPC"), pfet, n["p"], (n["d"], n["m"])),
             "mim": self.mim(n["g"], n["p"]),
         }
 
     def probe(self, name, expose=(), breaks=()):
         """A .subckt NAME: the core with the given inner nets as extra ports, and terminals moved.
 
-        breaks: (device word list, old net, new net): that MOS device's drain or source on the old net
-        moves to the new net, which becomes a port after the exposed ones. Returns the lines.
+        breaks: (device, old net, new net), the device a word list or a list of them (parallel units):
+        each MOS device's drain or source on the old net moves to the new net, which becomes one port
+        after the exposed ones. Returns the lines.
         """
         devices = [list(d) for d in self.devices]
         extra = list(expose)
-        for device, old, new in breaks:
-            index = next(i for i, d in enumerate(self.devices) if d is device)
-            moved = 0
-            for k in (1, 3):  # drain and source; the gate and body stay
-                if devices[index][k].lower() == old.lower():
-                    devices[index][k] = new
-                    moved += 1
-            if not moved:
-                raise SystemExit(f"{device[0]} has no terminal on {old}")
+        for group, old, new in breaks:
+            units = group if isinstance(group[0], list) else [group]
+            for device in units:
+                index = next(i for i, d in enumerate(self.devices) if d is device)
+                moved = 0
+                for k in (1, 3):  # drain and source; the gate and body stay
+                    if devices[index][k].lower() == old.lower():
+                        devices[index][k] = new
+                        moved += 1
+                if not moved:
+                    raise SystemExit(f"{device[0]} has no terminal on {old}")
             extra.append(new)
         lines = [" ".join([".subckt", name] + self.ports + extra)]
         lines += [" ".join(d) for d in devices]

@@ -161,24 +161,25 @@ def capacitance_g(f, v_a, v_g, v_p, g_m, g_of, c, f_lo, f_hi):
 # ---------------------------------------------------------------- the comparator
 
 
-def d_current(v_d, x, theta, i_p, v_d0, v_cl, vdd, ut):
-    """The net current into D of lecto_channel.va, with MPM's copy held at (1 + x) i_p."""
-    return (i_p * (1 + x) * (1 - np.exp((v_d - vdd) / ut))
-            - (1 + theta) * i_p * (1 - np.exp(-v_d / ut))
-            + theta * i_p * np.exp((v_d0 - v_d) / v_cl))
+def d_current(v_d, x, theta, i_m, v_d0, v_cl, vdd, ut):
+    """The net current into D of lecto_channel.va, with MPM's copy held at (1 + x) i_m (i_m = m_c i_p,
+    the copy at rest)."""
+    return (i_m * (1 + x) * (1 - np.exp((v_d - vdd) / ut))
+            - (1 + theta) * i_m * (1 - np.exp(-v_d / ut))
+            + theta * i_m * np.exp((v_d0 - v_d) / v_cl))
 
 
-def trip_time(x, theta, q_th, v_cl, t_inv, i_p, v_d0, v_sw, vdd, temp_c):
-    """Time for the model's EV to rise after the copy steps to (1 + x) i_p and holds there: D rises
+def trip_time(x, theta, q_th, v_cl, t_inv, i_m, v_d0, v_sw, vdd, temp_c):
+    """Time for the model's EV to rise after the copy steps to (1 + x) i_m and holds there: D rises
     from rest (v_d0) to the trip (v_d0 + v_sw), the integral of c_d dV / I_D(V) with c_d = q_th / v_sw,
     and EV follows t_inv later (the inverters' delay). inf when D never reaches the trip.
     """
     ut = thermal_voltage(temp_c)
     c_d = q_th / v_sw
     grid = np.linspace(v_d0, v_d0 + v_sw, 401)
-    if (d_current(grid, x, theta, i_p, v_d0, v_cl, vdd, ut) <= 0).any():
+    if (d_current(grid, x, theta, i_m, v_d0, v_cl, vdd, ut) <= 0).any():
         return math.inf
-    value, _ = quad(lambda v: c_d / d_current(v, x, theta, i_p, v_d0, v_cl, vdd, ut), v_d0, v_d0 + v_sw,
+    value, _ = quad(lambda v: c_d / d_current(v, x, theta, i_m, v_d0, v_cl, vdd, ut), v_d0, v_d0 + v_sw,
                     limit=200)
     return float(value) + t_inv
 
@@ -186,8 +187,8 @@ def trip_time(x, theta, q_th, v_cl, t_inv, i_p, v_d0, v_sw, vdd, temp_c):
 T_INV_MAX = 200e-6  # s, the largest inverter delay the fit may give
 
 
-def fit_comparator(xs, times, theta, i_p, v_d0, v_sw, vdd, temp_c):
-    """q_th, v_cl and t_inv of the model's comparator from trip times at held copies (1 + x) i_p.
+def fit_comparator(xs, times, theta, i_m, v_d0, v_sw, vdd, temp_c):
+    """q_th, v_cl and t_inv of the model's comparator from trip times at held copies (1 + x) i_m.
 
     theta is the threshold measured at rest (the clamp's current over MPM's); the charge need q_th,
     the clamp's fade v_cl and the inverters' delay t_inv are fitted by least squares on ln(trip
@@ -202,12 +203,12 @@ def fit_comparator(xs, times, theta, i_p, v_d0, v_sw, vdd, temp_c):
         raise ValueError(f"fit_comparator: a copy at or under theta = {theta:.4g} cannot trip")
     # Start q_th from the largest copy, where the clamp's share is least.
     k = int(np.argmax(xs))
-    q0 = times[k] * i_p * (xs[k] - theta)
+    q0 = times[k] * i_m * (xs[k] - theta)
     ut = thermal_voltage(temp_c)
 
     def residual(p):
         q_th, v_cl, t_inv = math.exp(p[0]), math.exp(p[1]), p[2]
-        return [math.log(trip_time(x, theta, q_th, v_cl, t_inv, i_p, v_d0, v_sw, vdd, temp_c) / t)
+        return [math.log(trip_time(x, theta, q_th, v_cl, t_inv, i_m, v_d0, v_sw, vdd, temp_c) / t)
                 for x, t in zip(xs, times)]
 
     start = [math.log(q0), math.log(2 * ut), 0.1 * float(np.min(times))]
@@ -217,6 +218,50 @@ def fit_comparator(xs, times, theta, i_p, v_d0, v_sw, vdd, temp_c):
     q_th, v_cl, t_inv = float(math.exp(result.x[0])), float(math.exp(result.x[1])), float(result.x[2])
     worst = float(np.max(np.abs(np.expm1(result.fun))))
     return q_th, v_cl, t_inv, worst
+
+
+# ---------------------------------------------------------------- the recovery leg
+
+
+def leg_current(i_cl, k_x, i_kn, w_kn):
+    """The leg's pull on P in lecto_channel.va: k_x pos(I_CL - i_kn), pos(u) = (u + sqrt(u^2 + w_kn^2)) / 2."""
+    u = np.asarray(i_cl) - i_kn
+    return k_x * 0.5 * (u + np.sqrt(u * u + w_kn * w_kn))
+
+
+LEG_FLOOR = 10e-12  # A, added to the leg's current in the fit's relative residual (small currents count less)
+
+
+def fit_leg(i_cl, i_x):
+    """k_x, i_kn and w_kn of the recovery leg from the clamp's currents I_CL and the leg's pull I_X on P
+    (the leg opened, P forced over a span through its rest).
+
+    Least squares on (model - I_X) / (I_X + LEG_FLOOR): each point weighs by its relative error above
+    10 pA, so the knee and the rest just above it count as much as the dark end. Returns (k_x, i_kn,
+    w_kn, worst error in A over the points).
+    """
+    i_cl, i_x = _finite("fit_leg", i_cl, i_x)
+    if len(i_cl) != len(i_x):
+        raise ValueError(f"fit_leg: {len(i_cl)} clamp currents and {len(i_x)} leg currents")
+    on, off = i_x > 10 * LEG_FLOOR, i_x < LEG_FLOOR
+    if on.sum() < 3 or off.sum() < 1:
+        raise ValueError(f"fit_leg: {on.sum()} points with the leg on (over 100 pA) and {off.sum()} with it "
+                         "off (under 10 pA): the span must cross the knee")
+    # Start from a straight line through the points with the leg on.
+    slope, intercept = np.polyfit(i_cl[on], i_x[on], 1)
+    if not slope > 0:
+        raise ValueError(f"fit_leg: the leg's current falls as the clamp's rises (slope {slope:.4g})")
+    scale = float(np.max(i_cl))
+
+    def residual(p):
+        model = leg_current(i_cl, p[0], p[1] * scale, p[2] * scale)
+        return (model - i_x) / (i_x + LEG_FLOOR)
+
+    start = [slope, -intercept / slope / scale, 0.01]
+    result = least_squares(residual, start, bounds=([0.0, 0.0, 1e-6], [1e3, 1.0, 0.5]), xtol=1e-12, ftol=1e-12)
+    k_x, i_kn, w_kn = float(result.x[0]), float(result.x[1] * scale), float(result.x[2] * scale)
+    worst = float(np.max(np.abs(leg_current(i_cl, k_x, i_kn, w_kn) - i_x)))
+    return k_x, i_kn, w_kn, worst
 
 
 # ---------------------------------------------------------------- step responses and events

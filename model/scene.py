@@ -8,7 +8,9 @@ plays the first second of the same scene through the transistors (the column: tw
 where the run folder's netlist is, with the pull-up and the Schmitt trigger; events are each
 channel's second inverter rising above VDD/2, the output that drives its pull-down), prints their
 events and run time, the two event lists matched channel by channel within 2 ms, and the speed
-ratio: the transistors' run time for a second of scene over the model's.
+ratio: the transistors' run time for a second of scene over the model's. Each event is put down to
+its channel's last step before it (a brightening, a darkening, or none); the scene's darkenings
+(steps down) must raise none, and the printout says for each run whether one did.
 
 Both transients take at most 50 us a step (the step bench's limit) with the same tolerances.
 Usage: python3 model/scene.py RUN_FOLDER [--scene CSV] [--seconds 1.0]
@@ -36,6 +38,8 @@ SCENE = ROOT / "tests" / "cases" / "scene_10s.csv"
 CHANNELS = 8
 T_MAX_STEP = 50e-6  # s
 MATCH = 2e-3  # s, two events on one channel this close are the same event
+STEP_EDGE = 1.01e-6  # s, two knots this close are a step's edge (the scene's steps take 1 us)
+STEP_RATIO = 1.05  # a step's least ratio of levels, up or down
 
 
 def read_scene(path):
@@ -92,6 +96,45 @@ def events_of(w, names, level):
     for k, name in enumerate(names):
         found += [(k, t) for t in fit.rising_edges(w["time"], w[name], level)]
     return sorted(found, key=lambda e: e[1])
+
+
+def steps_of(times, currents):
+    """[(time, ratio)] of a curve's steps: knots at most STEP_EDGE apart whose levels differ by more than
+    STEP_RATIO (ratio above 1: a brightening, below 1: a darkening)."""
+    found = []
+    for t0, t1, i0, i1 in zip(times, times[1:], currents, currents[1:]):
+        ratio = i1 / i0
+        if t1 - t0 <= STEP_EDGE and (ratio > STEP_RATIO or ratio < 1 / STEP_RATIO):
+            found.append((t0, ratio))
+    return found
+
+
+def causes(events, curves):
+    """Each event (channel, time) with its cause: the channel's last step before it, as
+    (channel, time, kind, step time), kind 'brightening', 'darkening' or 'none' (no step before it)."""
+    out = []
+    for k, t in events:
+        before = [(ts, r) for ts, r in steps_of(*curves[k]) if ts <= t]
+        if not before:
+            out.append((k, t, "none", None))
+        else:
+            ts, r = before[-1]
+            out.append((k, t, "brightening" if r > 1 else "darkening", ts))
+    return out
+
+
+def print_causes(who, events, curves, until):
+    """The events' causes, and whether a darkening raised one."""
+    found = causes(events, curves)
+    falls = sum(1 for k in curves for ts, r in steps_of(*curves[k]) if r < 1 and ts <= until)
+    counts = {kind: sum(1 for e in found if e[2] == kind) for kind in ("brightening", "darkening", "none")}
+    print(f"{who}: events after a brightening {counts['brightening']}, after a darkening {counts['darkening']} "
+          f"(of {falls} darkenings in {until:g} s), with no step before them {counts['none']}; "
+          f"flags a darkening: {'yes' if counts['darkening'] else 'no'}")
+    for k, t, kind, ts in found:
+        if kind != "brightening":
+            step = f"the darkening at {ts:.6f} s" if ts is not None else "no step"
+            print(f"  {who} event not after a brightening: channel {k} at {t:.6f} s ({step})")
 
 
 def play_model(run, params, curves, seconds):
@@ -180,12 +223,14 @@ def main():
     print(f"model: {len(model_events)} events in {length:g} s, ngspice {t_model:.1f} s")
     for k, t in model_events:
         print(f"  model event: channel {k} at {t:.6f} s")
+    print_causes("model", model_events, curves, length)
     if not 0 < args.seconds <= length:
         raise SystemExit(f"--seconds {args.seconds} is outside the scene's 0 to {length:g} s")
     trans_events, t_trans = play_transistors(run, curves, args.seconds)
     print(f"transistors: {len(trans_events)} events in the first {args.seconds:g} s, ngspice {t_trans:.1f} s")
     for k, t in trans_events:
         print(f"  transistor event: channel {k} at {t:.6f} s")
+    print_causes("transistors", trans_events, curves, args.seconds)
     early = [e for e in model_events if e[1] <= args.seconds]
     pairs, missed, extra = fit.match_events(trans_events, early, MATCH)
     print(f"first {args.seconds:g} s: {len(pairs)} events alike (within {MATCH * 1e3:g} ms), "

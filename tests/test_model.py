@@ -25,7 +25,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
 import fit  # noqa: E402
 import scene  # noqa: E402
-from core_netlist import NETS, Core  # noqa: E402
+from core_netlist import NETS, Core, cell_units  # noqa: E402
 from meas.figures import rise_time, thermal_voltage  # noqa: E402
 
 TEMP = 27.0
@@ -125,7 +125,7 @@ def test_p_node_refuses_a_plateau_above_one():
 
 
 def test_trip_time_is_charge_over_excess_without_the_clamp():
-    # with a clamp that fades within microvolts, D integrates I_p (x - theta) from rest to the trip
+    # with a clamp that fades within microvolts, D integrates I_m (x - theta) from rest to the trip
     t = fit.trip_time(0.6, 0.25, 4e-15, 1e-6, 20e-6, 80e-12, 0.24, 0.2, 1.8, TEMP)
     assert t == pytest.approx(20e-6 + 4e-15 / (80e-12 * 0.35), rel=1e-3)
 
@@ -148,6 +148,32 @@ def test_fit_comparator_gives_back_the_charge_the_clamp_and_the_delay():
 def test_fit_comparator_refuses_a_copy_under_threshold():
     with pytest.raises(ValueError):
         fit.fit_comparator([0.2, 0.5, 0.8], [1e-3, 1e-4, 5e-5], 0.236, 82e-12, 0.235, 0.233, 1.8, TEMP)
+
+
+# ---------------------------------------------------------------- the recovery leg
+
+
+def test_leg_current_is_a_rounded_rectifier():
+    # far above the knee: k_x times the excess; far below it: almost nothing; at the knee: k_x w_kn / 2
+    assert fit.leg_current(200e-12, 12.0, 33e-12, 1e-12) == pytest.approx(12.0 * 167e-12, rel=1e-4)
+    assert fit.leg_current(5e-12, 12.0, 33e-12, 1e-12) < 12.0 * 1e-14
+    assert fit.leg_current(33e-12, 12.0, 33e-12, 1e-12) == pytest.approx(6e-12)
+
+
+def test_fit_leg_gives_back_the_gain_the_knee_and_its_rounding():
+    i_cl = np.concatenate((np.linspace(2e-12, 30e-12, 8), np.linspace(34e-12, 200e-12, 60)))
+    i_x = fit.leg_current(i_cl, 11.9, 33.3e-12, 1.2e-12)
+    k_x, i_kn, w_kn, worst = fit.fit_leg(i_cl, i_x)
+    assert k_x == pytest.approx(11.9, rel=1e-4)
+    assert i_kn == pytest.approx(33.3e-12, rel=1e-4)
+    assert w_kn == pytest.approx(1.2e-12, rel=1e-2)
+    assert worst < 1e-14
+
+
+def test_fit_leg_refuses_a_span_that_does_not_cross_the_knee():
+    i_cl = np.linspace(40e-12, 200e-12, 20)
+    with pytest.raises(ValueError):
+        fit.fit_leg(i_cl, fit.leg_current(i_cl, 11.9, 33.3e-12, 1.2e-12))
 
 
 # ---------------------------------------------------------------- T_R, errors, events
@@ -220,20 +246,37 @@ def schematic_core():
 
 def test_channel0_devices_are_found_in_the_schematic(schematic_core):
     found = schematic_core.channel0()
-    assert set(found) == {"mp2", "mp1", "mpb", "mppc", "mnpc", "mcl", "mpc", "mim"}
+    assert set(found) == {"mp2", "mp1", "mpb", "mppc", "mnp", "mnx", "mcl", "mpc", "mim"}
     assert found["mp2"][5].lower() == "sky130_fd_pr__pfet_01v8"
     assert found["mp1"][5].lower() == "sky130_fd_pr__pfet_01v8_lvt"
+    # the comparator's groups of units: P's floor, the leg's pull-down on P, the copy's two cascodes
+    # (as many as the cell holds: read from cells/lecto_comp.spice, at least one each)
+    counts = [len(found[k]) for k in ("mnp", "mnx", "mpc")]
+    assert counts == [cell_units("MNP"), cell_units("MNX"), cell_units("MPC")] and min(counts) >= 1
+    assert {d[2].lower() for d in found["mnx"]} == {NETS["h"].lower()}
+    assert found["mcl"][2].lower() == NETS["vbc"].lower()
 
 
 def test_probe_brings_out_nets_and_moves_a_terminal(schematic_core):
     ch = schematic_core.channel0()
-    lines = schematic_core.probe("core_probe", expose=[NETS["p"]], breaks=[(ch["mnpc"], NETS["p"], "brk")])
+    lines = schematic_core.probe("core_probe", expose=[NETS["p"]], breaks=[(ch["mppc"], NETS["p"], "brk")])
     head = lines[0].split()
     assert head[:2] == [".subckt", "core_probe"] and head[-2:] == [NETS["p"], "brk"]
-    moved = [line for line in lines if line.split()[0] == ch["mnpc"][0]]
-    assert len(moved) == 1 and moved[0].split()[1] == "brk" and moved[0].split()[2].lower() == "vbc"
+    moved = [line for line in lines if line.split()[0] == ch["mppc"][0]]
+    assert len(moved) == 1 and "brk" in moved[0].split()[1:4:2] and moved[0].split()[2] == ch["mppc"][2]
     # the original device list is not changed
-    assert ch["mnpc"][1].lower() == NETS["p"].lower()
+    assert NETS["p"].lower() in {ch["mppc"][1].lower(), ch["mppc"][3].lower()}
+
+
+def test_probe_moves_a_group_of_units_onto_one_port(schematic_core):
+    ch = schematic_core.channel0()
+    lines = schematic_core.probe("core_probe", breaks=[(ch["mnp"], NETS["p"], "brk_mnp")])
+    head = lines[0].split()
+    assert head.count("brk_mnp") == 1 and head[-1] == "brk_mnp"
+    names = {d[0] for d in ch["mnp"]}
+    moved = [line.split() for line in lines if line.split()[0] in names]
+    assert len(ch["mnp"]) > 1
+    assert len(moved) == len(ch["mnp"]) and all(words[1] == "brk_mnp" for words in moved)
 
 
 def test_device_line_keeps_model_and_sizes(schematic_core):
@@ -303,10 +346,11 @@ def test_scene_reader_refuses_a_bad_file(tmp_path):
 
 PARAMS = {  # plausible values near a tt fit, rounded: test inputs, not a result
     "i0": 1.3e-17, "n2": 1.28, "i_s": 26e-9, "r_o2": 6.2e10, "i_ro2": 100e-12, "c_a": 35e-15, "g_m": 1.8e-6,
-    "a_f": 0.98, "i_cmax": 100e-9, "v_sg1": 0.354, "v_sdb": 0.523, "c_g": 55e-15, "c": 3.2e-12, "c_p": 350e-15,
-    "i_p": 82e-12, "n_p": 1.32, "v_sgp": 0.611, "theta": 0.236, "q_th": 2.6e-15, "v_d0": 0.235, "v_sw": 0.227,
-    "v_cl": 0.023, "t_inv": 18e-6,
+    "a_f": 0.98, "i_cmax": 100e-9, "v_sg1": 0.354, "v_sdb": 0.523, "c_g": 55e-15, "c": 6.2e-12, "c_p": 350e-15,
+    "i_p": 83e-12, "n_p": 1.32, "v_sgp": 0.611, "i_fl": 45.6e-12, "k_x": 12.0, "i_kn": 33.3e-12, "w_kn": 1.2e-12,
+    "m_c": 2.01, "theta": 0.218, "q_th": 5e-15, "v_d0": 0.215, "v_sw": 0.3, "v_cl": 0.025, "t_inv": 30e-6,
 }
+T_FALL = 20e-3  # s, the darkening of the model test's third channel
 FORBIDDEN = ("cross", "timer", "transition", "idtmod", "absdelay", "last_crossing", "above", "idt")
 
 
@@ -355,16 +399,21 @@ def model_run(tmp_path_factory):
                    capture_output=True)
     steps = bench.pwl(100e-12, [(900e-12, 20e-3)])
     weak = bench.pwl(100e-12, [(10e-12, 20e-3)])
+    # a darkening from 10 nA to 100 pA at 20 ms, then a 50 pA step 1 ms later (design review R16)
+    dark = f"PWL(0 10n {T_FALL:g} 10n {T_FALL + 1e-6:g} 100p {T_FALL + 1e-3:g} 100p {T_FALL + 1e-3 + 1e-6:g} 150p)"
     deck = f"""model test
 {bench.model_card(PARAMS)}
 .temp {TEMP:g}
 VDD vdd 0 1.8
 N0 a0 ev0 vdd 0 lecto_ch
 N1 a1 ev1 vdd 0 lecto_ch
+N2 a2 ev2 vdd 0 lecto_ch
 C0 a0 0 50f
 C1 a1 0 50f
+C2 a2 0 50f
 I0 a0 0 {steps}
 I1 a1 0 {weak}
+I2 a2 0 {dark}
 {bench.OPTIONS}
 .control
 pre_osdi {osdi}
@@ -375,7 +424,7 @@ echo "va $&va" > op.txt
 tran 10u 45m 0 10u
 set wr_singlescale
 set wr_vecnames
-wrdata tran.dat v(a0) v(ev0) v(ev1)
+wrdata tran.dat v(a0) v(ev0) v(ev1) v(ev2)
 .endc
 .end
 """
@@ -404,3 +453,26 @@ def test_model_flags_a_tenfold_step_and_not_a_tenth(model_run):
     late = (t > 38e-3) & (t < 40e-3)
     expected, _ = dc_solution(PARAMS, 1e-9)
     assert float(np.mean(w["v(a0)"][late])) == pytest.approx(expected, abs=5e-4)
+
+
+def test_model_recovers_from_a_darkening_without_a_flag(model_run):
+    # the recovery leg pulls P back after a fall from 10 nA to 100 pA: no flag from the fall, and a
+    # 50 pA step 1 ms later is flagged within the step bench's 20 ms (design review R16 and R17)
+    from meas.wave import read_wrdata
+
+    w = read_wrdata(model_run / "tran.dat")
+    t, ev = w["time"], w["v(ev2)"]
+    assert float(np.max(ev[(t > 5e-3) & (t < T_FALL + 1e-3)])) < 0.9
+    flagged, when = fit.event_in_window(t, ev, T_FALL + 1e-3, T_FALL + 21e-3, 1.8, low_before=0.9e-3)
+    assert flagged and when < 20e-3
+
+
+def test_scene_events_are_put_down_to_the_last_step_before_them():
+    # channel 0: a rise at 0.1 s, a fall at 0.3 s, a slow ramp after it; channel 1: static
+    curves = {0: ([0.0, 0.1, 0.1 + 1e-6, 0.3, 0.3 + 1e-6, 0.5, 0.9], [1e-10, 1e-10, 2e-10, 2e-10, 1.2e-10, 1.2e-10, 2.4e-10]),
+              1: ([0.0, 1.0], [1e-10, 1e-10])}
+    assert scene.steps_of(*curves[0]) == [(0.1, pytest.approx(2.0)), (0.3, pytest.approx(0.6))]
+    found = scene.causes([(0, 0.1002), (0, 0.3005), (0, 0.8), (1, 0.5)], curves)
+    assert [(k, kind) for k, _, kind, _ in found] == [(0, "brightening"), (0, "darkening"), (0, "darkening"),
+                                                       (1, "none")]
+    assert found[1][3] == pytest.approx(0.3)
