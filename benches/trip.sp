@@ -4,8 +4,8 @@ LECTO trip bench: each channel's rest margin of the output stage
 * current-starved inverter's output O1 falls when D passes its trip. The bench measures both on each
 * channel's own nets:
 *   rest_v    D's mean from 20 to 25 ms (after 20 ms of settling); O1 must stay above VDD/2 there;
-*   trip_v    from 25 ms a bench current source pushes into D a ramp of 0 to 300 pA over 60 ms
-*             (5 pA a ms, every channel at once; no light change): D leaves its rest level once the
+*   trip_v    from 25 ms a bench current source pushes into D a ramp of 0 to 1 nA over 60 ms
+*             (17 pA a ms, every channel at once; no light change): D leaves its rest level once the
 *             ramp outgrows what the comparator can take off D at rest, and rises slowly; trip_v is
 *             D at the first instant O1 falls through VDD/2 (interpolated);
 *   margin_v  trip_v - rest_v (row trip_margin). A channel whose O1 never falls, or is not high
@@ -17,7 +17,11 @@ LECTO trip bench: each channel's rest margin of the output stage
 * seeds each).
 * The current source is ideal (no capacitance at D); it adds only its current. What D needs to pass
 * the trip depends on the comparator: about 20 pA on the cells of commit 4566e4d (tt), 85 to 132 pA on
-* those of 7ac177a (five corners, ten seeds each); the log gives it per channel.
+* those of 7ac177a (five corners, ten seeds each), 280 to 300 pA at ff_hot on those of 62314ba, whose
+* recovery leg takes the injected current off D by raising P until MNX is off and MPP carries only
+* P's floor (the ramp of 300 pA then left 7 of 8 channels short of the trip in some seeds, so it
+* rises to 1 nA; its lag error at that slope was not measured separately); the log gives it per
+* channel.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include inc/column_dut.sp
@@ -32,7 +36,7 @@ IPH5 a5 0 100p
 IPH6 a6 0 100p
 IPH7 a7 0 100p
 * the ramp into D: from t_ramp, 0 to i_ramp over t_slope; the run ends when it does
-.param t_ramp=25m t_slope=60m i_ramp=300p
+.param t_ramp=25m t_slope=60m i_ramp=1n
 ITR0 0 xk0.xch0.xc.d PWL(0 0 {t_ramp} 0 {t_ramp+t_slope} {i_ramp})
 ITR1 0 xk0.xch1.xc.d PWL(0 0 {t_ramp} 0 {t_ramp+t_slope} {i_ramp})
 ITR2 0 xk0.xch2.xc.d PWL(0 0 {t_ramp} 0 {t_ramp+t_slope} {i_ramp})

@@ -6,10 +6,11 @@ are deliberate test bugs in the drawn core, each in channel 0's comparator:
     tests/faults/mnt_unit_removed.patch   the last MNT unit (of 10) with its drain on VSS, so it sinks
                                           nothing from N. In the comparator of design review R16 the
                                           recovery leg sets the clamp's current, so this no longer
-                                          zeroes theta: it raises it from 0.218 to 0.241 at tt (0.23
-                                          to 0.25 over the five corners; scratch operating points of
-                                          the schematic). Kept as R6 planted it; the rows may well
-                                          pass with it (then a listed miss, signoff/pending).
+                                          zeroes theta: the leg takes up the unit and theta stays at
+                                          0.23 to 0.25 over the five corners (0.234 and 0.235 at tt,
+                                          without and with the fault; scratch operating points of
+                                          the schematic). Kept as R6 planted it; the rows pass with
+                                          it (a listed miss, signoff/pending).
     tests/faults/mnt_sink_cut.patch       the cascode MNC's gate on VSS instead of VBC: MNT's sink is
                                           cut off from D, the copy pulls D to VDD and the channel's
                                           inverters hold LINE low (FLAG stuck high), the failure R6
@@ -40,8 +41,9 @@ FAULTS = {
     "mnt_unit_removed": {
         "header": """Deliberate test bug (design review R6): in the drawn core, channel 0's comparator has its last MNT
 unit (of 10) with its drain on VSS instead of N, so that unit sinks nothing. The recovery leg sets
-the clamp's current, so the channel's threshold rises (0.218 to 0.241 at tt, schematic operating
-point) instead of falling to zero: the quiet and step rows are asked to fail, and may not.
+the clamp's current, so the channel's threshold stays where it was (0.234 and 0.235 at tt, without
+and with the fault; schematic operating points) instead of falling to zero: the quiet and step rows
+are asked to fail, and do not.
 """,
         "pattern": r"^(XMNT{last}) N ",
         "replace": r"\1 VSS ",

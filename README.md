@@ -23,11 +23,11 @@ removed. Design review R16 to R21 is open ([Design review table](doc/review.md))
   Iph_k (bench photodiode, 50 fF)
     |  A_k
     +-- lecto_cmdiff ----------------------+      +-- lecto_comp ------------------------------------------+
-    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P; MNP 4 units        |
-    |   MP1  lvt follower A -> G, own well |------|     under their cascode MNPC sink I_p                  |  D
-    |   MPB  tail, I_bias into G           |      |  MPM/MPC its twin copy -> D <- MNC <- MNT 5 units      |--> starved inverter
-    |   C    6 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
-    |                                      |      |  MCL rest clamp of D, gate on VBC                      |
+    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P (about 0.4 nA)     |
+    |   MP1  lvt follower A -> G, own well |------|  P's sink: floor MNP 3 units + recovery leg MNX        |  D
+    |   MPB  tail, I_bias into G           |      |  MPM 2 units/MPC copy -> D <- MNC <- MNT 10 units      |--> starved inverter
+    |   C    6 pF MIM, G -> P              |      |  MCL clamps D through MPF; MPG -> H vs MNR -> MNH/MNX  |    (source on VBP)
+    |                                      |      |  (the leg: theta 0.23 by counts; P back in 0.7 ms)     |    -> inverter -> MND
     |                                      |      +--------------------------------------------------------+
     +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
 

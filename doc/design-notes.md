@@ -126,16 +126,27 @@ title:
 - MP2 is W=8 L=0.5 (W/L 16): V_A at sf_cold rose from 0.116 V to 0.255 V (design review R4);
   W=8 L=4 had cost phase margin ('Phase margin 45 degrees at 10 nA with no wire load').
 - The comparator's threshold is theta = 1/4 (MNP 4, MNT 5 units of W=1 L=20), not 1/8 ('Untrimmed,
-  one channel in 80 flagged at rest'), and since design review R11 it is set by unit counts alone:
-  MNP sits under its own cascode MNPC as MNT does under MNC, and the MPP/MPM pair is self-cascoded
-  (MPP over MPPC, MPM over MPC, all gates on P), so both sides of each pair see the same drain
-  voltage ('The real threshold moved from 0.10 to 0.20 over the corners'). The pair is W=20 L=3,
-  not W=6 L=10: the same area, a lower slope factor and so more copy gain ('With θ at its
-  unit-count value the injector's code 1 missed', 'The injector's code 1 missed at every seed').
-- D has a rest clamp MCL (an nMOS follower from VDD on VBC) that holds it near 0.25 V ('With theta
-  = 1/4, code 1 missed in channels with a high rest offset'). The starved inverter's source MPS is a
-  copy of MPP on P (W=16 L=0.5), since the comparator has no pMOS bias port ('The starved inverter
-  had no bias in the comparator's ports').
+  one channel in 80 flagged at rest'), and since design review R11 it is set by unit counts alone
+  ('The real threshold moved from 0.10 to 0.20 over the corners'). The pair is W=20 L=3, not W=6
+  L=10: the same area, a lower slope factor and so more copy gain ('With θ at its unit-count value
+  the injector's code 1 missed', 'The injector's code 1 missed at every seed').
+- Since design review R16 to R19 (issue "LECTO in a real scene"), P's sink is a floor of 3 units
+  and a recovery leg closed around D's clamp: MCL draws its current through the diode MPF, MPG
+  copies it into H against the knee sink MNR, and MNX, a copy of H's diode MNH, pulls P. At rest the
+  leg holds the clamp's current, so theta (0.23 to 0.25 over the corners) is set by the counts of
+  MNT and MNR and the MPF/MPG ratio, not by the MPP/MPM pair; after a darkening MNX pulls about
+  1.6 nA and P is back in about 0.7 ms; a brightening turns the clamp off and the leg lets go
+  ('A brighter step after a darkening was lost (R16)', 'A leg that switched on above rest lost the
+  step after a darkening', 'A leg that carried all of P's sink shrank the packet'). The copy is
+  two MPP-size units against 10 MNT units (design review R19: twice the packet at the same C). The
+  comparator's units carry 100 pA (VBN fed 1 nA), so the leg's inner nodes are fast against its
+  loop with the drawn wiring on them ('The leg's loop rang on the drawn core and flagged a
+  darkening at ff_hot'). C stays 6 pF ('C at 3 pF: the leg's loop rang or recovered too late').
+- D has a rest clamp MCL (an nMOS follower on VBC) that holds it near 0.15 to 0.19 V ('With theta
+  = 1/4, code 1 missed in channels with a high rest offset'). The starved inverter's source MPS sits
+  on VBP, the tails' gate line (W=0.5 L=8, a few nA), so it does not follow P ('A darkening raised
+  the flag at ff_hot (R17)'); MNI is W=0.42 L=2, a trip of 0.44 to 0.57 V ('D rested 0.06 to
+  0.10 V under the trip at ff_hot (R18)').
 - The injector steers its units' drain currents between A and VDD; the units stay on with their
   gates on VBI and their sources at VSS ('The source-switched injector kicked node A by 54 to
   151 mV'). Its units are W=0.5 L=20 ('The kit's ss section has no solution for a 0.42/20 nfet at

@@ -258,3 +258,70 @@ against 45,870 um2, phase margin 59.0 against 61.1 deg, a flag pulse of 2.5 ms a
 60. **The quiet bench's noise fell to 0.876 of its rms in one run**
 Failed: noise_on_quiet 0.876 (sf_cold, CI run of 60b82c5). Cause: steps as long as the knot
 spacing. Fix: half of it: 0.987 (scratch).
+
+## Issue: a real scene (design review R16 to R19)
+
+61. **A brighter step after a darkening was lost (R16)**
+Failed: no flag for a +50 pA step 1 ms after a fall from 10 nA to 100 pA at tt and ss_cold, and
+after a fall from 1 nA (dark bench on the cells of 4566e4d, schematic: flag_ms 1000 at every
+corner, P 66 to 162 mV above rest 1 ms after the fall). Cause: a darkening lifts P by alpha n U_T
+ln(ratio) and turns MPP off; only MNP's 80 pA into 6.3 pF brought P back, 13 mV/ms. Fix: a recovery
+leg on P, closed around D's clamp (notes 64 to 67 for its form).
+
+62. **A darkening raised the flag at ff_hot (R17)**
+Failed: every fall from 10 nA to 100 pA tripped its channel about 0.1 ms later (dark bench on the
+cells of 4566e4d, ff_hot: 3 false flags). Cause: MPS, the starved inverter's source, had its gate
+on P; P rose, MPS turned off and MNI's leakage at D's rest pulled O1 low. Fix: MPS on VBP (W=0.5
+L=8, a few nA whatever P does).
+
+63. **D rested 0.06 to 0.10 V under the trip at ff_hot (R18)**
+Failed: trip minus D's rest 0.057 to 0.104 V at ff_hot over 10 seeds (trip bench, cells of
+4566e4d, schematic). Cause: MPS had been resized and the trip (0.39 V at ff_hot) not re-measured.
+Fix: MPS on VBP, MNI L=2: trip 0.44 to 0.57 V over the corners (DC sweep), D rests 0.15 to 0.19 V.
+
+64. **A leg that switched on above rest lost the step after a darkening**
+Failed: with a knee 4.7 mV above rest, P was still 4.9 mV high 1 ms after a fall from 1 nA and the
+step's D peaked at 0.33 V, no flag (scratch, schematic, tt). Cause: under the knee only MNP moved
+P (tau 1.4 ms), and the step's 13 mV at P went into that residue. Fix: the leg carries part of P's
+rest current, so it holds P's rest itself and has no dead zone.
+
+65. **A leg that carried all of P's sink shrank the packet**
+Failed: D peaked at 0.59 against 1.04 V for a 50 pA step at tt (scratch). Cause: a brightening
+turns the leg off, so P lost its whole sink and came back faster. Fix: a floor of MNP units on P
+beside the leg (now 3 units of P's 4).
+
+66. **The leg's loop rang on the drawn core and flagged a darkening at ff_hot**
+Failed: with 20 pA comparator units, P undershot its rest by 8 to 11 mV after a fall from 10 nA
+and three quiet windows flagged at ff_hot (dark bench, extracted core of commit 7ac177a). Cause:
+the leg's nodes F and H carry 25 to 35 fF of drawn wiring (extraction), and at 12 to 36 pA they
+were poles near the loop's crossover, which the 1.5 nA the leg must pull in the dark sets near
+150 us (a loop gain near 18; lower gains recovered too late at ss_cold). Fix: units at 100 pA (VBN
+fed 1 nA) and a loop gain of 4: F, H and D are poles near 10 us; P undershoots 0.15 mV (dark bench,
+extracted, ff_hot, commit 4cee431).
+
+67. **With a two-unit floor at 100 pA units the drawn core's D barely reached the trip**
+Failed: D peaked at 0.53 to 0.55 V against a 0.54 V trip at tt, one channel missed, the pulse under
+1 us (step bench, extracted, commit 4cee431). Cause: P's faster rest (0.4 nA) and the leg's 180 pA
+leaving with a brightening shortened the packet; MNI at L=4 set a high trip. Fix: a floor of 3
+units (the leg 65 pA at rest) and MNI L=2: D peaks 0.81 to 0.84 V at tt and 0.64 to 0.66 V at
+ss_cold, flags in 0.10 and 0.15 ms (step bench, extracted, commit 62314ba).
+
+68. **Theta's spread from the leg's mirror**
+Failed: theta's relative sigma 0.16 (theta_var_rel 0.024, 10 seeds, tt, extracted, signoff sim)
+with MPF/MPG at W=1 L=2. Cause: the MPF/MPG ratio sets theta, and 2 um2 pMOS units mismatch by
+about 10%. Fix: W=2 and 3.2, L=4: theta_var_rel 0.005 to 0.010 over the five corners (theta bench,
+10 seeds, extracted; the same leg at 20 pA units, commits 7ac177a to 4cee431).
+
+69. **C at 3 pF: the leg's loop rang or recovered too late**
+Failed: with C at 3 pF the step 1 ms after a fall from 10 nA was lost at tt, ff and fs with a loop
+gain of 18 (P ringing 2 to 4 mV), or at tt, ss and sf with a gain of 6 (P 4 to 10 mV high at 1 ms);
+4.5 pF passed (scratch, schematic, 20 pA units). Cause: the crossover that the dark current sets,
+about I_dark / ((C + C_P) n U_T), doubles as C halves, against the same inner poles. Fix: C stays
+6 pF; the issue's aim of 3 pF is missed.
+
+70. **One MNT unit removed no longer zeroes theta (design review R6's patch)**
+Failed: with one of channel 0's ten MNT units on VSS its theta stays 0.235 against 0.234 at tt
+(scratch operating points, schematic), so quiet and step cannot fail. Cause: the leg sets the
+clamp's current and takes up the lost unit: the fault that R6 planted is what the leg is for. Fix:
+none to the design; a second patch cuts MNT's sink off D (MNC's gate on VSS), the stuck FLAG R6
+asks the rows to see; the first stays a listed miss (signoff/pending).
