@@ -33,8 +33,10 @@ T_FIRST = 20e-3  # s, first step
 T_PITCH = 25e-3  # s, between channels' steps
 T_HOLD = 20e-3  # s, the step lasts this long; the flag counts only before the return edge
 SETTLED = 1e-3  # s, averaging window for a settled level
-# D must rise above this to count as crossing its trip: over D's rest level (0.21 to 0.26 V over the
-# corners) and under the starved inverter's least trip (0.39 V, ff_hot).
+# D must rise above this to count as crossing its trip: over D's rest level and under the starved
+# inverter's least trip. Measured (trip bench, extracted core of commit 62314ba, ff_hot, 10 seeds):
+# D rests at 0.165 to 0.182 V and the trip is 0.428 to 0.457 V; the DC sweep of MNI against MPS puts
+# the trip at 0.44 (ff_hot) to 0.57 V (ss_cold).
 D_TRIP = 0.35  # V
 N_RANGE = (1.0, 2.0)  # a weak-inversion slope factor of MP2 outside this is a broken bench
 O_R_REFUSED = 0.0
