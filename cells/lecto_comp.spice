@@ -8,25 +8,25 @@
 *   LINE  wired-OR event line (pulled low on an event)
 *   VDD VSS
 *
-* MPP holds P with a standing current I_P (about 0.4 nA). The copy MPM, two MPP-size units, gives D
-* twice MPP's current against MNT (10 units, 1 nA); the rest clamp MCL supplies the difference. A
-* brighter step pulls P down, the copy exceeds MNT's sink and D rises: the charge packet D gets is
+* MPP holds P with a standing current I_P (about 0.29 nA). The copy MPM, two MPP-size units, gives
+* D twice MPP's current against MNT (7 units, 0.7 nA); the rest clamp MCL supplies the difference.
+* A brighter step pulls P down, the copy exceeds MNT's sink and D rises: the charge packet D gets is
 * twice what one unit gave (design review R19), so C stays 6 pF with a wider margin.
 *
-* P's sink is split (design review R16): a floor of three units MNP (340 pA) and a recovery leg that
-* closes a loop around the clamp. MCL draws its current through the diode MPF; MPG1, MPG2 copy it
-* (about x1.9 with their V_SD) into H against the knee sink MNR (three units, 300 pA); the rest flows
-* in the diode MNH, and
-* MNX takes as much from P. At rest the loop holds the clamp near (300 pA + I_MNX) / 1.9 (the loop
-* gain is about 4), so theta = I_MCL / I_MPM is set by unit counts and the MPF/MPG ratio, not by the MPP/MPM
-* pair (half of theta's old spread). After a darkening, P rises, the copy falls, MCL takes up to MNT's
-* 1 nA and MNX pulls about 1.6 nA from P: P is back at rest within about 0.7 ms (it took 25 ms on 80 pA
-* alone). A brightening turns MCL off, so the leg lets go (MNX to zero) and only the floor stays on
-* P: the leg never pulls P below rest.
-* Why 100 pA units (20 pA at first): the leg's loop must cross over near 7 krad/s to give 2 nA in
-* the dark, and its inner nodes F, H and D carry 30 to 40 fF of drawn wiring; at 20 pA units they
-* were poles near that crossover, the loop rang, P undershot by 8 to 11 mV after a darkening and the
-* extracted core flagged it at ff_hot. At 100 pA they sit near 10 us (failure notes).
+* P's sink is split (design review R16): a floor of two units MNP (about 225 pA) and a recovery leg
+* that closes a loop around the clamp. MCL draws its current through the diode MPF; MPG1..3 copy it
+* (about x3.3 with their V_SD) into H against the knee sink MNR (three units, 300 pA); the rest
+* flows in the diode MNH, and MNX takes as much from P (about 60 pA at rest). The loop (gain about 7)
+* holds the clamp's current, so theta = I_MCL / I_MPM (0.21 to 0.23 over the corners) is set by unit
+* counts and the MPF/MPG ratio, not by the MPP/MPM pair (half of theta's old spread). After a
+* darkening, P rises, the copy falls, MCL takes up to MNT's 0.7 nA and MNX pulls about 2 nA from P:
+* P is back at rest within about 0.7 ms (it took 25 ms on 80 pA alone). A brightening turns MCL off,
+* so the leg lets go (MNX to zero) and only the floor stays on P: the leg never pulls P below rest.
+* Why these currents: the leg must pull about 2 nA in the dark, which sets its loop's crossover near
+* 6 krad/s, and its inner nodes F, H and D carry 25 to 35 fF of drawn wiring: with 20 pA units and a
+* loop gain of 18 they were poles near that crossover, the loop rang and the extracted core flagged a
+* darkening at ff_hot; at 100 pA units and a gain of 4 P's rest current (0.4 nA) made its high-pass
+* fast and the code-1 packet short. Seven MNT units and a gain of 7 sit between (failure notes).
 * The output stage does not follow P (design review R17): the starved inverter's source MPS sits on
 * VBP. D rests at VBC - V_GS(MCL), 0.15 to 0.19 V, and the starved inverter trips at 0.44 to 0.57 V
 * (DC sweep of MNI against MPS on the bias's VBP, five corners): about 0.3 V apart (R18).
@@ -48,7 +48,7 @@ XMPC1 D P M VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 p
 XMPC2 D P M VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * MNC, nMOS cascode of MNT (gate on VBC): holds N near VBC - V_GS as D rises in an event.
 XMNC D VBC N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MNT: 10 units (W=1 L=20, 100 pA each at tt, separate instances for separate mismatch draws), the
+* MNT: 7 units (W=1 L=20, 100 pA each at tt, separate instances for separate mismatch draws), the
 * copy's sink. W=1, not 0.42: the kit's ss section has no solution for a 0.42/20 nfet at V_DS under
 * about 0.05 V.
 XMNT1 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,34 +58,30 @@ XMNT4 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.5
 XMNT5 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT6 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT7 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNT8 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNT9 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNT10 N VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNP: P's floor, 3 units (about 340 pA), most of P's standing current (about 400 pA): when the leg
-* lets go in an event, P keeps this sink, and the packet keeps its length. With 2 units (leg 180 pA)
-* D peaked at 0.50 to 0.54 V at ss_cold and sf_cold, no flag, with the drawn wiring on F, H and D
-* (scratch runs); with no floor at all, 0.59 against 1.04 V at tt. No cascode: MNP is not in theta.
+* MNP: P's floor, 2 units (about 225 pA: at V_DS = V_P they carry 12% more than MNT's units), most
+* of P's standing current: when the leg lets go in an event, P keeps this sink, and the packet keeps
+* its length. With 3 floor units against 10 MNT units D peaked 0.2 V lower at every corner (scratch
+* runs, drawn wiring on F, H and D); with no floor at all, 0.59 against 1.04 V at tt. No cascode: MNP
+* is not in theta.
 XMNP1 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNP2 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNP3 P VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MCL, rest clamp of D: an nMOS follower on VBC (W=0.5 L=20: a weak device, so D rests low). It
-* supplies D's share MNT - MPM (about 185 pA at rest, 1 nA in the dark) through the diode MPF.
+* supplies D's share MNT - MPM (about 125 pA at rest, 0.7 nA in the dark) through the diode MPF.
 XMCL F VBC D VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* MPF, diode of the recovery leg, and MPG1, MPG2, its copies into H: W ratio 4/3.2, and MPG's larger
-* V_SD (about 1.5 V against MPF's 0.5 V) adds to it (channel-length modulation at L=4): the clamp
-* rests near 185 pA and theta at 0.21 to 0.24 over the corners (at W ratio 2 it was 0.200 to 0.217, at
-* the edge of the row theta_mean; scratch operating points of the schematic). W=2 and 3.2, L=4: their
-* ratio sets theta (at W=1 L=2 its mismatch gave theta a relative sigma of 0.16, 10 seeds, tt,
-* extracted, signoff sim); F carries the clamp's 185 pA, a pole near 10 us with its wiring.
+* MPF, diode of the recovery leg, and MPG1..3, its copies into H: W ratio 6/3.2, and MPG's larger
+* V_SD (about 1.5 V against MPF's 0.5 V) adds to it (channel-length modulation at L=4). W=2 and 3.2,
+* L=4: their ratio sets theta (at W=1 L=2 its mismatch gave theta a relative sigma of 0.16, 10 seeds,
+* tt, extracted, signoff sim); F carries the clamp's 125 pA, a pole near 15 us with its wiring.
 XMPF F F VDD VDD sky130_fd_pr__pfet_01v8 W=3.2 L=4 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 XMPG1 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPG2 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPG3 H F VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MNR: the knee sink at H, three units (300 pA): with k2 it sets the clamp's rest current, hence theta.
 XMNR1 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR2 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNR3 H VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* MNH, the leg's nMOS diode, and MNX, its copy (k3 = 1), the pull-down on P: about 65 pA at rest,
-* about 1.6 nA in the dark. W=0.5 L=2: H carries MNX's own current, a pole near 15 us.
+* MNH, the leg's nMOS diode, and MNX, its copy (k3 = 1), the pull-down on P: about 60 pA at rest,
+* about 2 nA in the dark. W=0.5 L=2: H carries MNX's own current, a pole near 15 us.
 XMNH H H VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMNX1 P H VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * MNI, input of the current-starved inverter: W=0.42 L=2 against MPS's few nA puts the trip at 0.44

@@ -1184,12 +1184,12 @@ def build_core(nl):
         return stack('vbc_string', [f'XB/XMN6_{i}' for i in range(1, 10)], 'n', False)
 
     def mnpt(k, flip=False, top=False):
-        """The comparator's 16 VBN units under one gate: MNT (10, on N) with the knee sink MNR (3, on H)
-        and P's floor MNP (3) spread among them, so that the counts that set theta share one centroid."""
+        """The comparator's 12 VBN units under one gate: MNT (7, on N) with the knee sink MNR (3, on H)
+        and P's floor MNP (2) spread among them, so that the counts that set theta share one centroid."""
         c = CH[k] + 'XC/'
-        t = [c + f'XMNT{i}' for i in range(1, 11)]
-        order = [t[0], c + 'XMNR1', t[1], t[2], c + 'XMNP1', t[3], c + 'XMNR2', t[4], t[5], c + 'XMNP2', t[6],
-                 c + 'XMNP3', t[7], t[8], c + 'XMNR3', t[9]]
+        t = [c + f'XMNT{i}' for i in range(1, 8)]
+        order = [t[0], c + 'XMNR1', t[1], c + 'XMNP1', t[2], c + 'XMNR2', t[3], t[4], c + 'XMNP2', t[5],
+                 c + 'XMNR3', t[6]]
         return stack(f'mnpt{k}', order, 'n', True, left='VSS', flip=flip, top=top)
 
     def mcl_stack(flip=False):
@@ -1321,7 +1321,7 @@ def build_core(nl):
                 chains([i + 'XMIP_ped', i + 'XMIP_c0'], 'p'), chains([i + 'XMIP_c1', i + 'XMIP_c2'], 'p'),
                 chains([i + 'XMRQ', i + 'XMRH'], 'p'),
                 chains([c + 'XMPS'], 'p'),
-                stack(f'mpfg{k}', [c + 'XMPG1', c + 'XMPF', c + 'XMPG2'], 'p', True)]
+                stack(f'mpfg{k}', [c + 'XMPG1', c + 'XMPG2', c + 'XMPF', c + 'XMPG3'], 'p', True)]
 
     R = []
     # row 0: the injectors' vh replica switches of each channel
