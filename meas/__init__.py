@@ -26,7 +26,7 @@ from .figures import (
     undershoots,
 )
 from .lint import lint_file, lint_netlist
-from .wave import WaveFileError, read_wrdata
+from .wave import WaveFileError, read_raw, read_wrdata
 
 __all__ = [
     "FlagTime", "FlagWidth", "PhaseMargin", "RiseTime", "Undershoots",
@@ -34,5 +34,5 @@ __all__ = [
     "phase_margin", "rest_offset", "rise_time", "slope_factor",
     "thermal_voltage", "undershoots",
     "lint_file", "lint_netlist",
-    "WaveFileError", "read_wrdata",
+    "WaveFileError", "read_raw", "read_wrdata",
 ]

@@ -185,6 +185,49 @@ def channel_flag_time(t, flag, d, o2, channel, t_step, t_return, vdd, d_trip,
     return ChannelFlag(float(t_f - t_step), True, "", pulled_by)
 
 
+def own_flag_time(t, d, o2, t_step, t_end, vdd, d_trip, low_before=1e-3, missing=1.0):
+    """Time from a step to one channel's own second inverter rising, where every channel steps at once.
+
+    LINE and FLAG are shared, so a step of every channel at once is judged channel by channel on its
+    own comparator (design review R19). Definition: o2 must be below vdd/2 at every sample in
+    [t_step - low_before, t_step]; t_f is the first crossing of vdd/2 by o2 in (t_step, t_end],
+    interpolated. It counts only if the channel's D rose above d_trip within [t_step, t_f]. The value
+    is t_f - t_step.
+
+    Returns FlagTime(value, ok, reason); otherwise the failing value `missing` (default 1.0 s) with
+    ok False and the reason. Raises ValueError when the data do not cover [t_step - low_before, t_end]
+    or the waveforms do not match the time base.
+    """
+    t, (d, o2) = _trace(t, d, o2)
+    _check_positive("vdd", vdd)
+    _check_finite("missing", missing)
+    if not t_step < t_end:
+        raise ValueError(f"the window's end {t_end:.6g} s is not after the step {t_step:.6g} s")
+    if t[0] > t_step - low_before or t[-1] < t_end:
+        raise ValueError(
+            f"data {t[0]:.6g} to {t[-1]:.6g} s do not cover "
+            f"[{t_step - low_before:.6g} s, {t_end:.6g} s]")
+    level = vdd / 2
+    wt, wo = _segment(t, o2, t_step - low_before, t_step)
+    high = wo >= level
+    if high.any():
+        k = int(np.argmax(high))
+        return FlagTime(float(missing), False,
+                        f"O2 at {wo[k]:.4g} V (not below vdd/2) at t = {wt[k]:.6g} s, "
+                        f"within {low_before:.3g} s before the step")
+    at, ao = _segment(t, o2, t_step, t_end)
+    above = ao > level
+    if not above.any():
+        return FlagTime(float(missing), False,
+                        f"O2 never above vdd/2 from the step at {t_step:.6g} s to {t_end:.6g} s")
+    k = int(np.argmax(above))
+    t_f = _crossing(at[k - 1], ao[k - 1], at[k], ao[k], level)
+    if not (_segment(t, d, t_step, t_f)[1] > d_trip).any():
+        return FlagTime(float(missing), False,
+                        f"O2 rose at {t_f:.6g} s, but D stayed under {d_trip:.4g} V from the step to then")
+    return FlagTime(float(t_f - t_step), True, "")
+
+
 def flag_width(t, flag, vdd, t_from):
     """Width of the first FLAG pulse after t_from.
 

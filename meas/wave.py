@@ -178,3 +178,59 @@ def _is_number(text):
     except ValueError:
         return False
     return True
+
+
+def read_raw(path):
+    """Read an ngspice ASCII raw file (set filetype=ascii, write FILE) of real data into {name: array}.
+
+    The file holds a header ('No. Variables:', 'No. Points:', 'Flags: real'), the list of variables
+    ('Variables:', then one line 'index name type' each) and 'Values:', then for each point its index
+    and one value per variable. Names are lower-cased as written ('time', 'v(node)', 'i(...)'); the
+    result is a Waves, so an inner net's dotted path also finds its flattened name. A file that is
+    missing, complex, cut short or not numbers raises WaveFileError: a check that cannot run fails.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise WaveFileError(f"{path}: no such file (did the bench run and write it?)") from None
+    except OSError as err:
+        raise WaveFileError(f"{path}: cannot be read: {err}") from err
+    head, marker, body = text.partition("\nValues:\n")
+    if not marker:
+        raise WaveFileError(f"{path}: no 'Values:' line: not an ngspice ASCII raw file")
+    fields = {}
+    lines = head.split("\n")
+    for line in lines:
+        key, colon, value = line.partition(":")
+        if colon and key in ("Flags", "No. Variables", "No. Points"):
+            fields[key] = value.strip()
+    if "complex" in fields.get("Flags", ""):
+        raise WaveFileError(f"{path}: complex data; read_raw reads real data only")
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+        first = lines.index("Variables:") + 1
+    except (KeyError, ValueError):
+        raise WaveFileError(f"{path}: the header gives no variable or point count, "
+                            "or no 'Variables:'") from None
+    names = []
+    for line in lines[first:first + count]:
+        words = line.split()
+        if len(words) < 3 or words[0] != str(len(names)):
+            raise WaveFileError(f"{path}: variable line {line!r} is not 'index name type'")
+        names.append(words[1].lower())
+    if len(names) != count or len(set(names)) != count:
+        raise WaveFileError(f"{path}: {count} variables announced, {len(set(names))} distinct names found")
+    tokens = body.split()
+    if len(tokens) != points * (count + 1):
+        raise WaveFileError(f"{path}: {len(tokens)} numbers for {points} points of {count} variables "
+                            "(a cut-short file?)")
+    try:
+        data = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError:
+        raise WaveFileError(f"{path}: the values are not all numbers") from None
+    if not (data[:, 0] == np.arange(points)).all():
+        raise WaveFileError(f"{path}: the points are not numbered 0 to {points - 1}")
+    if not np.isfinite(data).all():
+        raise WaveFileError(f"{path}: a value is not finite (did the run fail?)")
+    return Waves(zip(names, data[:, 1:].T.copy()))

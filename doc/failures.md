@@ -320,7 +320,7 @@ about I_dark / ((C + C_P) n U_T), doubles as C halves, against the same inner po
 6 pF; the issue's aim of 3 pF is missed.
 
 70. **One MNT unit removed no longer zeroes theta (design review R6's patch)**
-Failed: with one of channel 0's ten MNT units on VSS its theta stays 0.235 against 0.234 at tt
+Failed: with one of channel 0's seven MNT units on VSS its theta is 0.226 against 0.214 at tt
 (scratch operating points, schematic), so quiet and step cannot fail. Cause: the leg sets the
 clamp's current and takes up the lost unit: the fault that R6 planted is what the leg is for. Fix:
 none to the design; a second patch cuts MNT's sink off D (MNC's gate on VSS), the stuck FLAG R6
