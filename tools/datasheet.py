@@ -451,7 +451,7 @@ def main():
         supply_text = (f"VDD rising in 10 us with no light change raised no flag at any corner up to the largest "
                        f"rise tried, **{fmt(max(tried))} mV** (supply bench, {label}, rises of {fmt(min(tried))} to "
                        f"{fmt(max(tried))} mV). The plot shows how close the highest D of the eight channels "
-                       f"comes to the starved inverter's trip (about 0.4 V).")
+                       f"comes to the starved inverter's trip (0.44 to 0.57 V over the corners).")
     else:
         supply_text = (f"VDD rising in 10 us with no light change raises no flag up to **{fmt(sup_min)} mV** at "
                        f"every corner (least at {', '.join(sup_where)}; supply bench, {label}, rises of {fmt(min(tried))} "

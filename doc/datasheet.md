@@ -10,11 +10,11 @@ built-in injector (a 100 pA pedestal and a 3-bit code of 50 pA units per channel
 self-test sequencer let a tester check every channel in the dark.
 
 Runs this datasheet reads:
-- column: `signoff run signoff/lecto.toml` on commit be746c8, finished 2026-12-21 22:21 UTC, verdict OPEN; both four-channel cores simulated as their Magic extraction, the pull-up
+- column: `signoff run signoff/lecto.toml` on commit 015b068, finished 2026-12-22 05:26 UTC, verdict FAIL; both four-channel cores simulated as their Magic extraction, the pull-up
   and the Schmitt trigger as schematics (signoff's own table calls such rows "on the schematic"
   because those two cells are);
-- core: `signoff run signoff/lecto_core.toml` on commit be746c8, finished 2026-12-21 21:47 UTC, verdict OPEN;
-- schematic: signoff sim signoff/lecto.toml (every bench that simulates the cells except model and testmode) --schematic, on the cells and benches of commit be746c8 (2026-12-21 22:20 UTC), at the five corners with each row's own seeds.
+- core: `signoff run signoff/lecto_core.toml` on commit 015b068, finished 2026-12-22 04:22 UTC, verdict OPEN;
+- schematic: none in this tree: the schematic column reads 'no run' (make schematic, then make datasheet).
 
 ## Block diagram
 
@@ -24,11 +24,11 @@ Runs this datasheet reads:
   Iph_k (bench photodiode, 50 fF)
     |  A_k
     +-- lecto_cmdiff ----------------------+      +-- lecto_comp ------------------------------------------+
-    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P; MNP 4 units        |
-    |   MP1  lvt follower A -> G, own well |------|     under their cascode MNPC sink I_p                  |  D
-    |   MPB  tail, I_bias into G           |      |  MPM/MPC its twin copy -> D <- MNC <- MNT 5 units      |--> starved inverter
-    |   C    6 pF MIM, G -> P              |      |  (theta = 1/4 by unit counts, every drain alike)       |    -> inverter -> MND
-    |                                      |      |  MCL rest clamp of D, gate on VBC                      |
+    |   MP2  VDD -> A, gate G (mirror)     |  P   |  MPP/MPPC self-cascoded diode on P (about 0.4 nA)     |
+    |   MP1  lvt follower A -> G, own well |------|  P's sink: floor MNP 3 units + recovery leg MNX        |  D
+    |   MPB  tail, I_bias into G           |      |  MPM 2 units/MPC copy -> D <- MNC <- MNT 10 units      |--> starved inverter
+    |   C    6 pF MIM, G -> P              |      |  MCL clamps D through MPF; MPG -> H vs MNR -> MNH/MNX  |    (source on VBP)
+    |                                      |      |  (the leg: theta 0.23 by counts; P back in 0.7 ms)     |    -> inverter -> MND
     |                                      |      +--------------------------------------------------------+
     +-- lecto_inj: 9 units on VBI, drains steered to A or VDD (PED 2, C0 1, C1 2, C2 4 units)
 
@@ -39,7 +39,7 @@ Runs this datasheet reads:
 
 ![lecto_core layout, drawn by layout/core.py](lecto_core_layout.png)
 
-The drawn core (four channels and their bias): 53,666 um2 (signoff's core_area; the plan's
+The drawn core (four channels and their bias): 56,936 um2 (signoff's core_area; the plan's
 budget is 10,000 um2).
 
 ## Pins (lecto_column)
@@ -76,60 +76,69 @@ signoff/pending with their reasons.
 
 | row | what it asks | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|---|---|
-| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic) | at most 20 ms | 0.2021 | 0.2446 | 0.1629 | 0.1972 | 0.2243 | 0.1487 (ss_cold) | met |
-| quiet (locked) | static pedestals 100 pA to 10 nA and a ramp doubling over 1 s: flags in 50 ms after 20 ms of settling | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met |
-| o_r (locked) | O_R for I_F/I_S = 2 with I_S = 80 pA (extracted) | at least 0.7 | 1.02 | 1.022 | 1.016 | 1.022 | 1.016 | 1.016 (fs_hot) | met |
-| phase_margin (locked) | loop phase margin with 50 fF at node A, at 100 pA and 10 nA (extracted) | at least 50 deg | 60.05 | 61.11 | 59.2 | 61.19 | 59 | 58.57 (fs_hot) | met |
-| undershoot (locked) | undershoots after a 1.2 nA step on 100 pA (extracted) | at most 1 | 0 | 0 | 0 | 0 | 0 | 0 (tt) | met |
-| injector (locked) | untrimmed: codes 1, 2, 4 trip every channel and code 0 trips none | at most 0 (every one of 10 seeds) | 0 |  |  |  |  | 0 (tt) | met |
-| quiescent (locked) | 100 pA per channel, no event | at most 2.5 uA | 1.28 |  |  |  |  | 1.28 (tt) | met |
-| model_tr (locked) | Verilog-A model T_R against the transistors, 100 pA step on 100 pA | at most 20 % | 0.1475 |  |  |  |  | not run | met |
-| tolerance (locked) | T_R shift when gmin and abstol (at most 1e-14) are tightened tenfold | at most 2 % | 0.01409 | 0.02479 | 0.03177 | 0.00233 | 0.1445 | 0.03752 (fs_hot) | met |
-| flag_20p (locked) | 20 pA step on 100 pA is flagged | at most 20 ms | 1,000 |  |  |  |  | 1,000 (tt) | missed (stretch: gates nothing) |
-| model_flag_50p (project) | the model's flag decision for a 50 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | not run | met |
-| model_flag_20p (project) | the model's flag decision for a 20 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | not run | met |
-| selftest_rtl (project) | the sequencer's RTL bench: wrong pass-map bits, wrong PED, BUSY, DONE and code-line timings, and lint messages | at most 0 | 0 |  |  |  |  | not run | met |
-| selftest_setup (project) | the sequencer's routed layout: worst setup slack at 100 kHz, sky130_fd_sc_hd slow and fast corners | at least 0 ns | 7,997 |  |  |  |  | not run | met |
-| selftest_hold (project) | the sequencer's routed layout: worst hold slack, sky130_fd_sc_hd slow and fast corners | at least 0 ns | 0.1487 |  |  |  |  | not run | met |
-| selftest_drc (project) | the sequencer's routed layout: detailed route's DRC violations | at most 0 | 0 |  |  |  |  | not run | met |
-| selftest_antenna (project) | the sequencer's routed layout: nets that detailed route's antenna check reports | at most 0 | 0 |  |  |  |  | not run | met |
-| selftest_cells (project) | the sequencer's routed layout: standard cells, tap cells included and fill cells not (budget 1,000) | at most 1000 | 498 |  |  |  |  | not run | met |
-| testmode_pass (project) | design review R3: the self-test sequencer under d_cosim drives the column in the dark; each channel's bit of the scanned pass map is 1 | at least 1 | 1 |  |  |  |  | not run | met |
-| testmode_done (project) | the self-test sequencer raises DONE, and its pass map scans out whole and comes back in place after eight shifts | at least 1 | 1 |  |  |  |  | not run | met |
-| pedestal_flag (project) | a step of half the pedestal is flagged on every pedestal from 100 pA to 10 nA (the datasheet's curve) | at most 20 ms | 0.2022 |  |  |  |  | 0.1228 (tt) | met |
-| least_step (project) | design review R15: the least step on 100 pA that is flagged, every larger one flagged too (steps of 20 to 75 pA) | at most 50 pA | 40 |  |  |  |  | 35 (tt) | met |
-| pm_curve (project) | loop phase margin at five photocurrents from 100 pA to 10 nA, 50 fF at A (the datasheet's curve) | at least 50 deg | 60.05 |  |  |  |  | 59.91 (tt) | met |
-| supply_step (project) | design review R14: the largest VDD rise in 10 us that raises no flag, 100 pA a channel, no light change (the stated tolerance: 50 mV) | at least 50 mV | 70 | 100 | 70 | 70 | 100 | 50 (ff_hot) | met |
-| flag_50p_tt (project) | 50 pA step on 100 pA raises the flag in every channel at tt | at most 20 ms | 0.2021 |  |  |  |  | 0.1225 (tt) | met |
-| flag_width (project) | design review R2: the flag pulse of a 50 pA step lasts at least 50 us | at least 0.05 ms | 2.805 | 2.755 | 2.606 | 2.841 | 2.464 | 2.601 (ss_cold) | met |
-| headroom_va (project) | design review R4: V_A stays at or above 0.25 V from 80 pA to 10 nA | at least 0.25 V | 0.7497 | 0.344 | 1.218 | 0.2548 | 1.312 | 0.2548 (sf_cold) | met |
-| headroom_vsg1 (project) | design review R4: V_SG1 at or above 0.2 V from 80 pA to 10 nA | at least 0.2 V | 0.354 | 0.5013 | 0.177 | 0.5577 | 0.1156 | 0.1156 (fs_hot) | missed, pending |
-| follower_gain (project) | design review R4: the follower MP1's gain dV_G/dV_A from 80 pA to 10 nA | at least 0.97 | 0.972 | 0.9792 | 0.974 | 0.9793 | 0.9747 | 0.9706 (tt) | met |
-| copy_gain (project) | design review R1: peak dI(MPP)/I_p for a 50 pA step on 100 pA | at least 0.3 | 0.4514 | 0.4395 | 0.4676 | 0.4496 | 0.4521 | 0.4534 (sf_cold) | met |
-| hysteresis (project) | the Schmitt trigger's hysteresis | at least 0.3 V | 0.5762 | 0.5381 | 0.6169 | 0.5429 | 0.614 | 0.5381 (ss_cold) | met |
-| line_margin (project) | design review R2: a pull-down takes LINE at least 0.1 V below the Schmitt's low threshold | at least 0.1 V | 0.5267 | 0.4692 | 0.5907 | 0.4193 | 0.6405 | 0.4193 (sf_cold) | met |
-| line_leak (project) | eight idle pull-downs move LINE by under 50 mV | at most 50 mV | 0.000555 | 4.62e-05 | 0.01167 | 0.000261 | 0.00295 | 0.01167 (ff_hot) | met |
-| vbi_kick (project) | design review R9: VBI's kick at a code edge stays under 1% of an LSB | at most 360 uV | 169.5 |  |  |  |  | 16.83 (tt) | met |
-| a_kick (project) | design review R9: node A's kick at a code edge stays under 2 mV | at most 2 mV | 1.651 |  |  |  |  | 1.328 (tt) | met |
-| inj_current (project) | second review, case 1: pedestal and codes deliver 100, 50, 100, 200 pA within 25% | at most 25 % | 2.952 | 1.318 | 4.85 | 1.674 | 4.381 | 4.85 (ff_hot) | met |
-| inj_current_mm (project) | second review, case 1: the same over 10 mismatch seeds | at most 25 % (every one of 10 seeds) | 14.92 |  |  |  |  | 14.92 (tt) | met |
-| theta_mean (project) | design review R11: the real threshold I(MCL)/I(MPM) at rest, mean over 8 channels and 10 mismatch seeds | at least 0.2, at most 0.3 (mean of 10 seeds) | 0.2331 | 0.234 | 0.2588 | 0.231 | 0.2612 | 0.2436 (tt) | met |
-| theta_sigma (project) | design review R11: pooled variance of theta over its squared mean, 8 channels x 10 seeds: at most 1/25, so the mean is at least 5 sigma above zero | at most 0.04 (mean of 10 seeds) | 0.03795 | 0.0438 | 0.02576 | 0.04523 | 0.02544 | 0.03109 (sf_cold) | missed, pending |
-| noise_cover_quiet (project) | design review R10: the quiet bench's seeded noise at A is at least the photon shot noise plus the channel's own noise measured by .noise, at 100 pA, 1 nA, 5 nA and 10 nA | at least 1 | 1.428 | 1.491 | 1.255 | 1.49 | 1.255 | 1.255 (ff_hot) | met |
-| noise_cover_inject (project) | design review R10: the inject bench's seeded noise at A is at least the injector units' and the channel's own noise measured by .noise, pedestal alone and with code 4 | at least 1 | 1.485 | 1.524 | 1.446 | 1.507 | 1.457 | 1.446 (ff_hot) | met |
-| noise_step (project) | design review R10: the seeded source (knots nz_step apart, Catmull-Rom joins) delivers at least 90% of its density over the comparator's band | at least 0.9 | 0.9586 | 0.9576 | 0.9636 | 0.9517 | 0.969 | 0.9517 (sf_cold) | met |
-| noise_on_quiet (project) | design review R10: the quiet bench's seeded noise sources run (rms of a unit source over the judged window) | at least 0.9, at most 1.1 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | 0.9869 (tt) | met |
-| noise_on_inject (project) | design review R10: the inject bench's seeded noise sources run (rms of a unit source over the windows) | at least 0.9, at most 1.1 | 0.9957 |  |  |  |  | 0.9957 (tt) | met |
-| core_flag_50p (locked) | 50 pA step on 100 pA in each channel of the extracted core pulls the event line low (bench pull-up) | at most 20 ms | 0.2035 | 0.2458 | 0.1645 | 0.1985 | 0.2271 | not in that run | met |
-| core_area (project) | the plan's area budget of the drawn core (four channels and their bias) | at most 10000 um2 | 53,666 (layout) |  |  |  |  | not in that run | missed, pending |
+| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic) | at most 20 ms | 0.09766 | 0.1215 | 0.08426 | 0.1121 | 0.09295 | no run | met |
+| quiet (locked) | static pedestals 100 pA to 10 nA and a ramp doubling over 1 s: flags in 50 ms after 20 ms of settling | at most 0 | 0 | 0 | 0 | 0 | 0 | no run | met |
+| o_r (locked) | O_R for I_F/I_S = 2 with I_S = 80 pA (extracted) | at least 0.7 | 1.023 | 1.025 | 1.019 | 1.025 | 1.019 | no run | met |
+| phase_margin (locked) | loop phase margin with 50 fF at node A, at 100 pA and 10 nA (extracted) | at least 50 deg | 55.94 | 56.97 | 55.13 | 57.07 | 54.91 | no run | met |
+| undershoot (locked) | undershoots after a 1.2 nA step on 100 pA (extracted) | at most 1 | 1 | 1 | 1 | 1 | 1 | no run | met |
+| injector (locked) | untrimmed: codes 1, 2, 4 trip every channel and code 0 trips none | at most 0 (every one of 10 seeds) | 0 |  |  |  |  | no run | met |
+| quiescent (locked) | 100 pA per channel, no event | at most 2.5 uA | 1.291 |  |  |  |  | no run | met |
+| model_tr (locked) | Verilog-A model T_R against the transistors, 100 pA step on 100 pA | at most 20 % | 0.03249 |  |  |  |  | no run | met |
+| tolerance (locked) | T_R shift when gmin and abstol (at most 1e-14) are tightened tenfold | at most 2 % | 0.02048 | 0.00289 | 0.03447 | 0.00958 | 0.03683 | no run | met |
+| flag_20p (locked) | 20 pA step on 100 pA is flagged | at most 20 ms | 1,000 |  |  |  |  | no run | missed (stretch: gates nothing) |
+| model_flag_50p (project) | the model's flag decision for a 50 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | no run | met |
+| model_flag_20p (project) | the model's flag decision for a 20 pA step on 100 pA equals the transistors' (1) | at least 1 | 1 |  |  |  |  | no run | met |
+| selftest_rtl (project) | the sequencer's RTL bench: wrong pass-map bits, wrong PED, BUSY, DONE and code-line timings, and lint messages | at most 0 | 0 |  |  |  |  | no run | met |
+| selftest_setup (project) | the sequencer's routed layout: worst setup slack at 100 kHz, sky130_fd_sc_hd slow and fast corners | at least 0 ns | 7,997 |  |  |  |  | no run | met |
+| selftest_hold (project) | the sequencer's routed layout: worst hold slack, sky130_fd_sc_hd slow and fast corners | at least 0 ns | 0.1487 |  |  |  |  | no run | met |
+| selftest_drc (project) | the sequencer's routed layout: detailed route's DRC violations | at most 0 | 0 |  |  |  |  | no run | met |
+| selftest_antenna (project) | the sequencer's routed layout: nets that detailed route's antenna check reports | at most 0 | 0 |  |  |  |  | no run | met |
+| selftest_cells (project) | the sequencer's routed layout: standard cells, tap cells included and fill cells not (budget 1,000) | at most 1000 | 498 |  |  |  |  | no run | met |
+| testmode_pass (project) | design review R3: the self-test sequencer under d_cosim drives the column in the dark; each channel's bit of the scanned pass map is 1 | at least 1 | 1 |  |  |  |  | no run | met |
+| testmode_done (project) | the self-test sequencer raises DONE, and its pass map scans out whole and comes back in place after eight shifts | at least 1 | 1 |  |  |  |  | no run | met |
+| pedestal_flag (project) | a step of half the pedestal is flagged on every pedestal from 100 pA to 10 nA (the datasheet's curve) | at most 20 ms | 0.09766 |  |  |  |  | no run | met |
+| least_step (project) | design review R15: the least step on 100 pA that is flagged, every larger one flagged too (steps of 20 to 75 pA) | at most 50 pA | 40 |  |  |  |  | no run | met |
+| pm_curve (project) | loop phase margin at five photocurrents from 100 pA to 10 nA, 50 fF at A (the datasheet's curve) | at least 50 deg | 55.94 |  |  |  |  | no run | met |
+| supply_step (project) | design review R14: the largest VDD rise in 10 us that raises no flag, 100 pA a channel, no light change (the stated tolerance: 50 mV) | at least 50 mV | 30 | 30 | 30 | 30 | 30 | no run | missed |
+| flag_50p_tt (project) | 50 pA step on 100 pA raises the flag in every channel at tt | at most 20 ms | 0.09766 |  |  |  |  | no run | met |
+| flag_width (project) | design review R2: the flag pulse of a 50 pA step lasts at least 50 us | at least 0.05 ms | 0.438 | 0.3696 | 0.4812 | 0.3643 | 0.4822 | no run | met |
+| headroom_va (project) | design review R4: V_A stays at or above 0.25 V from 80 pA to 10 nA | at least 0.25 V | 0.7497 | 0.344 | 1.218 | 0.2548 | 1.312 | no run | met |
+| headroom_vsg1 (project) | design review R4: V_SG1 at or above 0.2 V from 80 pA to 10 nA | at least 0.2 V | 0.354 | 0.5013 | 0.177 | 0.5577 | 0.1156 | no run | missed, pending |
+| follower_gain (project) | design review R4: the follower MP1's gain dV_G/dV_A from 80 pA to 10 nA | at least 0.97 | 0.972 | 0.9792 | 0.974 | 0.9793 | 0.9747 | no run | met |
+| copy_gain (project) | design review R1: peak dI(MPP)/I_p for a 50 pA step on 100 pA | at least 0.3 | 0.3792 | 0.3663 | 0.3904 | 0.3661 | 0.3871 | no run | met |
+| hysteresis (project) | the Schmitt trigger's hysteresis | at least 0.3 V | 0.5762 | 0.5381 | 0.6169 | 0.5429 | 0.614 | no run | met |
+| line_margin (project) | design review R2: a pull-down takes LINE at least 0.1 V below the Schmitt's low threshold | at least 0.1 V | 0.5267 | 0.4692 | 0.5907 | 0.4193 | 0.6405 | no run | met |
+| line_leak (project) | eight idle pull-downs move LINE by under 50 mV | at most 50 mV | 0.000555 | 4.62e-05 | 0.01167 | 0.000261 | 0.00295 | no run | met |
+| vbi_kick (project) | design review R9: VBI's kick at a code edge stays under 1% of an LSB | at most 360 uV | 293.2 |  |  |  |  | no run | met |
+| a_kick (project) | design review R9: node A's kick at a code edge stays under 2 mV | at most 2 mV | 1.42 |  |  |  |  | no run | met |
+| inj_current (project) | second review, case 1: pedestal and codes deliver 100, 50, 100, 200 pA within 25% | at most 25 % | 2.952 | 1.318 | 4.85 | 1.674 | 4.381 | no run | met |
+| inj_current_mm (project) | second review, case 1: the same over 10 mismatch seeds | at most 25 % (every one of 10 seeds) | 16.03 |  |  |  |  | no run | met |
+| theta_mean (project) | design review R11: the real threshold I(MCL)/I(MPM) at rest, mean over 8 channels and 10 mismatch seeds | at least 0.2, at most 0.3 (mean of 10 seeds) | 0.2169 | 0.2241 | 0.2184 | 0.2292 | 0.2134 | no run | met |
+| theta_sigma (project) | design review R11: pooled variance of theta over its squared mean, 8 channels x 10 seeds: at most 1/25, so the mean is at least 5 sigma above zero | at most 0.04 (mean of 10 seeds) | 0.00511 | 0.00583 | 0.00414 | 0.0059 | 0.00406 | no run | met |
+| noise_cover_quiet (project) | design review R10: the quiet bench's seeded noise at A is at least the photon shot noise plus the channel's own noise measured by .noise, at 100 pA, 1 nA, 5 nA and 10 nA | at least 1 | 2.498 | 2.441 | 2.585 | 2.418 | 2.582 | no run | met |
+| noise_cover_inject (project) | design review R10: the inject bench's seeded noise at A is at least the injector units' and the channel's own noise measured by .noise, pedestal alone and with code 4 | at least 1 | 2.938 | 2.8 | 3.154 | 2.685 | 3.188 | no run | met |
+| noise_step (project) | design review R10: the seeded source (knots nz_step apart, Catmull-Rom joins) delivers at least 90% of its density over the comparator's band | at least 0.9 | 0.6932 | 0.6028 | 0.8287 | 0.583 | 0.8231 | no run | missed |
+| noise_on_quiet (project) | design review R10: the quiet bench's seeded noise sources run (rms of a unit source over the judged window) | at least 0.9, at most 1.1 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | 0.9869 | no run | met |
+| noise_on_inject (project) | design review R10: the inject bench's seeded noise sources run (rms of a unit source over the windows) | at least 0.9, at most 1.1 | 0.9967 |  |  |  |  | no run | met |
+| dark_recovery (project) | design review R16: a +50 pA step on 100 pA 1 ms after a fall from 10 nA and from 1 nA is flagged, tied to its own channel | at most 20 ms | 0.09974 | 0.121 | 0.0875 | 0.1103 | 0.09812 | no run | met |
+| dark_recovery_aim (project) | design review R16's aim: the same step flagged within 1 ms | at most 1 ms | 0.09974 | 0.121 | 0.0875 | 0.1103 | 0.09812 | no run | met (stretch) |
+| dark_quiet (project) | design review R17: falls of 10 nA and 1 nA to 100 pA and of 10 nA to 1 nA raise no flag and no channel's second inverter | at most 0 | 0 | 0 | 0 | 0 | 0 | no run | met |
+| trip_margin (project) | design review R18: the starved inverter's trip less D's rest level, every channel, 100 pA | at least 0.15 V (every one of 10 seeds) | 0.3203 | 0.3718 | 0.242 | 0.3144 | 0.3058 | no run | met |
+| quiet_seeds (project) | design review R18: the quiet bench's false flags over 10 mismatch seeds at ff_hot | at most 0 (every one of 10 seeds) |  |  | 0 |  |  | no run | met |
+| flag_50p_seeds (project) | design review R19: a 50 pA step on 100 pA in every channel at once, each channel flagged by its own comparator, over 10 mismatch seeds | at most 20 ms (every one of 10 seeds) |  | 0.2102 |  | 0.1803 |  | no run | met |
+| code1_seeds (project) | design review R19: the injector's code 1 on every channel at once, dark, with noise: no channel flags at code 0 and every channel flags code 1, over 10 mismatch seeds | at most 0 (every one of 10 seeds) |  | 0 | 0 |  |  | no run | met |
+| replica_draws (project) | design review R19: comparator draws in each replica run, 20 mismatch samples a corner (1,000 draws) | at least 50 (every one of 20 seeds) | 50 | 50 | 50 | 50 | 50 | no run | met |
+| replica_margin (project) | design review R19's aim: each run's weakest draw's margin x - theta over the run's standard deviation of x - theta, at least 5 (x the copy gain of a 50 pA step on 100 pA, theta the threshold at rest) | at least 5 (every one of 20 seeds) | 7.265 | 5.824 | 8.572 | 5.238 | 9.389 | no run | met (stretch) |
+| core_flag_50p (locked) | 50 pA step on 100 pA in each channel of the extracted core pulls the event line low (bench pull-up) | at most 20 ms | 0.0969 | 0.1203 | 0.08424 | 0.1108 | 0.09308 | no run | met |
+| core_area (project) | the plan's area budget of the drawn core (four channels and their bias) | at most 10000 um2 | 56,936 (layout) |  |  |  |  | no run | missed, pending |
 
 ## Curves
 
 ![T_R and flag time against the pedestal](plots/pedestal.png)
 
 A step of half the pedestal, 100 pA to 10 nA (pedestal bench at tt, the column run named above): flag time
-0.1048 to 0.2022 ms, T_R 1.086 to
-48.6 us.
+0.03422 to 0.09766 ms, T_R 1.102 to
+50.61 us.
 
 ![flag time against the step size](plots/contrast.png)
 
@@ -138,7 +147,7 @@ the least flagged step is **40 pA** (design review R15; every larger step flagge
 
 ![phase margin against the photocurrent](plots/phase_margin.png)
 
-Phase margin 60.05 to 89.25 degrees from
+Phase margin 55.94 to 89.49 degrees from
 100 pA to 10 nA (loop_curve bench at tt, the column run named above; 50 fF photodiode
 and the extraction's wiring at A).
 
@@ -148,7 +157,7 @@ The injector's pedestal and code currents at the five corners (injcur bench, the
 
 ![supply-step response](plots/supply_step.png)
 
-Supply step (design review R14): VDD rising in 10 us with no light change raises no flag up to **70 mV** at every corner (least at tt, ff_hot, sf_cold; supply bench, the column run named above, rises of 10 to 150 mV). Larger fast rises fire channels: P, MPM's gate, sits on capacitance to ground, so a rising supply raises MPP's and MPM's V_SG for a moment and D charges.
+Supply step (design review R14): VDD rising in 10 us with no light change raises no flag up to **30 mV** at every corner (least at tt, ss_cold, ff_hot, sf_cold, fs_hot; supply bench, the column run named above, rises of 10 to 150 mV). Larger fast rises fire channels: P, MPM's gate, sits on capacitance to ground, so a rising supply raises MPP's and MPM's V_SG for a moment and D charges.
 
 ## Model (tt)
 
@@ -162,27 +171,32 @@ extracted core at tt in the column run named above; its figures:
 | i_s_na | 25.98 |
 | g_m2_ns | 2.997 |
 | r_o2_gohm | 62.27 |
-| c_a_ff | 34.92 |
+| c_a_ff | 35.69 |
 | g_m_us | 1.835 |
-| a_f | 0.981 |
+| a_f | 0.9835 |
 | i_cmax_na | 100.3 |
 | v_sg1_v | 0.3542 |
-| c_g_ff | 58.49 |
+| c_g_ff | 68.4 |
 | c_pf | 6.379 |
-| c_p_ff | 373.9 |
-| alpha | 0.9446 |
-| i_p_pa | 81.95 |
-| n_p | 1.327 |
-| theta | 0.2359 |
-| i_th_pa | 19.33 |
-| q_th_fc | 2.602 |
-| v_cl_mv | 22.51 |
-| t_inv_us | 18.21 |
-| v_d0_v | 0.235 |
-| v_sw_v | 0.2266 |
-| tr_us_transistors | 39.2 |
-| tr_us_model | 39.14 |
-| tr_err_pct | 0.1475 |
+| c_p_ff | 484.3 |
+| alpha | 0.9294 |
+| i_p_pa | 286.6 |
+| n_p | 1.413 |
+| i_fl_pa | 225.2 |
+| k_x | 3.403 |
+| i_kn_pa | 105.2 |
+| w_kn_pa | 2.037 |
+| m_c | 2.013 |
+| theta | 0.2138 |
+| i_th_pa | 123.4 |
+| q_th_fc | 7.85 |
+| v_cl_mv | 67.1 |
+| t_inv_us | 3.86e-10 |
+| v_d0_v | 0.1761 |
+| v_sw_v | 0.3467 |
+| tr_us_transistors | 39.29 |
+| tr_us_model | 39.3 |
+| tr_err_pct | 0.03249 |
 | flag_50p_transistors | 1 |
 | flag_50p_model | 1 |
 | flag_agree_50p | 1 |

@@ -11,9 +11,11 @@ lecto_core (four channels and their bias) is drawn by one klayout.db script, lay
 reads every device's size and nets from the schematic (cells/lecto_core.spice and what it includes)
 and places them by name: rows of blocks with a routing channel between each two, one column per
 channel and the bias in the middle. The four tails and the bias diode MP0 share one stack; each
-channel's MPP/MPM pair and its MNP/MNT units lie side by side with dummies; the 36 injector units of
+channel's MPP lies between its two copy units MPM1 and MPM2, with narrow dummies, and its twelve VBN
+units (MNT 7, the knee sink MNR 3, P's floor MNP 2) share one gate, interleaved; the recovery leg's
+MPF/MPG stack sits in the pMOS row and MNX/MNH beside the units; the 36 injector units of
 the four channels and the 16 VBI reference units form one array. Design review R21 found this
-matching only partly drawn: MPP and MPM are an A-B pair between dummies, not ABBA; no tail shares
+matching only partly drawn (on the layout before this issue's comparator): MPP and MPM were an A-B pair, not ABBA; no tail shares
 MP0's centroid; each channel's PED, C0 and C1 groups sit 1.5 to 5.5 strips off the array's centre.
 The four 6 pF MIMs (39 x 78 um) lie over the MPP/MPM row and rise past it over no device, their
 bottom plate on P (over the injector rows P's plate coupled to the code lines); MP1 sits in its own
@@ -21,10 +23,10 @@ n-well on G; rings guard A and P; the nets that must stay quiet (A, P, D, M, Q, 
 inverter's nA output O1, the switches' bias vh, the bias lines and the bias's inner nodes) keep a
 free track on each side, away from the code lines, LINE and O2; every port and the probed inner nets
 are labelled on metal in the top cell. signoff's drc (KLayout's deck and Magic's full rules), lvs
-(netgen) and pex checks pass (the core's sign-off in the CI run of commit be746c8).
+(netgen) and pex checks pass (the core's sign-off in the CI run of commit 015b068).
 
-Its bounding box is 53,666 um2 (253.7 x 211.6 um) against the plan's 10,000 um2: the project row
-core_area is missed and pending. The four integrating MIMs alone are 12,168 um2 of plate: C went
+Its bounding box is 56,936 um2 (263.1 x 216.4 um; CI run of commit 015b068; 53,666 um2 before this
+issue's comparator) against the plan's 10,000 um2: the project row core_area is missed and pending. The four integrating MIMs alone are 12,168 um2 of plate: C went
 from 3 to 6 pF for the locked injector row ('The injector's code 1 met with C at 6 pF'). At 3 pF
 (45,870 um2) a denser placement (the pMOS row beside the MPP/MPM pair under the MIMs, the bias
 column's tall blocks out of the short rows) reached 36,677 um2, DRC and LVS clean, but lowered D's
@@ -62,29 +64,25 @@ a smaller C with a margin counted in sigma.
 
 ## Theta's spread
 
-Row theta_sigma (theta's pooled variance over its squared mean, at most 1/25) is 0.045 at sf_cold
-and 0.044 at ss_cold in the CI run of commit 59a1941, 0.034 at worst in that of 61bc2fa: signoff
-draws each device's mismatch in the order of the extracted netlist, which a layout change
-reshuffles, so each run is a fresh sample of 80 channels and its figure moves by about 16%. On the
-schematic at sf_cold the shares of the variance (paired runs with one group's mismatch scaled away;
-worktree scratch runs of commit b3a87fb, 2026-12-21) are: the MPP/MPM pair 0.0155 of 0.0311, the
-MNP/MNT units 0.0081 (0.0016 as series pairs of four times the area), the cascodes and
-self-cascodes 0.0053, the bench's MCL replica 0.0017; one ten-seed draw moves between 0.024 and
-0.044 on the same cells ('Theta's spread sits at the 5 sigma line', 'Series units did not halve
-theta's spread').
+Since the recovery leg (design review R16 to R19) the leg holds the clamp's current, so theta is set
+by the counts of MNT and MNR and the MPF/MPG ratio; the MPP/MPM pair, half of theta's variance
+before, drops out. Row theta_sigma (theta's pooled variance over its squared mean, at most 1/25) is
+0.0041 to 0.0059 over the five corners and theta_mean 0.213 to 0.229 (CI run of commit 015b068, 10
+seeds a corner). Before the leg it was 0.045 at sf_cold, missed after four attempts ('Theta's spread
+sits at the 5 sigma line', 'Series units did not halve theta's spread').
 
 ## Planted faults
 
-In the CI run of commit be746c8: the R6 fault (channel 0's last MNT unit's drain on VSS, a redrawn
-core) is caught by both rows it must fail: quiet gives 5 false flags at tt, ss_cold, ff_hot and
-sf_cold, and the step bench finds no flag in that channel at tt. The 60 pA leak at A of channel 0
-(R12) is caught: channel 0's O_R with it is 0.666 at worst (fs_hot) against the 0.7 limit (the clean
-channels read 1.016 to 1.048). R3's fault with both of channel 0's C1 units removed is caught (pass
-map 238: the drawn core serves both cores, so bits 0 and 4 clear). R3's planted fault itself, one C1
-unit removed, is not caught and stays a listed miss (pending lecto:faults:c1_unit_removed): with one
-unit left code 2 steps 50 pA, the step of code 1, which the specification requires to trip, so no
-pass rule of trip or no trip at codes 0, 1, 2 and 4 can tell it from a good channel ('Design review
-R3's planted fault is not caught').
+In the CI run of commit 015b068 (the comparator with the recovery leg): the 60 pA leak at A of
+channel 0 (R12) fails row o_r; R3's fault with both of channel 0's C1 units removed clears bits 0 and
+4 of the test mode's pass map (the drawn core serves both cores); the second R6 patch, MNT's sink cut
+off D at its cascode, fails quiet and flag_50p_tt (channel 0 holds FLAG high). Not caught, and listed
+misses in signoff/pending: R3's planted fault itself, one C1 unit removed (code 2 then steps 50 pA,
+code 1's step, which the specification requires to trip, so no trip-or-no-trip rule on the specified
+codes can see it: 'Design review R3's planted fault is not caught'), and R6's patch as planted, one
+MNT unit of seven removed: the leg sets the clamp's current and takes the unit up, theta moving from
+0.214 to 0.226 at tt ('One MNT unit removed no longer zeroes theta (design review R6's patch)'). In
+the CI run of commit be746c8, with the comparator before the leg, the one-unit R6 patch was caught.
 
 ## The noise source's quarter-step check (design review R10)
 
@@ -95,23 +93,14 @@ on the later layout.
 
 ## CI time
 
-The CI run of commit be746c8 took 35 minutes on 8 cores (2113 s; `make test` 2111 s: the core's
-sign-off 1 minute, the column's rows 22, its planted faults 13; `make datasheet` 2 s), with a
-schematic run of the same cells on three cores beside it; the aim is 45 minutes. The CI run of
-commit bcadc48 (the same cells and benches) took 30 minutes with nothing beside it, exit 0, and
-repeated every figure of the column. The CI run of commit 04a8c98 (C at 3 pF, nothing beside it)
-took 18 minutes, that of 038c496 52 with a layout worker's runs beside it. Each bench's run at tt in
-the CI run of commit be746c8 (from its netlist's writing to its last file, with the machine loaded
-by the others): testmode 6.2 minutes, inject 4.9 (its ten seeds run as well, each about as long),
-selftest_flow 2.4, quiet 2.3, model 2.2, step 2.0, settle 1.8, ratio 1.5, pedestal 1.4, pnode 1.2,
-contrast 1.1, supply 0.9, tol 0.8, weak 0.8, selftest_rtl 0.6, injcur 0.4, loop_curve, loop, idle
-and headroom 0.1 to 0.2, noise, line and line_leak a few seconds. The loop bench has since broken
-every channel of the core in turn, about four times channel 0's time (0.35 minutes at fs_hot on one
-core, on the core extracted from commit 4566e4d, 2026-12-22). On the same clean clone of be746c8,
-afterwards: `make testmode CORNER=ff` printed the pass map 1 1 1 1 1 1 1 1 (DONE at 821.1 ms), and
-`make model` extracted the core, fitted the model to it (tr_err_pct 0.147, both flag decisions
-equal) and played the scene: its first second took 144.2 s on the transistors and 0.415 s on the
-model, 347 times faster.
+The CI run of commit 015b068 (2026-12-22) took 68 minutes on 8 cores (04:20 to 05:28 UTC) with a
+schematic run of 22 benches on three cores beside it: pytest 1 minute, the core's sign-off 2, the
+column's rows 56 (3,340 s, the new benches of design review R16 to R19 among them: trip over 10
+seeds at five corners, quiet over 10 seeds at ff_hot, the cold-corner seeds and the comparator
+replica's 100 runs) and its planted faults 11 (648 s); its make test stopped there on the two rows
+then not pending, so `make datasheet` was run afterwards on the same clone. The aim of 45 minutes is
+missed; CI's limit is 120. Before this issue: 35 minutes in the CI run of commit be746c8 (a
+schematic run beside it), 30 in that of bcadc48 (nothing beside it).
 
 ## Where the design departs from the plan
 

@@ -325,3 +325,24 @@ Failed: with one of channel 0's seven MNT units on VSS its theta is 0.226 agains
 clamp's current and takes up the lost unit: the fault that R6 planted is what the leg is for. Fix:
 none to the design; a second patch cuts MNT's sink off D (MNC's gate on VSS), the stuck FLAG R6
 asks the rows to see; the first stays a listed miss (signoff/pending).
+
+71. **Code 1 missed in 5 of 64 trials with ten MNT units at 100 pA**
+Failed: the injector's code 1 missed in one or two channels at 4 of 8 seeds, D peaking at 0.33 to
+0.49 V (inject bench, extracted core of commit 62314ba, tt, a partial run). Cause: P's rest of 0.4 nA
+made its high-pass fast (copy gain 0.36 to 0.38 against theta 0.23 to 0.25), so the weakest
+channels' packets were short. Fix: seven MNT units, a floor of two, three MPG copies (P's rest
+0.29 nA, the leg's loop gain near 7): 0 misses at all 10 seeds, the least code-1 peak of D 0.56 V
+(CI run of commit 015b068).
+
+72. **A 50 mV VDD rise flags with this issue's comparator (supply_step)**
+Failed: the largest 10 us VDD rise with no flag is 30 mV at every corner, against 70 mV before; a
+50 mV rise raises FLAG 20 us later, D peaking at 0.69 to 0.72 V at tt (CI run of commit 015b068).
+Cause: not isolated (a reading, not measured): the comparator now trips on a smaller relative rise (theta
+0.21, a trip of 0.44 to 0.57 V reached with a larger packet), and a VDD rise lifts MPP's and MPM's
+V_SG until P follows. Fix: none yet (pending).
+
+73. **The noise source no longer covers the comparator's band (noise_step)**
+Failed: the seeded source's knots, 60 us apart, deliver 0.58 of its density over the comparator's
+band at sf_cold against 0.9 (CI run of commit 015b068). Cause: P's rest current rose from 80 pA to
+0.29 nA, so the comparator's band widened about 3.6 times. Fix: none yet (pending); knots about 25 us
+apart would cover it, at about twice the noisy benches' run time.
