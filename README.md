@@ -62,41 +62,44 @@ both cores extracted at the five locked corners: tt 1.8 V 27 C; ss_cold, sf_cold
 and C; ff_hot, fs_hot 1.98 V 70 C, low R and C; 68 minutes with a schematic run beside it). The two
 rows, supply_step and noise_step, were not pending then; both are now (signoff/pending, with their
 figures), with no change to the design or the benches.
-Schematic: SCHEM. The [datasheet](doc/datasheet.md) gives every row at each corner.
+Schematic: `signoff sim signoff/lecto.toml` with 22 benches, `--schematic --samples 10 -j 3`, on the
+cells of commit 015b068 beside that CI run (no sign-off); it was stopped in its last bench (supply's
+mismatch samples, which no row asks for), so its figures are read from its run logs at the nominal
+corners and at the seeds where a row has them; inject, trip, model and testmode did not run on it. The [datasheet](doc/datasheet.md) gives every row at each corner.
 
 | row (locked unless marked project) | limit | schematic (worst) | extracted, at tt | extracted, worst over the corners | state (extracted) |
 |---|---|---|---|---|---|
 | core_flag_50p (core): 50 pA step on 100 pA, each channel of the drawn core | at most 20 ms | | 0.095 to 0.097 ms | 0.120 ms (ss_cold) | met |
-| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | S_FLAG | 0.095 to 0.098 ms | 0.122 ms (ss_cold) | met |
-| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | S_QUIET | 0 | 0 | met |
-| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | S_OR | 1.023 to 1.024 | 1.019 (fs_hot) | met |
-| phase_margin: loop at 100 pA and 10 nA, every channel broken in turn, 0 and 20 fF of wire | at least 50 deg | S_PM | 55.9 deg | 54.9 deg (fs_hot) | met (the aim of 60 missed) |
-| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | S_US | 1 | 1 | met |
-| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | S_INJ | 0 at every seed (least code-1 peak of D 0.56 V) | (tt only) | met |
-| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | S_IQ | 1.29 uA | (tt only) | met |
+| flag_50p: 50 pA step on 100 pA, every channel, flag tied to its own channel (R13) | at most 20 ms | 0.074 ms (ss_cold) | 0.095 to 0.098 ms | 0.122 ms (ss_cold) | met |
+| quiet: false flags, static 100 pA to 10 nA and ramps, seeded noise at A | 0 | 0 | 0 | 0 | met |
+| o_r: O_R, 80 to 160 pA, n of MP2 from its block bench (R12) | at least 0.7 | 1.020 (fs_hot) | 1.023 to 1.024 | 1.019 (fs_hot) | met |
+| phase_margin: loop at 100 pA and 10 nA, every channel broken in turn, 0 and 20 fF of wire | at least 50 deg | 52.6 deg (fs_hot) | 55.9 deg | 54.9 deg (fs_hot) | met (the aim of 60 missed) |
+| undershoot: 100 pA to 1.3 nA step, 0 and 20 fF of wire | at most 1 | 1 | 1 | 1 | met |
+| injector: misses over 10 mismatch seeds, untrimmed, with noise (tt) | 0 | not run | 0 at every seed (least code-1 peak of D 0.56 V) | (tt only) | met |
+| quiescent: column current, 100 pA a channel (tt) | at most 2.5 uA | 1.29 uA | 1.29 uA | (tt only) | met |
 | model_tr: model T_R against the transistors (tt) | at most 20% | | 0.032% | (tt only) | met |
-| tolerance: T_R shift, gmin and abstol tenfold lower | at most 2% | S_TOL | 0.020% | 0.037% (fs_hot) | met |
-| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | S_F20 | no flag | (tt only) | missed (stretch) |
-| project dark_recovery (R16): +50 pA 1 ms after falls from 10 nA and 1 nA | at most 20 ms (aim 1 ms) | S_DR | 0.091 to 0.100 ms | 0.121 ms (ss_cold) | met, and the aim |
-| project dark_quiet (R17): falls of 10 nA, 1 nA to 100 pA, 10 nA to 1 nA | 0 | S_DQ | 0 | 0 | met |
-| project trip_margin (R18): trip less D's rest, every channel, 10 seeds | at least 0.15 V | S_TM | 0.320 V | 0.242 V (ff_hot) | met |
+| tolerance: T_R shift, gmin and abstol tenfold lower | at most 2% | 0.037% (fs_hot) | 0.020% | 0.037% (fs_hot) | met |
+| flag_20p (stretch): 20 pA step (tt) | at most 20 ms | no flag | no flag | (tt only) | missed (stretch) |
+| project dark_recovery (R16): +50 pA 1 ms after falls from 10 nA and 1 nA | at most 20 ms (aim 1 ms) | 0.075 ms (ss_cold) | 0.091 to 0.100 ms | 0.121 ms (ss_cold) | met, and the aim |
+| project dark_quiet (R17): falls of 10 nA, 1 nA to 100 pA, 10 nA to 1 nA | 0 | 0 | 0 | 0 | met |
+| project trip_margin (R18): trip less D's rest, every channel, 10 seeds | at least 0.15 V | not run | 0.320 V | 0.242 V (ff_hot) | met |
 | project quiet_seeds (R18): quiet over 10 seeds at ff_hot | 0 | | | 0 | met |
-| project flag_50p_seeds (R19): every channel at once, 10 seeds, ss_cold and sf_cold | at most 20 ms | S_FS | | 0.210 ms (ss_cold) | met |
-| project code1_seeds (R19): code 1, 10 seeds, ss_cold and ff_hot | 0 | S_CS | | 0 | met |
+| project flag_50p_seeds (R19): every channel at once, 10 seeds, ss_cold and sf_cold | at most 20 ms | 0.103 ms (ss_cold) | | 0.210 ms (ss_cold) | met |
+| project code1_seeds (R19): code 1, 10 seeds, ss_cold and ff_hot | 0 | 0 | | 0 | met |
 | project replica_draws, replica_margin (R19; margin a stretch aim): 20 x 50 comparator draws a corner | 50 a run; at least 5 sigma | (schematic by design) | | 50; 5.24 sigma (sf_cold) | met, and the aim |
-| project theta_mean, theta_sigma (R11), 10 seeds at every corner | 0.2 to 0.3; at most 0.04 | S_TH | | 0.213 (fs_hot) to 0.229; 0.0059 (sf_cold) | met (theta_sigma was missed before this issue) |
-| project flag_width (R2) | at least 0.05 ms | S_FW | 0.44 ms | 0.36 ms (sf_cold) | met |
-| project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | S_HR | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
-| project headroom_vsg1 (R4) | at least 0.2 V | S_VSG | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
-| project copy_gain (R1) | at least 0.3 | S_CG | 0.379 | 0.366 (sf_cold) | met |
-| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | S_LN | 0.576 V; 0.527 V; 0.0006 mV | 0.538 V; 0.419 V; 0.012 mV | met |
-| project vbi_kick, a_kick (R9, tt) | 360 uV; 2 mV | S_KK | 293 uV; 1.42 mV | (tt only) | met |
-| project inj_current, inj_current_mm | at most 25% | S_IC | 2.95%; 16.0% (seed 5) | 4.85% (ff_hot) | met |
-| project noise_cover_quiet, noise_cover_inject (R10) | at least 1 | S_NC | 2.50; 2.94 | 2.42; 2.69 (sf_cold) | met |
-| project noise_step (R10) | at least 0.9 | S_NS | 0.693 | 0.583 (sf_cold) | **missed**, pending |
-| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | S_NO | 0.987; 0.997 | 0.987 to 0.990 | met |
-| project supply_step (R14): the largest 10 us VDD rise with no flag | at least 50 mV | S_SS | 30 mV | 30 mV (every corner) | **missed**, pending |
-| project pedestal_flag, least_step, pm_curve (tt curves) | 20 ms; 50 pA; 50 deg | S_CU | 0.034 to 0.098 ms; 40 pA; 55.9 deg | (tt only) | met (the aim of 25 pA missed) |
+| project theta_mean, theta_sigma (R11), 10 seeds at every corner | 0.2 to 0.3; at most 0.04 | 0.207 (fs_hot) to 0.227; 0.0081 (sf_cold) | | 0.213 (fs_hot) to 0.229; 0.0059 (sf_cold) | met (theta_sigma was missed before this issue) |
+| project flag_width (R2) | at least 0.05 ms | 0.39 ms (sf_cold) | 0.44 ms | 0.36 ms (sf_cold) | met |
+| project headroom_va, follower_gain (R4) | at least 0.25 V; 0.97 | 0.255 V (sf_cold); 0.971 (tt) | 0.750 V; 0.972 | 0.255 V (sf_cold); 0.972 (tt) | met |
+| project headroom_vsg1 (R4) | at least 0.2 V | 0.116 V (fs_hot) | 0.354 V | 0.116 V (fs_hot) | missed after three attempts, pending |
+| project copy_gain (R1) | at least 0.3 | 0.383 (ss_cold) | 0.379 | 0.366 (sf_cold) | met |
+| project hysteresis, line_margin, line_leak | 0.3 V; 0.1 V; 50 mV | 0.538 V; 0.419 V; 0.012 mV | 0.576 V; 0.527 V; 0.0006 mV | 0.538 V; 0.419 V; 0.012 mV | met |
+| project vbi_kick, a_kick (R9, tt) | 360 uV; 2 mV | not run | 293 uV; 1.42 mV | (tt only) | met |
+| project inj_current, inj_current_mm | at most 25% | 4.85% (ff_hot); 16.0% (seed 5) | 2.95%; 16.0% (seed 5) | 4.85% (ff_hot) | met |
+| project noise_cover_quiet, noise_cover_inject (R10) | at least 1 | 2.42; 2.69 (sf_cold) | 2.50; 2.94 | 2.42; 2.69 (sf_cold) | met |
+| project noise_step (R10) | at least 0.9 | 0.583 (sf_cold) | 0.693 | 0.583 (sf_cold) | **missed**, pending |
+| project noise_on_quiet, noise_on_inject (R10) | 0.9 to 1.1 | 0.987 to 0.989 | 0.987; 0.997 | 0.987 to 0.990 | met |
+| project supply_step (R14): the largest 10 us VDD rise with no flag | at least 50 mV | 30 mV (ff_hot) | 30 mV | 30 mV (every corner) | **missed**, pending |
+| project pedestal_flag, least_step, pm_curve (tt curves) | 20 ms; 50 pA; 50 deg | 0.062 ms; 40 pA; 53.9 deg | 0.034 to 0.098 ms; 40 pA; 55.9 deg | (tt only) | met (the aim of 25 pA missed) |
 | project core_area | at most 10,000 um2 | | 56,936 um2 | | missed, pending (the next issue) |
 | project model_flag_50p, model_flag_20p (tt) | 1; 1 | | 1; 1 | (tt only) | met |
 | project selftest_rtl; setup, hold; drc, antenna, cells | 0; 0 ns; 0, 0, 1,000 | | 0; 7,996.8, 0.149 ns; 0, 0, 498 | | met |
