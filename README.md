@@ -61,7 +61,8 @@ shared/ beside it and an empty HOME: pytest 276 passed, lecto_core SIGNOFF OPEN,
 both cores extracted at the five locked corners: tt 1.8 V 27 C; ss_cold, sf_cold 1.62 V 0 C, high R
 and C; ff_hot, fs_hot 1.98 V 70 C, low R and C; 68 minutes with a schematic run beside it). The two
 rows, supply_step and noise_step, were not pending then; both are now (signoff/pending, with their
-figures), with no change to the design or the benches.
+figures), with no change to the design or the benches: the CI run of commit b64171f (2026-12-22)
+exited 0 with both sign-offs SIGNOFF OPEN in 51 minutes (make test 3,086 s, nothing beside it).
 Schematic: `signoff sim signoff/lecto.toml` with 22 benches, `--schematic --samples 10 -j 3`, on the
 cells of commit 015b068 beside that CI run (no sign-off); it was stopped in its last bench (supply's
 mismatch samples, which no row asks for), so its figures are read from its run logs at the nominal

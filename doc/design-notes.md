@@ -99,7 +99,9 @@ column's rows 56 (3,340 s, the new benches of design review R16 to R19 among the
 seeds at five corners, quiet over 10 seeds at ff_hot, the cold-corner seeds and the comparator
 replica's 100 runs) and its planted faults 11 (648 s); its make test stopped there on the two rows
 then not pending, so `make datasheet` was run afterwards on the same clone. The aim of 45 minutes is
-missed; CI's limit is 120. Before this issue: 35 minutes in the CI run of commit be746c8 (a
+missed; CI's limit is 120. The CI run of commit b64171f (the same design and benches, those two rows
+pending) exited 0 in 51 minutes with nothing beside it (make test 3,086 s; the column's rows 42
+minutes, 2,529 s). Before this issue: 35 minutes in the CI run of commit be746c8 (a
 schematic run beside it), 30 in that of bcadc48 (nothing beside it).
 
 ## Where the design departs from the plan
