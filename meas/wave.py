@@ -82,14 +82,19 @@ def read_wrdata(path, complex_=None):
     return _assemble(groups, data)
 
 
-def _read_lines(path):
-    """Return (header names, header line number, [(line number, fields)])."""
+def _read_text(path):
+    """The file's text, or WaveFileError when it is missing or cannot be read."""
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
         raise WaveFileError(f"{path}: no such file (did the bench run and write it?)") from None
     except OSError as err:
         raise WaveFileError(f"{path}: cannot be read: {err}") from err
+
+
+def _read_lines(path):
+    """Return (header names, header line number, [(line number, fields)])."""
+    text = _read_text(path)
     header = None
     header_line = 0
     rows = []
@@ -190,12 +195,7 @@ def read_raw(path):
     missing, complex, cut short or not numbers raises WaveFileError: a check that cannot run fails.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise WaveFileError(f"{path}: no such file (did the bench run and write it?)") from None
-    except OSError as err:
-        raise WaveFileError(f"{path}: cannot be read: {err}") from err
+    text = _read_text(path)
     head, marker, body = text.partition("\nValues:\n")
     if not marker:
         raise WaveFileError(f"{path}: no 'Values:' line: not an ngspice ASCII raw file")

@@ -18,10 +18,15 @@ def cases_dir():
     return CASES
 
 
-@pytest.fixture(scope="session")
-def make_cases():
-    """The case generator, tests/cases/make_cases.py, as a module."""
-    spec = importlib.util.spec_from_file_location("make_cases", CASES / "make_cases.py")
+def case_module(name):
+    """A generator script tests/cases/NAME.py, loaded as a module."""
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="session")
+def make_cases():
+    """The case generator, tests/cases/make_cases.py, as a module."""
+    return case_module("make_cases")

@@ -6,7 +6,6 @@ raised it (design review R13); a quiet case counts when FLAG or any channel's O2
 to the end of its window.
 """
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -14,7 +13,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, case_module
 
 sys.path.insert(0, str(ROOT / "benches" / "post"))
 
@@ -24,10 +23,7 @@ from meas.wave import read_wrdata  # noqa: E402
 
 @pytest.fixture(scope="module")
 def gen():
-    spec = importlib.util.spec_from_file_location("make_dark_cases", CASES / "make_dark_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return case_module("make_dark_cases")
 
 
 def run(name, stim="dark_stim.txt"):

@@ -2,7 +2,6 @@
 meas.figures.own_flag_time, meas.wave.read_raw) on synthetic inputs from tests/cases/, which
 tests/cases/make_seeds_cases.py writes."""
 
-import importlib.util
 import os
 import shutil
 import subprocess
@@ -11,7 +10,7 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, case_module
 from meas.figures import own_flag_time
 from meas.wave import WaveFileError, read_raw, read_wrdata
 
@@ -24,10 +23,7 @@ import seeds  # noqa: E402
 
 @pytest.fixture(scope="module")
 def gen():
-    spec = importlib.util.spec_from_file_location("make_seeds_cases", CASES / "make_seeds_cases.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return case_module("make_seeds_cases")
 
 
 def channels(name):
