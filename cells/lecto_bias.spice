@@ -1,7 +1,8 @@
 * lecto_bias: bias of one LECTO core (four channels), from a bench reference current.
 *
 * Ports
-*   IREF  reference input: the bench sinks 50 to 150 nA (100 nA nominal) from this pin to VSS.
+*   IREF  reference input: the bench sinks 100 nA from this pin to VSS. At 50 nA the loop's phase
+*         margin at 10 nA falls under 50 degrees (each differentiator's follower tail carries IREF).
 *   VBP   gate line of the four differentiator tails (pfet_01v8 W=2 L=2, source VDD): each carries IREF.
 *   VBN   gate line of the comparator units (nfet_01v8 W=1 L=20, source VSS): 100 pA each at IREF = 100 nA.
 *   VBC   gate line of the comparators' nMOS cascodes (MNC, MNPC) and rest clamp (MCL): 0.59 V at tt.

@@ -39,6 +39,13 @@ PLOT_SIZE = (5.0, 3.2)  # inches; at 90 dpi a plot stays a small PNG
 PLOT_DPI = 90
 
 
+# What a row's locked text leaves unsaid and a user needs, added to its "what it asks" text.
+ABOUT_MORE = {
+    "flag_50p": ("; the step rises in 1 us. The channel responds to the rate of change, so a slower rise "
+                 "can go unflagged (a 50 pA rise over 1 ms is not flagged)"),
+}
+
+
 class Missing(SystemExit):
     """A run, a log or a figure that the datasheet needs is not there."""
 
@@ -251,7 +258,7 @@ def row_table(rows, values, items, core_values, core_items, sch_values):
         else:
             state = "not judged in this run"
         kind = "locked" if row["locked"] else "project"
-        about = row.get("about", "").replace("|", "/")
+        about = (row.get("about", "") + ABOUT_MORE.get(name, "")).replace("|", "/")
         lines.append(f"| {name} ({kind}) | {about} | {limit_text(row)} | " + " | ".join(cells)
                      + f" | {sch_text} | {state} |")
     return head + "\n".join(lines) + "\n"

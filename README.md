@@ -5,8 +5,9 @@ one pixel column of a motion-triggered imager. Each channel is a four-transistor
 differentiator on a photodiode node; a brighter step of the photocurrent becomes a charge packet
 through its integrating capacitor, a current comparator turns the packet into a pulse, and any
 channel pulls one wired-OR line low, which a Schmitt trigger makes the column's FLAG. It flags a
-50 pA step on a 100 pA pedestal, and a production tester checks it in the dark through a built-in
-test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
+50 pA step on a 100 pA pedestal rising in 1 us. The channel responds to the rate of change, so a
+slower rise can go unflagged (a 50 pA rise over 1 ms is not flagged). A production tester checks it
+in the dark through a built-in test injector. Supply 1.62 to 1.98 V, 0 to 70 C.
 
 Built: the column (cells/) with its core drawn and extracted, a Verilog-A model (model/), the
 self-test sequencer (rtl/, flow/) and the datasheet (doc/datasheet.md). Every locked row is met on

@@ -76,7 +76,7 @@ signoff/pending with their reasons.
 
 | row | what it asks | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | schematic, worst | state |
 |---|---|---|---|---|---|---|---|---|---|
-| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic) | at most 20 ms | 0.09766 | 0.1215 | 0.08426 | 0.1121 | 0.09295 | no run | met |
+| flag_50p (locked) | 50 pA step on 100 pA raises the flag, every channel (extracted core channels, rest schematic); the step rises in 1 us. The channel responds to the rate of change, so a slower rise can go unflagged (a 50 pA rise over 1 ms is not flagged) | at most 20 ms | 0.09766 | 0.1215 | 0.08426 | 0.1121 | 0.09295 | no run | met |
 | quiet (locked) | static pedestals 100 pA to 10 nA and a ramp doubling over 1 s: flags in 50 ms after 20 ms of settling | at most 0 | 0 | 0 | 0 | 0 | 0 | no run | met |
 | o_r (locked) | O_R for I_F/I_S = 2 with I_S = 80 pA (extracted) | at least 0.7 | 1.023 | 1.025 | 1.019 | 1.025 | 1.019 | no run | met |
 | phase_margin (locked) | loop phase margin with 50 fF at node A, at 100 pA and 10 nA (extracted) | at least 50 deg | 55.94 | 56.97 | 55.13 | 57.07 | 54.91 | no run | met |
